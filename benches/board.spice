@@ -1,0 +1,33 @@
+*-------------------------------------------------------------------------------
+* board.spice           supply, board parts and ADC load of one chain
+*-------------------------------------------------------------------------------
+* The gain pins PRE20 G0 G1 G2 are driven by the bench at logic levels.
+
+.subckt board SRC PRE20 G0 G1 G2
+
+* ---- supply and reference ---------------------------------------------------
+Vdd     vdd     0       {vdd}
+Iref    vdd     iref    10u
+
+* ---- microphone and board parts ---------------------------------------------
+Rsrc    SRC     srcr    200     noisy=0
+Cin     srcr    in      4.7u
+Cret    ret     0       47u
+Cpga    preout  pgain   10u
+Cvcm    vcmf    0       1u
+
+* ---- gain pin traces --------------------------------------------------------
+Rpre20  PRE20   pre20   1k
+Rg0     G0      g0      1k
+Rg1     G1      g1      1k
+Rg2     G2      g2      1k
+
+* ---- chain ------------------------------------------------------------------
+Xdut    vdd 0 iref in ret preout pgain outn outp vcmf pre20 g0 g1 g2  coamic
+
+* ---- ADC load ---------------------------------------------------------------
+Radc    outp    outn    40k
+Cadcp   outp    0       10p
+Cadcn   outn    0       10p
+
+.ends board

@@ -1,0 +1,22 @@
+coamic input-referred noise at 20 dB + 21 dB
+*-------------------------------------------------------------------------------
+* noise.sp              chain noise at the highest gain
+*-------------------------------------------------------------------------------
+.include ../cells/preamp.spice
+.include ../cells/pga.spice
+.include ../cells/outinv.spice
+.include ../cells/coamic.spice
+.include board.spice
+
+* ---- 20 dB + 21 dB ----------------------------------------------------------
+Vhigh   high    0       {vdd}
+Vsrc    src     0       dc 0 ac 1
+Xboard  src high high high high  board
+
+* The source resistor is noisy=0, so the figure excludes its noise.
+.control
+set filetype=ascii
+noise v(xboard.outp,xboard.outn) vsrc dec 40 20 25k 1
+write noise.raw noise1.all noise2.all
+.endc
+.end

@@ -1,0 +1,26 @@
+coamic THD at 1 kHz and 0.8 Vpp at the highest gain
+*-------------------------------------------------------------------------------
+* thd.sp                chain distortion at 20 dB + 21 dB
+*-------------------------------------------------------------------------------
+.include ../cells/preamp.spice
+.include ../cells/pga.spice
+.include ../cells/outinv.spice
+.include ../cells/coamic.spice
+.include board.spice
+
+* ---- 0.4 V peak differential at the nominal 47.02 dB ------------------------
+.param amplitude = {0.4 / pwr(10, 47.0206 / 20)}
+Vhigh   high    0       {vdd}
+Vsrc    src     0       dc 0 sin(0 {amplitude} 1k)
+Xboard  src high high high high  board
+
+.options method=gear reltol=1e-4
+
+* Five periods, of which the post keeps the last four.
+.control
+set filetype=ascii
+save v(xboard.outp) v(xboard.outn) v(xboard.ret) v(xboard.preout) v(xboard.xdut.vcm)
+tran 1u 5m 0 1u
+write thd.raw all
+.endc
+.end

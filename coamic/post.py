@@ -1,0 +1,323 @@
+#-------------------------------------------------------------------------------
+# post.py               figures from the bench output files
+#-------------------------------------------------------------------------------
+"""Turn what a bench deck wrote into the figures that sign-off judges.
+
+Run as `python3 -m coamic.post BENCH` in the bench's run folder ($SIGNOFF_DIR). Each figure is
+printed as `name = value`. Any missing or unreadable output raises, so the run fails."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+from .noisefile import RawFileError, noise_spectrum, read_raw
+
+
+class BenchError(RuntimeError):
+    """The bench output cannot give its figures."""
+
+
+def figure(name, value, digits=4):
+    if value is None or not math.isfinite(value):
+        raise BenchError(f"{name}: value {value!r} is not a number")
+    print(f"{name} = {value:.{digits}f}")
+
+
+def note(text):
+    print(text)
+
+
+def _folder():
+    return Path(os.environ.get("SIGNOFF_DIR", "."))
+
+
+# ------------------------------------------------------------------------------
+# Noise
+# ------------------------------------------------------------------------------
+
+def _log_interp(freq, values, f):
+    return float(np.exp(np.interp(math.log(f), np.log(freq), np.log(values))))
+
+
+def _device_parts(plot, prefix):
+    """Thermal and flicker output densities (V2/Hz) of the transistors under an instance path.
+
+    A transistor's total is the vector whose name, with _flicker added, also exists."""
+    names = {}
+    for label, column in plot.matching(lambda name: name.startswith(prefix)):
+        # PSP lists its flicker source twice, once as zero, so repeated names add up.
+        names[label] = names.get(label, 0.0) + np.abs(np.asarray(column, dtype=float)) ** 2
+    totals = [label for label in names if label + "_flicker" in names]
+    if not totals:
+        raise BenchError(f"no transistor noise vectors under {prefix}")
+    total = sum(names[label] for label in totals)
+    flicker = sum(names[label + "_flicker"] for label in totals)
+    return np.maximum(total - flicker, 0.0), flicker
+
+
+def noise(folder):
+    plot = noise_spectrum(folder / "noise.raw")
+    freq = np.asarray(plot["frequency"], dtype=float)
+    onoise = np.abs(np.asarray(plot["onoise_spectrum"], dtype=float))
+    inoise = np.abs(np.asarray(plot["inoise_spectrum"], dtype=float))
+    if freq[-1] < measure.AUDIO_BAND[1]:
+        raise BenchError(f"noise sweep stops at {freq[-1]:g} Hz")
+
+    gain = onoise / inoise
+    gain_1k = _log_interp(freq, gain, 1e3)
+    note(f"chain gain at 1 kHz {20 * math.log10(gain_1k):.3f} dB (differential, from the source)")
+
+    refer = gain_1k ** 2
+    irn = measure.band_power(freq, onoise) / refer
+    irn_a = measure.band_power(freq, onoise, weight=measure.a_weighting_power) / refer
+    figure("irn_dbv", measure.dbv(irn), 2)
+    figure("irn_dba", measure.dbv(irn_a), 2)
+
+    thermal, flicker = _device_parts(plot, "onoise_n.xboard.xdut.xpre.xota.")
+    band = lambda psd: measure.band_power(freq, np.sqrt(psd)) / refer
+    figure("pre_ota_thermal_dbv", measure.dbv(band(thermal)), 2)
+    figure("pre_ota_flicker_dbv", measure.dbv(band(flicker)), 2)
+    note(f"pre_ota share of the input-referred noise "
+         f"{100 * (band(thermal) + band(flicker)) / irn:.1f} %")
+
+
+# ------------------------------------------------------------------------------
+# Raw file access
+# ------------------------------------------------------------------------------
+
+def _plot(path, kind):
+    plots = [plot for plot in read_raw(path) if plot.name.lower().startswith(kind)]
+    if not plots:
+        raise BenchError(f"{path}: no {kind} plot")
+    return plots[-1]
+
+
+def _vector(plot, name):
+    """A vector by its ngspice name, matched without regard to case."""
+    wanted = name.lower()
+    for label, column in zip(plot.names, plot.columns):
+        if label.lower() == wanted:
+            return np.asarray(column)
+    raise BenchError(f"{plot.name}: no vector {name}")
+
+
+def _supply():
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise BenchError("SIGNOFF_VDD is not set") from None
+
+
+# ------------------------------------------------------------------------------
+# Gain tables
+# ------------------------------------------------------------------------------
+
+DIFFERENTIAL_DB = 20 * math.log10(2.0)
+
+
+def gains(folder):
+    plot = _plot(folder / "gains.raw", "ac")
+    source = np.abs(_vector(plot, "v(src)"))[0]
+    errors = []
+    note("setting        gain dB   nominal dB   error dB")
+    for name, preamp_db in (("low", 10.0), ("high", 20.0)):
+        for code in range(8):
+            outp = _vector(plot, f"v(x{name}{code}.outp)")[0]
+            outn = _vector(plot, f"v(x{name}{code}.outn)")[0]
+            gain_db = 20 * math.log10(abs(outp - outn) / source)
+            nominal = preamp_db + 3 * code + DIFFERENTIAL_DB
+            errors.append(abs(gain_db - nominal))
+            note(f"{preamp_db:4.0f} + {3 * code:2d} dB   {gain_db:8.3f}   {nominal:10.3f}   "
+                 f"{gain_db - nominal:+8.3f}")
+    for error in errors:
+        figure("gain_error_db", error)
+
+
+def pga_gain(folder):
+    plot = _plot(folder / "pga_gain.raw", "ac")
+    note("code   gain dB   error dB")
+    errors = []
+    for code in range(8):
+        pgain = _vector(plot, f"v(xcode{code}.pgain)")[0]
+        outn = _vector(plot, f"v(xcode{code}.outn)")[0]
+        gain_db = 20 * math.log10(abs(outn / pgain))
+        errors.append(abs(gain_db - 3 * code))
+        note(f"{code:4d}   {gain_db:7.3f}   {gain_db - 3 * code:+8.4f}")
+    for error in errors:
+        figure("step_error_db", error)
+
+
+# ------------------------------------------------------------------------------
+# Transients
+# ------------------------------------------------------------------------------
+
+DC_NODES = ("ret", "preout", "outn", "outp")
+DC_TOLERANCE = 5e-3
+
+
+def dc_check(plot, prefix="xboard."):
+    """Print the DC that the transient starts from and fail on a node more than 5 mV off.
+
+    VCM is held to 3/8 of the supply, and the other signal nodes to VCM."""
+    vcm = float(_vector(plot, f"v({prefix}xdut.vcm)")[0])
+    expected = {"vcm": 0.375 * _supply()}
+    values = {"vcm": vcm}
+    for node in DC_NODES:
+        values[node] = float(_vector(plot, f"v({prefix}{node})")[0])
+        expected[node] = vcm
+    failed = []
+    for node, value in values.items():
+        off = value - expected[node]
+        note(f"dc {node:7s} {value:.5f} V  expected {expected[node]:.5f} V  off {1e3 * off:+.2f} mV")
+        if abs(off) > DC_TOLERANCE:
+            failed.append(node)
+    if failed:
+        raise BenchError(f"operating point off by more than 5 mV at {', '.join(failed)}")
+
+
+def _differential(plot, prefix="xboard."):
+    time = np.real(_vector(plot, "time"))
+    signal = np.real(_vector(plot, f"v({prefix}outp)") - _vector(plot, f"v({prefix}outn)"))
+    return time, signal
+
+
+def thd(folder):
+    plot = _plot(folder / "thd.raw", "transient")
+    dc_check(plot)
+    time, signal = _differential(plot)
+    keep = time >= time[-1] - 4e-3 - 1e-9
+    amplitude = measure.harmonics(time[keep], signal[keep], 1e3)
+    note(f"fundamental {2 * amplitude[0]:.4f} Vpp differential")
+    total, second, third = measure.thd_db(time[keep], signal[keep], 1e3)
+    figure("thd_db", total, 2)
+    figure("hd2_db", second, 2)
+    figure("hd3_db", third, 2)
+
+
+def supply(folder):
+    plot = _plot(folder / "supply.raw", "transient")
+    dc_check(plot)
+    time = np.real(_vector(plot, "time"))
+    current = -np.real(_vector(plot, "i(v.xboard.vdd)"))
+    keep = time >= 20e-6
+    if np.count_nonzero(keep) < 10:
+        raise BenchError("supply record is too short")
+    average = np.trapezoid(current[keep], time[keep]) / (time[keep][-1] - time[keep][0])
+    figure("idd_ma", 1e3 * average)
+
+
+def chain(folder):
+    plot = _plot(folder / "chain.raw", "transient")
+    dc_check(plot)
+    time, signal = _differential(plot)
+    source = 0.2 / 10 ** (37.0206 / 20)
+    windows = (("10 dB + 21 dB", 0.3e-3, 1.45e-3, 10 + 21),
+               ("20 dB + 12 dB", 1.9e-3, 3.0e-3, 20 + 12))
+    for label, start, stop, nominal in windows:
+        keep = (time >= start - 1e-9) & (time <= stop + 1e-9)
+        amplitude = measure.harmonics(time[keep], signal[keep], 1e3)[0]
+        gain_db = 20 * math.log10(amplitude / source)
+        error = gain_db - nominal - DIFFERENTIAL_DB
+        note(f"{label}: gain {gain_db:.3f} dB, error {error:+.3f} dB")
+        figure("gain_error_db", abs(error))
+
+
+# ------------------------------------------------------------------------------
+# Stability
+# ------------------------------------------------------------------------------
+
+LOOPS = (("pre10", "pre"), ("pre20", "pre"),
+         *((f"pga{code}", "pga") for code in range(8)),
+         ("out", "out"), ("vcm", "vcm"))
+
+
+def loop_gain(freq, x_v, y_v, probe_i):
+    """Return ratio T(f) of a loop from a voltage and a current injection run."""
+    t_voltage = -x_v / y_v
+    t_current = -(1 + probe_i) / probe_i
+    return (t_voltage * t_current - 1) / (t_voltage + t_current + 2)
+
+
+def margins(freq, ratio):
+    """Loop gain at 20 kHz in dB, and the phase margin in degrees at the unity crossing."""
+    if not np.all(np.isfinite(ratio)):
+        raise BenchError("loop gain holds a value that is not finite")
+    magnitude_db = 20 * np.log10(np.abs(ratio))
+    phase = np.degrees(np.unwrap(np.angle(ratio)))
+    reference = np.interp(math.log(1e3), np.log(freq), phase)
+    phase -= 360.0 * round(reference / 360.0)
+    gain_20k = float(np.interp(math.log(20e3), np.log(freq), magnitude_db))
+    above = magnitude_db > 0
+    start = int(np.searchsorted(freq, 1e3))
+    crossings = [k for k in range(max(start, 1), len(freq)) if above[k - 1] and not above[k]]
+    if not crossings:
+        raise BenchError("loop gain never falls through 0 dB in the sweep")
+    k = crossings[0]
+    share = magnitude_db[k - 1] / (magnitude_db[k - 1] - magnitude_db[k])
+    crossing_phase = phase[k - 1] + share * (phase[k] - phase[k - 1])
+    crossing = math.exp(math.log(freq[k - 1]) + share * math.log(freq[k] / freq[k - 1]))
+    return gain_20k, 180.0 + crossing_phase, crossing
+
+
+def input_pole(freq, feedback):
+    """First frequency above 1 kHz where the feedback factor falls 3 dB below its 1 kHz value."""
+    magnitude = np.abs(feedback)
+    start = int(np.searchsorted(freq, 1e3))
+    level = magnitude[start] / math.sqrt(2.0)
+    for k in range(start + 1, len(freq)):
+        if magnitude[k] < level:
+            return float(freq[k])
+    return None
+
+
+def stability(folder):
+    plot = _plot(folder / "stability.raw", "ac")
+    freq = np.real(_vector(plot, "frequency"))
+    gains_20k, phases = [], []
+    for loop, stage in LOOPS:
+        x_v = _vector(plot, f"v(x{loop}v.{stage}_x)")
+        y_v = _vector(plot, f"v(x{loop}v.{stage}_y)")
+        probe = {"pre": "vpp", "pga": "vpg", "out": "vpo", "vcm": "vpv"}[stage]
+        probe_i = _vector(plot, f"i(v.x{loop}i.{probe})")
+        gain_20k, margin, crossing = margins(freq, loop_gain(freq, x_v, y_v, probe_i))
+        text = (f"{loop:6s} loop gain at 20 kHz {gain_20k:6.1f} dB, phase margin {margin:5.1f} deg "
+                f"at {crossing / 1e6:.3f} MHz")
+        if stage != "vcm":
+            pole = input_pole(freq, _vector(plot, f"v(x{loop}v.{stage}_inn)") / y_v)
+            text += (", inverting input pole "
+                     + (f"{pole / 1e6:.2f} MHz" if pole else f"above {freq[-1] / 1e6:.0f} MHz"))
+            gains_20k.append(gain_20k)
+        phases.append(margin)
+        note(text)
+    for value in gains_20k:
+        figure("lg20k_db", value, 2)
+    for value in phases:
+        figure("pm_deg", value, 2)
+
+
+# ------------------------------------------------------------------------------
+# Entry
+# ------------------------------------------------------------------------------
+
+BENCHES = {"noise": noise, "gains": gains, "pga_gain": pga_gain, "thd": thd,
+           "supply": supply, "chain": chain, "stability": stability}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m coamic.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[1]](_folder())
+    except (BenchError, RawFileError, measure.MeasureError, KeyError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,143 @@
+#-------------------------------------------------------------------------------
+# test_post.py          loop gain, margins and DC checks
+#-------------------------------------------------------------------------------
+import math
+
+import numpy as np
+import pytest
+
+from coamic import post
+from coamic.noisefile import Plot
+
+
+def two_pole(freq, dc_gain=1e3, first=1e3, second=1e6):
+    s = 1j * freq
+    return dc_gain / ((1 + s / first) * (1 + s / second))
+
+
+def analytic_margin(dc_gain=1e3, first=1e3, second=1e6):
+    low, high = first, 1e9
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if abs(two_pole(np.array([middle]), dc_gain, first, second)[0]) > 1:
+            low = middle
+        else:
+            high = middle
+    return 180 - math.degrees(math.atan(low / first) + math.atan(low / second)), low
+
+
+# ---- Tian probe -------------------------------------------------------------
+
+def test_loop_gain_recovers_loaded_return_ratio():
+    freq = np.logspace(1, 8, 400)
+    a_beta = two_pole(freq)
+    output_resistance = 2e3
+    load = 1 / (1 / 10e3 + 1j * 2 * np.pi * freq * 20e-12)
+    ratio_of_output = output_resistance / load
+    y_v = 1 / (a_beta + 1 + ratio_of_output)
+    x_v = y_v - 1
+    x_i = 1 / ((a_beta + 1) / output_resistance + 1 / load)
+    probe_i = -x_i / load
+    expected = a_beta * load / (load + output_resistance)
+    assert np.allclose(post.loop_gain(freq, x_v, y_v, probe_i), expected, rtol=1e-9)
+
+
+def test_margins_of_two_pole_loop():
+    freq = np.logspace(1, 9, 801)
+    gain_20k, margin, crossing = post.margins(freq, two_pole(freq))
+    expected_margin, expected_crossing = analytic_margin()
+    assert gain_20k == pytest.approx(20 * math.log10(abs(two_pole(np.array([20e3]))[0])), abs=0.05)
+    assert margin == pytest.approx(expected_margin, abs=0.3)
+    assert crossing == pytest.approx(expected_crossing, rel=0.01)
+
+
+def test_margins_low_for_close_poles():
+    freq = np.logspace(1, 9, 801)
+    _, margin, _ = post.margins(freq, two_pole(freq, 1e4, 1e3, 2e5))
+    expected_margin, _ = analytic_margin(1e4, 1e3, 2e5)
+    assert expected_margin < 30
+    assert margin == pytest.approx(expected_margin, abs=0.3)
+
+
+def test_margins_reject_a_loop_that_never_crosses():
+    freq = np.logspace(1, 5, 100)
+    with pytest.raises(post.BenchError):
+        post.margins(freq, two_pole(freq))
+
+
+def test_margins_reject_nan():
+    freq = np.logspace(1, 9, 100)
+    ratio = two_pole(freq)
+    ratio[10] = np.nan
+    with pytest.raises(post.BenchError):
+        post.margins(freq, ratio)
+
+
+def test_input_pole():
+    freq = np.logspace(2, 9, 701)
+    feedback = 0.3 / (1 + 1j * freq / 4e6)
+    assert post.input_pole(freq, feedback) == pytest.approx(4e6, rel=0.03)
+
+
+# ---- DC check ---------------------------------------------------------------
+
+def transient(offset_mv, node="outp"):
+    vcm = 0.45
+    names = ["time", "v(xboard.xdut.vcm)", "v(xboard.ret)", "v(xboard.preout)",
+             "v(xboard.outn)", "v(xboard.outp)"]
+    columns = [np.array([0.0, 1e-6])] + [np.array([vcm, vcm]) for _ in names[1:]]
+    columns[names.index(f"v(xboard.{node})")] = np.array([vcm + offset_mv * 1e-3] * 2)
+    return Plot("Transient Analysis", names, columns)
+
+
+def test_dc_check_passes_within_5_mv(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    post.dc_check(transient(4.0))
+    post.dc_check(transient(-4.0, "ret"))
+
+
+def test_dc_check_fails_beyond_5_mv(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    with pytest.raises(post.BenchError, match="outp"):
+        post.dc_check(transient(6.0))
+    with pytest.raises(post.BenchError, match="preout"):
+        post.dc_check(transient(-6.0, "preout"))
+
+
+def test_dc_check_fails_on_wrong_vcm(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.08")
+    with pytest.raises(post.BenchError, match="vcm"):
+        post.dc_check(transient(0.0))
+
+
+def test_dc_check_needs_the_supply(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    with pytest.raises(post.BenchError):
+        post.dc_check(transient(0.0))
+
+
+# ---- noise parts and missing output ------------------------------------------
+
+CASES = __import__("pathlib").Path(__file__).parent / "cases"
+
+
+def test_device_parts_split_the_total():
+    plot = post.noise_spectrum(CASES / "pmos_noise.raw")
+    thermal, flicker = post._device_parts(plot, "onoise_n.xm1.")
+    total = np.abs(plot["onoise_n.xm1.nsg13_lv_pmos"]) ** 2
+    assert np.allclose(thermal + flicker, total, rtol=1e-9)
+    assert flicker[0] > 100 * thermal[0]
+    assert np.all(flicker > 0) and np.all(thermal > 0)
+
+
+def test_device_parts_need_devices():
+    plot = post.noise_spectrum(CASES / "pmos_noise.raw")
+    with pytest.raises(post.BenchError):
+        post._device_parts(plot, "onoise_n.xnothing.")
+
+
+def test_missing_output_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    for bench in post.BENCHES:
+        assert post.main(["post", bench]) == 1
+    assert "error" in capsys.readouterr().err
