@@ -1,0 +1,9 @@
+*-------------------------------------------------------------------------------
+* preamp.spice         non-inverting preamp, 10 dB or 20 dB
+*-------------------------------------------------------------------------------
+.subckt preamp VDD VSS IB IN RET VCM PRE20 OUT
+
+Xota  VDD VSS IB IN INN OUT              pre_ota
+Xfb   VDD VSS OUT RET INN PRE20 IN VCM   pre_fb
+
+.ends preamp
