@@ -50,5 +50,6 @@ save v(xhigh6.outp) v(xhigh6.outn)
 save v(xhigh7.outp) v(xhigh7.outn)
 ac lin 1 1k 1k
 write gains.raw all
+rusage totaltime
 .endc
 .end

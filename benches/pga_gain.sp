@@ -33,5 +33,6 @@ save v(xcode6.pgain) v(xcode6.outn)
 save v(xcode7.pgain) v(xcode7.outn)
 ac lin 1 1k 1k
 write pga_gain.raw all
+rusage totaltime
 .endc
 .end

@@ -98,5 +98,6 @@ save v(xoutv.out_x) v(xoutv.out_y) v(xoutv.out_inn) i(v.xouti.vpo)
 save v(xvcmv.vcm_x) v(xvcmv.vcm_y) i(v.xvcmi.vpv)
 ac dec 20 10 1g
 write stability.raw all
+rusage totaltime
 .endc
 .end

@@ -1,0 +1,45 @@
+#-------------------------------------------------------------------------------
+# Makefile              tables, allocation, typical run and tests
+#-------------------------------------------------------------------------------
+PYTHON  ?= python3
+CONFIG  := signoff/coamic.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES := noise thd stability pga_gain supply gains chain
+
+.PHONY: all tables allocation tt results test pytest signoff clean
+
+# ---- main job ---------------------------------------------------------------
+all: results
+
+tables:
+	$(PYTHON) -m coamic.sweep
+
+allocation: tables
+	$(PYTHON) -m coamic.allocate
+
+tt: allocation
+	@for bench in $(BENCHES); do \
+	  echo "---- $$bench at tt"; \
+	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
+	done
+
+results: tt
+	$(PYTHON) -m coamic.results $(BENCHES)
+
+# ---- tests ------------------------------------------------------------------
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do \
+	  echo "---- signoff run $$config"; \
+	  signoff run $$config; status=$$?; \
+	  grep -H "Total elapsed time" build/signoff/*/spec/*/*/run.log | \
+	    sed -e 's|^build/signoff/||' -e 's|/run.log:Total elapsed time (seconds) =| |' -e 's|$$| s|'; \
+	  [ $$status -eq 0 ] || exit $$status; \
+	done
+
+clean:
+	rm -rf build
