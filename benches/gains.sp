@@ -8,48 +8,42 @@ coamic chain gain at all 16 settings
 .include ../cells/coamic.spice
 .include board.spice
 
-* ---- one chain a setting, each from its own source -------------------------
-* Chains Xlow0..7 hold PRE20 low (10 dB), Xhigh0..7 high (20 dB); the digit is the PGA code.
+* ---- chain and gain pins ----------------------------------------------------
 Vhigh   high    0       {vdd}
 Vsrc    src     0       dc 0 ac 1
-Xlow0   src 0    0    0    0     board
-Xlow1   src 0    high 0    0     board
-Xlow2   src 0    0    high 0     board
-Xlow3   src 0    high high 0     board
-Xlow4   src 0    0    0    high  board
-Xlow5   src 0    high 0    high  board
-Xlow6   src 0    0    high high  board
-Xlow7   src 0    high high high  board
-Xhigh0  src high 0    0    0     board
-Xhigh1  src high high 0    0     board
-Xhigh2  src high 0    high 0     board
-Xhigh3  src high high high 0     board
-Xhigh4  src high 0    0    high  board
-Xhigh5  src high high 0    high  board
-Xhigh6  src high 0    high high  board
-Xhigh7  src high high high high  board
+Vpre20  pre20   0       0
+Vg0     g0      0       0
+Vg1     g1      0       0
+Vg2     g2      0       0
+Xboard  src pre20 g0 g1 g2  board
 
+* One chain is stepped through the settings, because 16 chains in one matrix
+* need ten times as long to find their operating point. The raw file holds one
+* plot a setting, PRE20 low first, PGA code rising.
 .control
 set filetype=ascii
-save v(src)
-save v(xlow0.outp) v(xlow0.outn)
-save v(xlow1.outp) v(xlow1.outn)
-save v(xlow2.outp) v(xlow2.outn)
-save v(xlow3.outp) v(xlow3.outn)
-save v(xlow4.outp) v(xlow4.outn)
-save v(xlow5.outp) v(xlow5.outn)
-save v(xlow6.outp) v(xlow6.outn)
-save v(xlow7.outp) v(xlow7.outn)
-save v(xhigh0.outp) v(xhigh0.outn)
-save v(xhigh1.outp) v(xhigh1.outn)
-save v(xhigh2.outp) v(xhigh2.outn)
-save v(xhigh3.outp) v(xhigh3.outn)
-save v(xhigh4.outp) v(xhigh4.outn)
-save v(xhigh5.outp) v(xhigh5.outn)
-save v(xhigh6.outp) v(xhigh6.outn)
-save v(xhigh7.outp) v(xhigh7.outn)
-ac lin 1 1k 1k
-write gains.raw all
+set appendwrite
+save v(src) v(xboard.outp) v(xboard.outn)
+let level = @vhigh[dc]
+foreach p 0 1
+  foreach g2 0 1
+    foreach g1 0 1
+      foreach g0 0 1
+        let pin = $p * level
+        alter vpre20 dc = $&pin
+        let pin = $g2 * level
+        alter vg2 dc = $&pin
+        let pin = $g1 * level
+        alter vg1 dc = $&pin
+        let pin = $g0 * level
+        alter vg0 dc = $&pin
+        ac lin 1 1k 1k
+        write gains.raw v(src) v(xboard.outp) v(xboard.outn)
+        setplot const
+      end
+    end
+  end
+end
 rusage totaltime
 .endc
 .end

@@ -8,31 +8,36 @@ coamic PGA gain at its 8 codes
 .include ../cells/coamic.spice
 .include board.spice
 
-* ---- one chain a code, preamp at 20 dB --------------------------------------
-* The PGA gain is OUTN against PGAIN, so each PGA sees its real source and loads.
+* ---- chain at 20 dB and gain pins -------------------------------------------
+* The PGA gain is OUTN against PGAIN, so the PGA sees its real source and loads.
 Vhigh   high    0       {vdd}
 Vsrc    src     0       dc 0 ac 1
-Xcode0   src high 0     0     0     board
-Xcode1   src high high  0     0     board
-Xcode2   src high 0     high  0     board
-Xcode3   src high high  high  0     board
-Xcode4   src high 0     0     high  board
-Xcode5   src high high  0     high  board
-Xcode6   src high 0     high  high  board
-Xcode7   src high high  high  high  board
+Vg0     g0      0       0
+Vg1     g1      0       0
+Vg2     g2      0       0
+Xboard  src high g0 g1 g2  board
 
+* The raw file holds one plot a code, rising.
 .control
 set filetype=ascii
-save v(xcode0.pgain) v(xcode0.outn)
-save v(xcode1.pgain) v(xcode1.outn)
-save v(xcode2.pgain) v(xcode2.outn)
-save v(xcode3.pgain) v(xcode3.outn)
-save v(xcode4.pgain) v(xcode4.outn)
-save v(xcode5.pgain) v(xcode5.outn)
-save v(xcode6.pgain) v(xcode6.outn)
-save v(xcode7.pgain) v(xcode7.outn)
-ac lin 1 1k 1k
-write pga_gain.raw all
+set appendwrite
+save v(xboard.pgain) v(xboard.outn)
+let level = @vhigh[dc]
+foreach g2 0 1
+  foreach g1 0 1
+    foreach g0 0 1
+      let pin = $g2 * level
+      alter vg2 dc = $&pin
+      let pin = $g1 * level
+      alter vg1 dc = $&pin
+      let pin = $g0 * level
+      alter vg0 dc = $&pin
+      ac lin 1 1k 1k
+      write pga_gain.raw v(xboard.pgain) v(xboard.outn)
+      setplot const
+    end
+  end
+end
 rusage totaltime
 .endc
 .end

@@ -119,31 +119,37 @@ def _supply():
 DIFFERENTIAL_DB = 20 * math.log10(2.0)
 
 
+def _ac_plots(path, count):
+    plots = [plot for plot in read_raw(path) if plot.name.lower().startswith("ac")]
+    if len(plots) != count:
+        raise BenchError(f"{path}: {len(plots)} AC plots, {count} expected")
+    return plots
+
+
 def gains(folder):
-    plot = _plot(folder / "gains.raw", "ac")
-    source = np.abs(_vector(plot, "v(src)"))[0]
+    plots = _ac_plots(folder / "gains.raw", 16)
     errors = []
     note("setting        gain dB   nominal dB   error dB")
-    for name, preamp_db in (("low", 10.0), ("high", 20.0)):
-        for code in range(8):
-            outp = _vector(plot, f"v(x{name}{code}.outp)")[0]
-            outn = _vector(plot, f"v(x{name}{code}.outn)")[0]
-            gain_db = 20 * math.log10(abs(outp - outn) / source)
-            nominal = preamp_db + 3 * code + DIFFERENTIAL_DB
-            errors.append(abs(gain_db - nominal))
-            note(f"{preamp_db:4.0f} + {3 * code:2d} dB   {gain_db:8.3f}   {nominal:10.3f}   "
-                 f"{gain_db - nominal:+8.3f}")
+    for index, plot in enumerate(plots):
+        preamp_db, code = (10.0, 20.0)[index // 8], index % 8
+        source = _vector(plot, "v(src)")[0]
+        output = _vector(plot, "v(xboard.outp)")[0] - _vector(plot, "v(xboard.outn)")[0]
+        gain_db = 20 * math.log10(abs(output / source))
+        nominal = preamp_db + 3 * code + DIFFERENTIAL_DB
+        errors.append(abs(gain_db - nominal))
+        note(f"{preamp_db:4.0f} + {3 * code:2d} dB   {gain_db:8.3f}   {nominal:10.3f}   "
+             f"{gain_db - nominal:+8.3f}")
     for error in errors:
         figure("gain_error_db", error)
 
 
 def pga_gain(folder):
-    plot = _plot(folder / "pga_gain.raw", "ac")
+    plots = _ac_plots(folder / "pga_gain.raw", 8)
     note("code   gain dB   error dB")
     errors = []
-    for code in range(8):
-        pgain = _vector(plot, f"v(xcode{code}.pgain)")[0]
-        outn = _vector(plot, f"v(xcode{code}.outn)")[0]
+    for code, plot in enumerate(plots):
+        pgain = _vector(plot, "v(xboard.pgain)")[0]
+        outn = _vector(plot, "v(xboard.outn)")[0]
         gain_db = 20 * math.log10(abs(outn / pgain))
         errors.append(abs(gain_db - 3 * code))
         note(f"{code:4d}   {gain_db:7.3f}   {gain_db - 3 * code:+8.4f}")

@@ -1,0 +1,9 @@
+*-------------------------------------------------------------------------------
+* outinv.spice         unity inverting stage for the OUTP output
+*-------------------------------------------------------------------------------
+.subckt outinv VDD VSS IB IN VCM OUT
+
+Xota   VDD VSS IB VCM INN OUT                            out_ota
+Xfb    IN OUT INN VSS                                    out_fb
+
+.ends outinv
