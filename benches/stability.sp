@@ -3,13 +3,11 @@ coamic loop gain and phase margin of every loop
 * stability.sp          loop-break probes in each stage and vcm_buf
 *-------------------------------------------------------------------------------
 * Each loop is opened between an op-amp output (x) and its feedback and load (y)
-* by a probe pair. A voltage run (av) and a current run (ai) of the same loop sit
-* in two copies of the chain, so one .ac holds every loop.
+* by a probe pair, a voltage source Vp and a current source Ip. The chain is
+* built from the leaf cells with every board part and load in place.
 
-* ---- chain from leaf cells with probes --------------------------------------
-.subckt probed PRE20 G0 G1 G2 params: ap=0 ip=0 ag=0 ig=0 ao=0 io=0 av=0 iv=0
-
-* supply and board parts
+* ---- supply and board parts ---------------------------------------------------
+Vhigh   high    0       {vdd}
 Vdd     vdd     0       {vdd}
 Iref    vdd     iref    10u
 Rsrc    0       srcr    200
@@ -17,87 +15,105 @@ Cin     srcr    in      4.7u
 Cret    ret     0       47u
 Cpga    pre_y   pgain   10u
 Cvcm    vcmf    0       1u
-Rpre20  PRE20   pre20   1k
-Rg0     G0      g0      1k
-Rg1     G1      g1      1k
-Rg2     G2      g2      1k
 
-* references
+* ---- gain pins ----------------------------------------------------------------
+Vpre20  pre20s  0       0
+Vg0     g0s     0       0
+Vg1     g1s     0       0
+Vg2     g2s     0       0
+Rpre20  pre20s  pre20   1k
+Rg0     g0s     g0      1k
+Rg1     g1s     g1      1k
+Rg2     g2s     g2      1k
+
+* ---- references ---------------------------------------------------------------
 Xbias   vdd 0 iref ib_pre ib_pga ib_out ib_vcm ib_zc  bias
 Xvcm    vdd 0 ib_vcm vcmf vcm_y vcm_x                vcm_buf
-Vpv     vcm_y   vcm_x   dc 0 ac {av}
-Ipv     0       vcm_x   dc 0 ac {iv}
+Vpv     vcm_y   vcm_x   dc 0 ac 0
+Ipv     0       vcm_x   dc 0 ac 0
 
-* preamp
+* ---- preamp -------------------------------------------------------------------
 Xpota   vdd 0 ib_pre in pre_inn pre_x                pre_ota
-Vpp     pre_y   pre_x   dc 0 ac {ap}
-Ipp     0       pre_x   dc 0 ac {ip}
+Vpp     pre_y   pre_x   dc 0 ac 0
+Ipp     0       pre_x   dc 0 ac 0
 Xpfb    vdd 0 pre_y ret pre_inn pre20 in vcm_y       pre_fb
 
-* PGA, its output y is OUTN
+* ---- PGA, its y side is OUTN ----------------------------------------------------
 Xgota   vdd 0 ib_pga vcm_y pga_inn pga_x             pga_ota
-Vpg     pga_y   pga_x   dc 0 ac {ag}
-Ipg     0       pga_x   dc 0 ac {ig}
+Vpg     pga_y   pga_x   dc 0 ac 0
+Ipg     0       pga_x   dc 0 ac 0
 Xgfb    vdd 0 pgain pga_y pga_inn s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7  pga_fb
 Xdec    vdd 0 g0 g1 g2 s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7             pga_dec
 
-* unity stage, its output y is OUTP
+* ---- unity stage, its y side is OUTP ----------------------------------------------
 Xoota   vdd 0 ib_out vcm_y out_inn out_x             out_ota
-Vpo     out_y   out_x   dc 0 ac {ao}
-Ipo     0       out_x   dc 0 ac {io}
+Vpo     out_y   out_x   dc 0 ac 0
+Ipo     0       out_x   dc 0 ac 0
 Xofb    pga_y out_y out_inn 0                        out_fb
 
-* ADC load
+* ---- ADC load -----------------------------------------------------------------
 Radc    out_y   pga_y   40k
 Cadcp   out_y   0       10p
 Cadcn   pga_y   0       10p
 
-.ends probed
-
-* ---- loops ------------------------------------------------------------------
-* Names: stage, setting, v or i run. The preamp at 10 dB runs with PGA code 0.
-Vhigh   high    0       {vdd}
-Xpre10v  0    0    0    0     probed ap=1
-Xpre10i  0    0    0    0     probed ip=1
-Xpre20v  high high high high  probed ap=1
-Xpre20i  high high high high  probed ip=1
-Xpga0v   high 0    0    0     probed ag=1
-Xpga0i   high 0    0    0     probed ig=1
-Xpga1v   high high 0    0     probed ag=1
-Xpga1i   high high 0    0     probed ig=1
-Xpga2v   high 0    high 0     probed ag=1
-Xpga2i   high 0    high 0     probed ig=1
-Xpga3v   high high high 0     probed ag=1
-Xpga3i   high high high 0     probed ig=1
-Xpga4v   high 0    0    high  probed ag=1
-Xpga4i   high 0    0    high  probed ig=1
-Xpga5v   high high 0    high  probed ag=1
-Xpga5i   high high 0    high  probed ig=1
-Xpga6v   high 0    high high  probed ag=1
-Xpga6i   high 0    high high  probed ig=1
-Xpga7v   high high high high  probed ag=1
-Xpga7i   high high high high  probed ig=1
-Xoutv    high high high high  probed ao=1
-Xouti    high high high high  probed io=1
-Xvcmv    high high high high  probed av=1
-Xvcmi    high high high high  probed iv=1
-
+* ---- loops --------------------------------------------------------------------
+* Loop k runs at PRE20 pre[k] and PGA code code[k]: the preamp at 10 dB and 20 dB,
+* the PGA at codes 0 to 7, then the unity stage and vcm_buf. Each loop gives two
+* plots in the raw file, the voltage run and then the current run.
 .control
 set filetype=ascii
-save v(xpre10v.pre_x) v(xpre10v.pre_y) v(xpre10v.pre_inn) i(v.xpre10i.vpp)
-save v(xpre20v.pre_x) v(xpre20v.pre_y) v(xpre20v.pre_inn) i(v.xpre20i.vpp)
-save v(xpga0v.pga_x) v(xpga0v.pga_y) v(xpga0v.pga_inn) i(v.xpga0i.vpg)
-save v(xpga1v.pga_x) v(xpga1v.pga_y) v(xpga1v.pga_inn) i(v.xpga1i.vpg)
-save v(xpga2v.pga_x) v(xpga2v.pga_y) v(xpga2v.pga_inn) i(v.xpga2i.vpg)
-save v(xpga3v.pga_x) v(xpga3v.pga_y) v(xpga3v.pga_inn) i(v.xpga3i.vpg)
-save v(xpga4v.pga_x) v(xpga4v.pga_y) v(xpga4v.pga_inn) i(v.xpga4i.vpg)
-save v(xpga5v.pga_x) v(xpga5v.pga_y) v(xpga5v.pga_inn) i(v.xpga5i.vpg)
-save v(xpga6v.pga_x) v(xpga6v.pga_y) v(xpga6v.pga_inn) i(v.xpga6i.vpg)
-save v(xpga7v.pga_x) v(xpga7v.pga_y) v(xpga7v.pga_inn) i(v.xpga7i.vpg)
-save v(xoutv.out_x) v(xoutv.out_y) v(xoutv.out_inn) i(v.xouti.vpo)
-save v(xvcmv.vcm_x) v(xvcmv.vcm_y) i(v.xvcmi.vpv)
-ac dec 20 10 1g
-write stability.raw all
+set appendwrite
+save v(pre_x) v(pre_y) v(pre_inn) i(vpp) v(pga_x) v(pga_y) v(pga_inn) i(vpg)
+save v(out_x) v(out_y) v(out_inn) i(vpo) v(vcm_x) v(vcm_y) i(vpv)
+let level = @vhigh[dc]
+let pre   = vector(12) * 0 + 1
+let pre[0] = 0
+let code  = vector(12) - 2
+let code[0] = 0
+let code[1] = 7
+let code[10] = 7
+let code[11] = 7
+let k = 0
+while k lt 12
+  let pin = pre[k] * level
+  alter vpre20 dc = $&pin
+  let high2 = floor(code[k] / 4)
+  let high1 = floor((code[k] - 4 * high2) / 2)
+  let high0 = code[k] - 4 * high2 - 2 * high1
+  let pin = high2 * level
+  alter vg2 dc = $&pin
+  let pin = high1 * level
+  alter vg1 dc = $&pin
+  let pin = high0 * level
+  alter vg0 dc = $&pin
+  let on_pre = k lt 2
+  let on_pga = (k gt 1) and (k lt 10)
+  let on_out = k eq 10
+  let on_vcm = k eq 11
+  foreach voltage_run 1 0
+    let on_v = $voltage_run
+    let value = on_pre * on_v
+    alter vpp acmag = $&value
+    let value = on_pre * (1 - on_v)
+    alter ipp acmag = $&value
+    let value = on_pga * on_v
+    alter vpg acmag = $&value
+    let value = on_pga * (1 - on_v)
+    alter ipg acmag = $&value
+    let value = on_out * on_v
+    alter vpo acmag = $&value
+    let value = on_out * (1 - on_v)
+    alter ipo acmag = $&value
+    let value = on_vcm * on_v
+    alter vpv acmag = $&value
+    let value = on_vcm * (1 - on_v)
+    alter ipv acmag = $&value
+    ac dec 20 10 1g
+    write stability.raw
+    setplot const
+  end
+  let k = k + 1
+end
 rusage totaltime
 .endc
 .end

@@ -280,20 +280,23 @@ def input_pole(freq, feedback):
     return None
 
 
+PROBES = {"pre": "vpp", "pga": "vpg", "out": "vpo", "vcm": "vpv"}
+
+
 def stability(folder):
-    plot = _plot(folder / "stability.raw", "ac")
-    freq = np.real(_vector(plot, "frequency"))
+    plots = _ac_plots(folder / "stability.raw", 2 * len(LOOPS))
     gains_20k, phases = [], []
-    for loop, stage in LOOPS:
-        x_v = _vector(plot, f"v(x{loop}v.{stage}_x)")
-        y_v = _vector(plot, f"v(x{loop}v.{stage}_y)")
-        probe = {"pre": "vpp", "pga": "vpg", "out": "vpo", "vcm": "vpv"}[stage]
-        probe_i = _vector(plot, f"i(v.x{loop}i.{probe})")
+    for index, (loop, stage) in enumerate(LOOPS):
+        voltage_run, current_run = plots[2 * index], plots[2 * index + 1]
+        freq = np.real(_vector(voltage_run, "frequency"))
+        x_v = _vector(voltage_run, f"v({stage}_x)")
+        y_v = _vector(voltage_run, f"v({stage}_y)")
+        probe_i = _vector(current_run, f"i({PROBES[stage]})")
         gain_20k, margin, crossing = margins(freq, loop_gain(freq, x_v, y_v, probe_i))
         text = (f"{loop:6s} loop gain at 20 kHz {gain_20k:6.1f} dB, phase margin {margin:5.1f} deg "
                 f"at {crossing / 1e6:.3f} MHz")
         if stage != "vcm":
-            pole = input_pole(freq, _vector(plot, f"v(x{loop}v.{stage}_inn)") / y_v)
+            pole = input_pole(freq, _vector(voltage_run, f"v({stage}_inn)") / y_v)
             text += (", inverting input pole "
                      + (f"{pole / 1e6:.2f} MHz" if pole else f"above {freq[-1] / 1e6:.0f} MHz"))
             gains_20k.append(gain_20k)
