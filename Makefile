@@ -34,10 +34,13 @@ pytest:
 
 signoff:
 	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
 	  echo "---- signoff run $$config"; \
 	  signoff run $$config; status=$$?; \
-	  grep -H "Total elapsed time" build/signoff/*/spec/*/*/run.log | \
-	    sed -e 's|^build/signoff/||' -e 's|/run.log:Total elapsed time (seconds) =| |' -e 's|$$| s|'; \
+	  echo "---- analysis CPU time of each run (bench/corner)"; \
+	  grep -H "Total analysis time" build/signoff/$$name/spec/*/*/run.log | \
+	    sed -e "s|^build/signoff/$$name/spec/||" \
+	        -e 's|/run.log:Total analysis time (seconds) =| |' -e 's|$$| s|'; \
 	  [ $$status -eq 0 ] || exit $$status; \
 	done
 

@@ -28,6 +28,6 @@ set filetype=ascii
 save v(xboard.outp) v(xboard.outn) v(xboard.ret) v(xboard.preout) v(xboard.xdut.vcm)
 tran 1u 3m 0 1u
 write chain.raw all
-rusage totaltime
+rusage time
 .endc
 .end

@@ -44,6 +44,6 @@ foreach p 0 1
     end
   end
 end
-rusage totaltime
+rusage time
 .endc
 .end

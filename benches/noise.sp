@@ -18,6 +18,6 @@ Xboard  src high high high high  board
 set filetype=ascii
 noise v(xboard.outp,xboard.outn) vsrc dec 40 20 25k 1
 write noise.raw noise1.all noise2.all
-rusage totaltime
+rusage time
 .endc
 .end

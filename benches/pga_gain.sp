@@ -38,6 +38,6 @@ foreach g2 0 1
     end
   end
 end
-rusage totaltime
+rusage time
 .endc
 .end

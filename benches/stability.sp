@@ -114,6 +114,6 @@ while k lt 12
   end
   let k = k + 1
 end
-rusage totaltime
+rusage time
 .endc
 .end

@@ -21,6 +21,6 @@ set filetype=ascii
 save v(xboard.outp) v(xboard.outn) v(xboard.ret) v(xboard.preout) v(xboard.xdut.vcm) i(v.xboard.vdd)
 tran 0.1u 50u 0 0.1u
 write supply.raw all
-rusage totaltime
+rusage time
 .endc
 .end

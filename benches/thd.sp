@@ -22,6 +22,6 @@ set filetype=ascii
 save v(xboard.outp) v(xboard.outn) v(xboard.ret) v(xboard.preout) v(xboard.xdut.vcm)
 tran 1u 5m 0 1u
 write thd.raw all
-rusage totaltime
+rusage time
 .endc
 .end

@@ -8,7 +8,7 @@ XMB    IB    IB    VDD   VDD   sg13_lv_pmos  w=16u   l=2u   ng=2    ; 10 uA diod
 XMT    TAIL  IB    VDD   VDD   sg13_lv_pmos  w=8u    l=2u   ng=1    ; 5 uA keeps gm1 and Cc small
 
 * ---- input pair -------------------------------------------------------------
-XM1    X     INP   TAIL  TAIL  sg13_lv_pmos  w=60u   l=4u   ng=12   ; 240 um2, 6.5e-11 V2 own noise at tt
+XM1    X     INP   TAIL  TAIL  sg13_lv_pmos  w=60u   l=4u   ng=12   ; 240 um2, 6.5e-11 V2 own noise at tt (allocation: 7.1e-11)
 XM2    D2    INN   TAIL  TAIL  sg13_lv_pmos  w=60u   l=4u   ng=12   ; gm/ID 21
 
 * ---- mirror load ------------------------------------------------------------

@@ -18,11 +18,14 @@ XMT   tail  IB    VDD   VDD  sg13_lv_pmos  w=1080u   l=2u     ng=36    $ 180 uA,
 
 * ---- input pair -----------------------------------------------------------------
 * Bulk on the common source in the pair's own n-well.
-XM1   d1    INP   tail  tail sg13_lv_pmos  w=15000u  l=2.5u   ng=750   $ allocation: 37067 um2, here 37500 um2, gm/ID 30
-XM2   d2    INN   tail  tail sg13_lv_pmos  w=15000u  l=2.5u   ng=750   $ allocation: 125 uA, here 90 uA (see note below)
+XM1   d1    INP   tail  tail sg13_lv_pmos  w=15000u  l=2.5u   ng=750   $ allocation: 46475 um2, here 37500 um2
+XM2   d2    INN   tail  tail sg13_lv_pmos  w=15000u  l=2.5u   ng=750   $ allocation: 125 uA, here 90 uA at gm/ID 30
 * The allocation's 125 uA a device does not fit beside the 144 uA follower in
-* 400 uA. At 90 uA the wide device reaches gm/ID 30 instead of 24, so the own
-* noise is 6.26e-13 V2 at tt against 6.25e-13 V2 allocated.
+* 400 uA. At 90 uA the wide device reaches gm/ID 30 instead of 24, so the
+* thermal part stays near the allocated 3.9e-13 V2 (3.6e-13 V2 in the noise
+* bench at tt). The area is 20 % short, so flicker is 2.6e-13 V2 against
+* 1.9e-13 V2. pga_ota and out_ota are quieter than their shares, and the chain
+* meets the -118.5 dBV target at tt.
 
 * ---- mirror load ----------------------------------------------------------------
 XM3   d2    d2    VSS   VSS  sg13_lv_nmos  w=135u    l=24u    ng=9     $ gm/ID 6.4, 3240 um2, 17 % of own noise

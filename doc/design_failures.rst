@@ -1,0 +1,129 @@
+=======================
+coamic design failures
+=======================
+
+Each note gives a failure met while the first cut was designed, its cause and its fix. The
+figures come from block or whole-chain schematic runs at the corner named.
+
+1. Preamp
+=========
+
+1.1 Plain two-stage Miller op-amp
+---------------------------------
+The 2 kOhm signal load (5 kOhm string in parallel with the 3.3 kOhm PGA input at code 7) pulled
+the second-stage gain of a plain two-stage pre_ota down to about 1.8. Open-loop gain was 52 dB
+and the 20 dB setting came out 0.22 dB low at tt. An NMOS source follower now buffers the
+second stage, which raises the open-loop gain to 75.5 dB. The Miller capacitor was resized for
+the follower's gain of 0.75.
+
+1.2 Tail headroom at ss_cold
+----------------------------
+The first PMOS mirror unit had 0.27 V of saturation voltage, so pre_ota's tail had no margin at
+1.08 V and -20 C with VCM at 0.405 V. Wider 30 um unit fingers bring it to 0.12 V.
+
+1.3 Load gate voltage at ss_hot
+-------------------------------
+Short NMOS mirror loads reached a gate voltage of 0.585 V at ss_hot and put the input device in
+triode (96 mV across it), so the gain came out 0.45 dB high. Loads of 135/24 um sit at 0.49 V
+with the same noise.
+
+1.4 Input-pair shape
+--------------------
+A 30000/1.25 um input device put 7.5 pF of gate-drain capacitance on the first-stage output,
+which lowered the second pole and the pole of the nulling resistor. A 15000/2.5 um device of
+the same area fixes it.
+
+1.5 Fixed nulling resistor at ff_hot
+------------------------------------
+1/gm of the second stage rises at high temperature, so with 2.9 kOhm of nulling resistance the
+phase margin at ff_hot was 61.5 degrees. 4.44 kOhm places a left-half-plane zero near 0.8 MHz
+and gives 69.6 degrees.
+
+1.6 Follower sink ratio
+-----------------------
+A 2 um NMOS diode finger against 4 um output fingers gave a 31:1 mirror ratio where 28:1 was
+drawn, because of the narrow-width effect. Equal finger widths fix it.
+
+1.7 Follower upper swing at ss_cold
+-----------------------------------
+A follower of 0.5 um length clipped the top of the swing at ss_cold (THD 0.39 %). A 2 um device,
+whose threshold is about 60 mV lower, together with the wider PMOS unit brings THD to 0.023 %.
+
+2. PGA and unity stage
+======================
+
+2.1 Narrow mirror loads
+-----------------------
+2/12 um NMOS loads in pga_ota needed 0.8 V of gate voltage, which pushed the INN input device
+into triode. Loads with a width-to-length ratio of 1 or more fix it.
+
+2.2 Capacitance on the inverting input
+--------------------------------------
+A wide, short pair (1280/0.5 um) put 2.6 pF on INN, because the drain overlap is multiplied by
+the gain to the mirror node (about 2.75). A 320/1 um pair with width-to-length 4 loads brings
+that gain to about 1 and INN to 0.80 pF, inside the 1 pF bound.
+
+2.3 Strong-inversion mirror loads
+---------------------------------
+At 85 C the output device's gate voltage fell to 0.29 V while the mirror's saturation voltage
+rose to 0.35 V. At ff_hot the mirror went into triode, open-loop gain fell to 50 dB and THD to
+-59 dB. Width-to-length 4 loads leave 50 mV of margin.
+
+2.4 THD of the PGA output stage
+-------------------------------
+The whole chain gives -76.45 dB THD at tt (thd bench), over the -80 dB limit. OUTN carries HD2
+at -75.7 dBc, while the unity stage adds only about -90 dBc of its own. The kit's lv NMOS has an
+Early voltage of only about 2.3 V at the output node, nearly independent of length, so the
+class-A output device carries about 45 uA of signal current on 293 uA, not the 6 % the plan
+assumed. The loop gain at 2 kHz is held by the 63 dB to 65 dB open-loop gain, not by the
+gain-bandwidth product. Two attempts did not fix it: a higher GBW and bias current left HD2
+where it was, and a floating class-AB output with the second gate driven from one node only
+gave -66 dB. The row stays in the pending list with its figure.
+
+2.5 THD measurement
+-------------------
+A plain Fourier projection of a PGA transient read -90 dB of HD2 that did not scale with the
+amplitude, because the start-up drift of the 10 uF coupling capacitor leaked into it. The
+harmonic fit in coamic/measure.py fits an offset and a drift together with the harmonics over
+whole periods.
+
+3. References
+=============
+
+3.1 Bias mirror in triode
+-------------------------
+The first mirror device of the bias tree was in strong inversion and in triode, so an output
+sank only 6.8 uA at 0.3 V. A wider mirror device (gm/ID 7) under a wide cascode holds
+9.86 uA to 10.19 uA from 0.3 V to vdd at every corner.
+
+3.2 vcm_buf phase margin
+------------------------
+The mirror and tail poles of vcm_buf were too close, and the phase margin was 57.8 degrees at
+7.6 MHz. A 7.4 pF MIM capacitor on VCM brings it to 66.8 degrees at tt.
+
+3.3 vcm_buf noise at ss_hot
+---------------------------
+With 1200 um2 input devices the VCM noise was 1.36e-11 V2 at ss_hot, over its 1.3e-11 V2
+budget. 1800 um2 devices give at most 1.02e-11 V2.
+
+3.4 Finger width in vcm_buf
+---------------------------
+The kit's PSP model gives a current density that depends on finger width (PMOS 27 % lower at
+25 um fingers than at 10 um). 20 um to 25 um fingers moved the bias, and unequal finger counts
+in the load mirror added 4 mV of offset. Every finger is now 10 um or less, and matched.
+
+4. Allocation and benches
+=========================
+
+4.1 Area weight of pga_ota
+--------------------------
+Raising pga_ota's area weight step by step diverged, because no weight can meet the 1 pF bound
+on its inverting input. The allocation now holds pga_ota's flicker at what its largest allowed
+area gives and shares the rest in closed form. It then takes 42 % of the op-amp budget, and
+pre_ota needs 46500 um2 per input device.
+
+4.2 Operating point of many chains in one matrix
+------------------------------------------------
+The first gains and stability benches held 16 and 24 copies of the chain in one netlist. Their
+common operating point needed gmin stepping and took 3.5 minutes at tt. One chain stepped
+through its settings with alter gives the same figures in 17 s and 25 s.

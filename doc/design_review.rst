@@ -1,0 +1,116 @@
+=============================
+coamic design review findings
+=============================
+
+1. Findings of the plan
+=======================
+
+The plan was reviewed against the specification before design work began. The table below
+holds each finding with its failing case, its severity, the fix taken into the plan and the
+test or run that covers it now. Open findings name the later work that will cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - Gains built from whole resistor units round badly (a 120-unit PGA string puts 18 dB
+       0.31 dB high), so the step and gain rows fail before mismatch.
+     - PGA string of 404 units with taps at 202 167 135 106 81 61 45 33, preamp string of
+       60 units with taps at 6 and 19. The 0.2 dB step budget is 0.05 dB rounding, 0.08 dB
+       loop gain, 0.05 dB mismatch and 0.02 dB reserve.
+     - ``tests/test_budget.py`` (every tap within 0.05 dB of nominal), the pga_gain bench
+       printing each code's error, the gains bench at tt with PRE20 low and high.
+   * - R2
+     - high
+     - The pseudo-differential output keeps the PGA's second harmonic, so a lightly biased
+       class-A output stage puts THD at -74 dB to -84 dB.
+     - THD budget of -90 dB at tt and -86 dB at every corner, each output stage biased at 15
+       times its peak load current, out_fb of 2 x 100 kOhm.
+     - The thd bench at every corner, printing HD2 and HD3 apart, and its mismatch samples.
+       Each op-amp cell states its output-stage current against its peak load.
+   * - R3
+     - high
+     - A failed operating point starts a transient with empty board capacitors, and the
+       preamp then needs about 0.5 s to settle, so a short THD run measures a clipped chain.
+     - Every transient bench checks the DC it starts from and fails if RET, PREOUT, VCM, OUTN
+       or OUTP is more than 5 mV off.
+     - The DC check of the thd, supply and chain benches, at every corner.
+   * - R4
+     - high
+     - The chain bench with the gain-control logic acting cannot be built without a clock,
+       a reset, a comparator cell and its bias.
+     - CLK and RST_N pins, a zc_cmp leaf cell fed from IB_ZC, 20 uA in the budget.
+     - Open. The bias tree already has IB_ZC. zc_cmp, the logic and the chain bench with the
+       routed logic come with the logic and stand in the pending list.
+   * - R5
+     - medium
+     - Noise-sized pga_ota inputs put about 2 pF on its inverting input behind 15 kOhm at
+       0 dB, which costs about 20 degrees of phase margin.
+     - PGA string of 40 kOhm, at most 1 pF on pga_ota's inverting input, small tap switches,
+       a nulling resistor in every op-amp, a larger area weight for pga_ota.
+     - The stability bench at PGA code 0 and preamp 10 dB at every corner, printing the pole
+       at each inverting input.
+   * - R6
+     - medium
+     - Weak-inversion thermal noise grows as T squared at a fixed reference current, so the
+       noise row fails at 85 C with rppd high.
+     - The ss_hot corner, a typical target of -118.5 dBV with 0.5 dB margin at ss_hot.
+     - The noise bench at ss_hot, printing pre_ota's thermal and flicker parts apart, and the
+       allocation evaluated at tt and ss_hot (``make allocation``).
+   * - R7
+     - medium
+     - At 85 C with the MIM capacitors high and IREF 10 % low, a 3.5 MHz PGA has 19.8 dB of
+       loop gain at 20 kHz. Phase margin is worst at -20 C with MIM low.
+     - PGA GBW of 5 MHz, stability at ss_hot in CI, the phase-margin crossing outside CI.
+     - Partly open. The stability bench runs at ss_hot in CI. The crossings target (MIM bcs
+       at ss and -20 C, IREF 10 % high and low) comes with the corner work.
+   * - R8
+     - medium
+     - Clocked logic in a 12 ms THD transient would take hours a run.
+     - The logic acts only in the chain bench (one change, 3 ms at most). Every bench has a
+       minutes limit from a measured run.
+     - The ``minutes`` key of each bench in the sign-off configuration, and the elapsed time
+       of every bench run that ``make test`` prints after the sign-off run.
+   * - R9
+     - low
+     - An R_BIAS near the 10 Hz corner loses 0.5 dB through the 200 Ohm source and lets VCM
+       noise into IN.
+     - R_BIAS of 100 kOhm.
+     - The gains and noise benches, both driven from the 200 Ohm source.
+
+2. Findings of the second review
+================================
+
+A second reading of the plan found two cases in the gain control. Both hold for the plan
+and are kept as rules of the parts that are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - At 20 dB + 21 dB with a tone 20 dB below full scale, PGAIN carries 1.78 mV peak, so a
+       comparator with 3 mV of offset on PGAIN never toggles and a gain change lands at any
+       phase after the time-out.
+     - zc_cmp compares OUTN with VCM, which crosses at the same instant with up to 11 times
+       the signal.
+     - Not built. The rule stands in the zc_cmp row of the pending list. The chain bench will
+       repeat its gain change at -20 dBFS with 3 mV of offset inserted.
+   * - S2
+     - With PRE20 wired straight to the preamp, a change from 10 dB + 21 dB to 20 dB + 12 dB
+       switches the preamp at once while the PGA waits for a crossing, so the chain clips at
+       41 dB for up to 20 ms, and reset cannot force the lowest gain.
+     - The gain control registers PRE20 and updates it on the same clock edge as the PGA code.
+     - The chain bench now changes PRE20 and G together (10 dB + 21 dB to 20 dB + 12 dB on one
+       edge). The registered PRE20 output is a rule of the logic row of the pending list.
