@@ -6,7 +6,7 @@ CONFIG  := signoff/coamic.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := noise thd stability pga_gain supply gains chain
 
-.PHONY: all tables allocation tt results test pytest signoff clean
+.PHONY: all tables allocation tt results plots test pytest signoff clean
 
 # ---- main job ---------------------------------------------------------------
 all: results
@@ -17,14 +17,23 @@ tables:
 allocation: tables
 	$(PYTHON) -m coamic.allocate
 
+# A bench whose row is missed does not stop the others, so the table is whole.
 tt: allocation
+	@mkdir -p build; : > build/tt_missed
 	@for bench in $(BENCHES); do \
 	  echo "---- $$bench at tt"; \
-	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
+	  signoff sim $(CONFIG) $$bench --corner tt || echo $$bench >> build/tt_missed; \
 	done
 
 results: tt
 	$(PYTHON) -m coamic.results $(BENCHES)
+	@if [ -s build/tt_missed ]; then \
+	  echo "rows missed or not measured in: $$(tr '\n' ' ' < build/tt_missed)"; exit 1; \
+	fi
+
+# Datasheet curves from the runs of tt; needs matplotlib (3.10.0).
+plots:
+	$(PYTHON) -m coamic.plots
 
 # ---- tests ------------------------------------------------------------------
 test: pytest signoff

@@ -1,0 +1,98 @@
+# coamic
+
+coamic is a single-channel microphone preamplifier and programmable-gain chain for the audio ADC
+of a portable single-cell chip, on IHP SG13G2 with sg13_lv devices. It runs from 1.08 V to 1.32 V
+and from -20 C to 85 C, and drives the ADC differentially at 0.8 Vpp. Its main figure is the
+input-referred noise at the highest gain (20 dB + 21 dB). The noise budget is shared across the
+three op-amps in closed form from the kit's own device sweeps, after the resistor and VCM noise
+have been taken off.
+
+## 1. Block diagram
+
+The signal passes a non-inverting preamp (10 dB or 20 dB), an inverting PGA (0 dB to 21 dB in
+3 dB steps) and an inverting unity stage. OUTP and OUTN form the differential output, so the
+chain gain is the preamp gain plus the PGA gain plus 6.02 dB.
+
+```
+            C_IN                 C_PGA
+  mic o--||--+-- IN      PREOUT --||-- PGAIN
+             |           |               |
+          R_BIAS      +--------+      +--------+  taps    +---------+
+           to VCM  -->|preamp  |----->| PGA    |<---------| pga_dec |<-- G[2:0]
+                      |pre_ota |      |pga_ota |          +---------+
+                      |pre_fb  |      |pga_fb  |--OUTN--> out_ota, out_fb --> OUTP
+                      +--------+      +--------+
+                        |  ^ PRE20      ^ VCM               ^ VCM
+                 RET --||-- C_RET
+  IREF -->[bias]--> one current per op-amp and vcm_buf
+  VDD -->[3/8 divider]-- VCMF --||-- C_VCM      VCMF -->[vcm_buf]--> VCM
+```
+
+## 2. Pins
+
+The IP has the pins below. The board parts are off chip, and the testbenches model them with the
+values given.
+
+| Pin | Direction | Function | Board part |
+|---|---|---|---|
+| VDD, VSS | supply | 1.08 V to 1.32 V | |
+| IREF | input | 10 uA reference current into the bias tree | |
+| IN | input | microphone input, biased to VCM through R_BIAS = 100 kOhm | C_IN = 4.7 uF from the 200 Ohm source |
+| RET | analog | bottom of the preamp string | C_RET = 47 uF to VSS |
+| PREOUT | output | preamp output | C_PGA = 10 uF to PGAIN |
+| PGAIN | input | PGA input | |
+| OUTN, OUTP | output | differential output at VCM, 0.4 Vpp on each | ADC: 40 kOhm between them, 10 pF from each to VSS |
+| VCMF | analog | filtered 3/8 divider | C_VCM = 1 uF to VSS |
+| PRE20 | logic | 0 gives 10 dB, 1 gives 20 dB | |
+| G0, G1, G2 | logic | PGA code, gain 3 dB times the code | |
+
+## 3. Cells
+
+Every leaf is a hand-written SPICE subcircuit in cells/, with the reason for each size beside
+the device and its estimated wire loads in a marked block. The levels preamp, pga, outinv and
+coamic only connect leaves.
+
+| Cell | Function | Current at tt |
+|---|---|---|
+| bias | self-cascode NMOS mirror tree, 10 uA to each block | 60 uA with IREF |
+| vcm_buf | 3/8 rppd divider and PMOS-input follower | 51 uA |
+| pre_ota | low-noise PMOS-input op-amp, two stages and an NMOS follower | 399 uA |
+| pre_fb | 60-unit rppd string, taps at 6 and 19 units, tap switches, R_BIAS | 0 |
+| pga_ota | PMOS-input two-stage Miller op-amp | 323 uA |
+| pga_fb | 404-unit rppd string, taps at 202 167 135 106 81 61 45 33 units, switches at INN | 0 |
+| pga_dec | 3-to-8 decoder of kit standard cells, S and SB from gates of equal depth | static 20 nA |
+| out_ota | PMOS-input two-stage Miller op-amp | 247 uA |
+| out_fb | two 100 kOhm rppd resistors | 0 |
+
+pga_fb.spice is written by cells/pga_fb.py, and a test holds the two equal.
+
+## 4. Noise budget
+
+At 20 dB + 21 dB the resistor noise of the strings and switches is taken off first, then the VCM
+path (1.3e-13 V2 at the input). The rest is shared among the three op-amps in closed form,
+P_i = P_T sqrt(K_i/G_i) / sum of sqrt(K_j/G_j), with G_i the power gain ahead of stage i. Thermal
+power is shared against drain current with K_T and flicker power against gate area with K_f,
+both fitted from the kit's own sg13_lv sweeps (the flicker exponent fits to 1.00). pga_ota's
+inverting input may carry at most 1 pF, so its flicker share is held at what that area allows and
+the rest goes to pre_ota. `make allocation` prints the table, and the cells cite it.
+
+## 5. Results
+
+RESULTS
+
+## 6. Use
+
+Two commands cover the work. The first builds the device tables from kit sweeps, runs the
+allocation and every bench at the typical corner, and prints the results table. The second is
+the test command that CI runs: the pytest suite, then `signoff run` on each configuration in
+signoff/, with the analysis CPU time of every bench run.
+
+```
+make          # tables, allocation, whole chain at tt, results table
+make test     # pytest, then signoff run on each configuration
+```
+
+The project needs `signoff`, the sign-off command, besides ngspice with the IHP SG13G2 kit under
+$PDK_ROOT and Python 3.11 with NumPy. The last line of `signoff run` is its verdict, and only
+SIGNOFF PASS is signed off. signoff/pending lists every row that is not met yet and every part that
+is not built, each with its reason, and CI prints it at the end.
