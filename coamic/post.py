@@ -59,6 +59,37 @@ def _device_parts(plot, prefix):
     return np.maximum(total - flicker, 0.0), flicker
 
 
+BLOCKS = {"xpre.xota": "pre_ota", "xpre.xfb": "pre_fb", "xpga.xota": "pga_ota",
+          "xpga.xfb": "pga_fb", "xpga.xdec": "pga_dec", "xout.xota": "out_ota",
+          "xout.xfb": "out_fb", "xvcm": "vcm_buf", "xbias": "bias"}
+
+
+def block_densities(plot, prefix):
+    """Output noise density (V2/Hz) of each leaf block under the chain's instance path.
+
+    A device's total is the vector whose name, followed by an underscore, starts other vectors
+    (its parts), so every device is counted once."""
+    labels = [label for label in plot.names if label.startswith(prefix)]
+    starts = set()
+    for label in labels:
+        head, sep, _ = label.rpartition("_")
+        while sep:
+            starts.add(head)
+            head, sep, _ = head.rpartition("_")
+    densities = {}
+    seen = set()
+    for label, column in zip(plot.names, plot.columns):
+        if label not in starts or label in seen or not label.startswith(prefix):
+            continue
+        seen.add(label)
+        path = label[len(prefix):]
+        block = next((name for key, name in BLOCKS.items() if path.startswith(key + ".")), None)
+        if block is None:
+            raise BenchError(f"noise vector {label} belongs to no known block")
+        densities[block] = densities.get(block, 0.0) + np.abs(np.asarray(column, dtype=float)) ** 2
+    return densities
+
+
 def noise(folder):
     plot = noise_spectrum(folder / "noise.raw")
     freq = np.asarray(plot["frequency"], dtype=float)
@@ -81,8 +112,9 @@ def noise(folder):
     band = lambda psd: measure.band_power(freq, np.sqrt(psd)) / refer
     figure("pre_ota_thermal_dbv", measure.dbv(band(thermal)), 2)
     figure("pre_ota_flicker_dbv", measure.dbv(band(flicker)), 2)
-    note(f"pre_ota share of the input-referred noise "
-         f"{100 * (band(thermal) + band(flicker)) / irn:.1f} %")
+    for block, density in sorted(block_densities(plot, "onoise_n.xboard.xdut.").items(),
+                                 key=lambda item: -band(item[1])):
+        note(f"{block:8s} {band(density):.3e} V2 at the input, {100 * band(density) / irn:5.1f} %")
 
 
 # ------------------------------------------------------------------------------

@@ -141,3 +141,23 @@ def test_missing_output_fails(tmp_path, monkeypatch, capsys):
     for bench in post.BENCHES:
         assert post.main(["post", bench]) == 1
     assert "error" in capsys.readouterr().err
+
+
+def test_block_densities_count_each_device_once():
+    base = "onoise_n.xboard.xdut."
+    names = [base + "xpre.xota.xm1.nsg13_lv_pmos", base + "xpre.xota.xm1.nsg13_lv_pmos_flicker",
+             base + "xpre.xota.xm1.nsg13_lv_pmos_idid", base + "xpga.xfb.xr1.nr1",
+             base + "xpga.xfb.xr1.nr1_body thermal noise"]
+    columns = [np.array([2.0]), np.array([1.5]), np.array([1.0]), np.array([3.0]), np.array([3.0])]
+    densities = post.block_densities(Plot("noise1", names, columns), base)
+    assert densities["pre_ota"][0] == pytest.approx(4.0)
+    assert densities["pga_fb"][0] == pytest.approx(9.0)
+    assert set(densities) == {"pre_ota", "pga_fb"}
+
+
+def test_block_densities_refuse_an_unknown_block():
+    base = "onoise_n.xboard.xdut."
+    names = [base + "xnew.xm1.nsg13_lv_pmos", base + "xnew.xm1.nsg13_lv_pmos_flicker"]
+    plot = Plot("noise1", names, [np.array([1.0]), np.array([1.0])])
+    with pytest.raises(post.BenchError):
+        post.block_densities(plot, base)
