@@ -71,14 +71,56 @@ rose to 0.35 V. At ff_hot the mirror went into triode, open-loop gain fell to 50
 
 2.4 THD of the PGA output stage
 -------------------------------
-The whole chain gives -76.45 dB THD at tt (thd bench), over the -80 dB limit. OUTN carries HD2
-at -75.7 dBc, while the unity stage adds only about -90 dBc of its own. The kit's lv NMOS has an
-Early voltage of only about 2.3 V at the output node, nearly independent of length, so the
-class-A output device carries about 45 uA of signal current on 293 uA, not the 6 % the plan
-assumed. The loop gain at 2 kHz is held by the 63 dB to 65 dB open-loop gain, not by the
-gain-bandwidth product. Two attempts did not fix it: a higher GBW and bias current left HD2
-where it was, and a floating class-AB output with the second gate driven from one node only
-gave -66 dB. The row stays in the pending list with its figure.
+With a plain class-A output stage (NMOS 320/2 um, PMOS source 464/2 um) the whole chain gave
+-76.45 dB THD at tt in the thd bench, over the -80 dB limit. OUTN carried HD2 at -75.7 dBc, while
+the unity stage added only about -90 dBc of its own. The loop gain at 2 kHz is held by the 61 dB
+to 65 dB open-loop gain of pga_ota, not by its gain-bandwidth product. The attempts below were
+run on the thd bench, schematic, with the rest of the chain unchanged.
+
+The table below lists each attempt with its result.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Change
+     - THD
+     - Finding
+   * - Higher GBW and bias current in pga_ota
+     - unchanged
+     - HD2 does not depend on the output stage's bias
+   * - Floating class-AB output, second gate driven from one node
+     - -66 dB at tt
+     - worse
+   * - The same short PMOS source in out_ota
+     - -82.5 dB at ss_hot
+     - worse than -83.3 dB, because out_ota's own small HD2 partly cancels the PGA's residue;
+       out_ota stays class A with a long source
+   * - NMOS cascode on the output device
+     - -73.7 dB at tt
+     - the lv NMOS needs about 0.15 V to saturate, so the lower device sits in triode; a working
+       cascode needs OUTN at 0.31 V or more, against 0.205 V at ss_cold
+   * - PMOS source gate AC-coupled to the NMOS gate (push-pull)
+     - -60 dB to -67 dB at tt
+     - the gate leakage of the PMOS (about 150 pA) across a 1 GOhm bias shifts its gate; with
+       ideal parts HD2 stayed at -76 dBc, so the output transconductance is not the source
+   * - Ideal quadratic current sink at the output (diagnosis only)
+     - -87.6 dB at tt
+     - the drain-voltage curvature of the NMOS output device sets HD2: its gds falls from about
+       150 uS to 118 uS between 0.3 V and 0.6 V at 290 uA
+   * - NMOS 640/4 um, PMOS source 114/0.375 um (kept)
+     - -86.8 dB at tt, -82.9 dB at ff_hot
+     - the short PMOS's own gds curvature, seen from the output with the opposite sign, cancels
+       most of the NMOS's; the longer NMOS wins back open-loop gain, and a 5.3 kOhm nulling
+       resistor (from 3.7 kOhm) recovers the phase margin lost to its 15 pF gate
+
+The kept cell meets the -80 dB limit at every corner (worst -82.91 dB at ff_hot, -83.3 dB at
+ss_hot) but misses the plan's -86 dB budget at the two hot corners. The cancellation tracks
+only roughly across corners, because the two curvatures come from different device types, and
+the best PMOS length moves from about 0.25 um at tt to about 0.4 um at ff_hot. The open-loop gain
+falls to 61 dB at ss_hot and ff_hot, and the PGA step error still holds with 0.1 dB to spare.
+More first-stage gain is the remaining lever, and a cascoded NMOS load does not fit under the
+output device's gate voltage at ff_hot.
 
 2.5 THD measurement
 -------------------
