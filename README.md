@@ -78,7 +78,46 @@ the rest goes to pre_ota. `make allocation` prints the table, and the cells cite
 
 ## 5. Results
 
-RESULTS
+The table below holds the worst figure of each row of the specification at each corner, from
+the sign-off run of the test command (`signoff run signoff/coamic.toml`). Every figure comes from
+the schematic netlists with estimated wire loads. None comes from an extracted layout or from a
+model. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and
+ff_hot (1.32 V, 85 C), with the passives at wcs in the slow corners and at bcs in the fast one.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
+|---|---|---|---|---|---|---|
+| Input-referred noise, 20 dB + 21 dB, unweighted | at most -116 dBV | -119.01 | -119.69 | -117.62 | -118.13 | noise |
+| THD at 1 kHz, 0.8 Vpp, maximum gain | at most -80 dB | -86.82 | -86.64 | -83.30 | -82.91 | thd |
+| THD over 5 mismatch samples | at most -80 dB | -86.50 | | | | thd |
+| Loop gain at 20 kHz, every stage and setting | at least 20 dB | 25.03 | 25.65 | 22.15 | 24.12 | stability |
+| Phase margin, every stage, setting and vcm_buf | at least 60 deg | 65.60 | 66.34 | 67.16 | 65.40 | stability |
+| PGA step error | at most 0.2 dB | 0.075 | 0.062 | 0.093 | 0.100 | pga_gain |
+| PGA step error over 30 mismatch samples | at most 0.2 dB | 0.097 | | | | pga_gain |
+| Supply current, IREF included | at most 1.3 mA | 1.040 | | | | supply |
+| Chain gain at all 16 settings | at most 0.3 dB | 0.150 | | | | gains |
+| Gain change during a 1 kHz tone | at most 0.5 dB | 0.150 | 0.129 | 0.169 | 0.188 | chain |
+| Input-referred noise, stretch | at most -122 dBV | -119.01 | -119.69 | -117.62 | -118.13 | noise |
+| A-weighted input-referred noise, stretch | at most -124 dBA | -121.63 | -122.32 | -120.23 | -120.73 | noise |
+
+The noise bench also splits the input-referred noise by block. At tt, pre_ota gives 6.2e-13 V2
+(3.6e-13 V2 thermal, 2.6e-13 V2 flicker), pga_ota 3.5e-13 V2, the preamp string and switch
+1.7e-13 V2, the VCM path 7.4e-14 V2 and the rest 3.3e-14 V2. The allocation predicts -118.54 dBV
+at tt and -117.38 dBV at ss_hot for the same chain.
+
+![Input-referred noise density at tt](doc/noise_tt.png)
+
+![Chain gain error at tt](doc/gains_tt.png)
+
+The two curves come from the typical run of `make` and are drawn by `make plots`
+(coamic/plots.py).
+
+Rows that are not met or not built yet stand in signoff/pending: the model's agreement with the
+transistors, the gain-control logic and its flow, zc_cmp, the drawn preamp core, the crossings
+of the ranges and three of the four planted faults. The noise row asks for an extracted preamp,
+and until the layout exists it is met on the schematic only. Two limits of the first cut are
+known. The THD at the hot corners misses the plan's own budget of -86 dB, though not the limit,
+and at PGA code 0 with 0.2 V peak at PREOUT the preamp gives -72.6 dB THD at ss_cold (a block
+run, not a row of the specification).
 
 ## 6. Use
 
