@@ -46,6 +46,25 @@ values given.
 | PRE20 | logic | 0 gives 10 dB, 1 gives 20 dB | |
 | G0, G1, G2 | logic | PGA code, gain 3 dB times the code | |
 
+The top subcircuit coamic has the ports VDD VSS IREF IN RET PREOUT PGAIN OUTN OUTP VCMF PRE20 G0
+G1 G2, in this order. The bias output IB_ZC, meant for the zero-crossing comparator, is left open
+until that cell exists.
+
+The gain from the source to OUTP minus OUTN is set by PRE20 and the code G2 G1 G0 as the table
+below shows. The 20 dB tap and every PGA tap are exact unit ratios to within 0.041 dB, and the
+10 dB tap sits 0.012 dB low.
+
+| Code G2 G1 G0 | PGA gain | Chain gain, PRE20 = 0 | Chain gain, PRE20 = 1 |
+|---|---|---|---|
+| 000 | 0 dB | 16.02 dB | 26.02 dB |
+| 001 | 3 dB | 19.02 dB | 29.02 dB |
+| 010 | 6 dB | 22.02 dB | 32.02 dB |
+| 011 | 9 dB | 25.02 dB | 35.02 dB |
+| 100 | 12 dB | 28.02 dB | 38.02 dB |
+| 101 | 15 dB | 31.02 dB | 41.02 dB |
+| 110 | 18 dB | 34.02 dB | 44.02 dB |
+| 111 | 21 dB | 37.02 dB | 47.02 dB |
+
 ## 3. Cells
 
 Every leaf is a hand-written SPICE subcircuit in cells/, with the reason for each size beside
@@ -64,7 +83,9 @@ coamic only connect leaves.
 | out_ota | PMOS-input two-stage Miller op-amp | 247 uA |
 | out_fb | two 100 kOhm rppd resistors | 0 |
 
-pga_fb.spice is written by cells/pga_fb.py, and a test holds the two equal.
+pga_fb.spice is written by cells/pga_fb.py, and a test holds the two equal. Two cells differ from
+the plan. pre_ota buffers its second stage with an NMOS source follower, because the 2 kOhm signal
+load would otherwise leave it 52 dB of open-loop gain. out_fb has a VSS port for the rppd body.
 
 ## 4. Noise budget
 
