@@ -76,8 +76,8 @@ test or run that covers it now. Open findings name the later work that will cove
      - Clocked logic in a 12 ms THD transient would take hours a run.
      - The logic acts only in the chain bench (one change, 3 ms at most). Every bench has a
        minutes limit from a measured run.
-     - The ``minutes`` key of each bench in the sign-off configuration, and the elapsed time
-       of every bench run that ``make test`` prints after the sign-off run.
+     - The ``minutes`` key of each bench in the sign-off configuration, and the analysis CPU
+       time of every bench run, which ``make test`` prints after the sign-off run.
    * - R9
      - low
      - An R_BIAS near the 10 Hz corner loses 0.5 dB through the 200 Ohm source and lets VCM
