@@ -56,6 +56,13 @@ Radc    out_y   pga_y   40k
 Cadcp   out_y   0       10p
 Cadcn   pga_y   0       10p
 
+* ---- wire loads of the coamic level ---------------------------------------------
+CWVCM   vcm_y   0       200f
+CWPRE   ib_pre  0       50f
+CWPGA   ib_pga  0       50f
+CWOUT   ib_out  0       50f
+CWVB    ib_vcm  0       50f
+
 * ---- loops --------------------------------------------------------------------
 * Loop k runs at PRE20 pre[k] and PGA code code[k]: the preamp at 10 dB and 20 dB,
 * the PGA at codes 0 to 7, then the unity stage and vcm_buf. Each loop gives two

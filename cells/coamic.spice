@@ -13,4 +13,12 @@ Xpre   VDD VSS IB_PRE IN RET VCM PRE20 PREOUT          preamp
 Xpga   VDD VSS IB_PGA PGAIN VCM G0 G1 G2 OUTN          pga
 Xout   VDD VSS IB_OUT OUTN VCM OUTP                    outinv
 
+* ---- estimated wire loads ---------------------------------------------------
+* VCM and the bias lines run across the whole chain.
+CWVCM   VCM     VSS  200f
+CWPRE   IB_PRE  VSS  50f
+CWPGA   IB_PGA  VSS  50f
+CWOUT   IB_OUT  VSS  50f
+CWVB    IB_VCM  VSS  50f
+
 .ends coamic

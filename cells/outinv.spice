@@ -6,4 +6,7 @@
 Xota   VDD VSS IB VCM INN OUT                            out_ota
 Xfb    IN OUT INN VSS                                    out_fb
 
+* ---- estimated wire loads ---------------------------------------------------
+* The nets of this level are loaded inside its leaves.
+
 .ends outinv

@@ -33,4 +33,23 @@ XSB6   SB6  GN0 GP1 GP2  VDD VSS  sg13g2_nand3_1
 XS7    S7   GN0 GN1 GN2  VDD VSS  sg13g2_nor3_1
 XSB7   SB7  GP0 GP1 GP2  VDD VSS  sg13g2_nand3_1
 
+* ---- estimated wire loads ---------------------------------------------------
+* S and SB run about 150 um to the tap switches in pga_fb.
+CWS0   S0   VSS  20f
+CWSB0  SB0  VSS  20f
+CWS1   S1   VSS  20f
+CWSB1  SB1  VSS  20f
+CWS2   S2   VSS  20f
+CWSB2  SB2  VSS  20f
+CWS3   S3   VSS  20f
+CWSB3  SB3  VSS  20f
+CWS4   S4   VSS  20f
+CWSB4  SB4  VSS  20f
+CWS5   S5   VSS  20f
+CWSB5  SB5  VSS  20f
+CWS6   S6   VSS  20f
+CWSB6  SB6  VSS  20f
+CWS7   S7   VSS  20f
+CWSB7  SB7  VSS  20f
+
 .ends pga_dec

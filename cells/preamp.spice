@@ -6,4 +6,7 @@
 Xota  VDD VSS IB IN INN OUT              pre_ota
 Xfb   VDD VSS OUT RET INN PRE20 IN VCM   pre_fb
 
+* ---- estimated wire loads ---------------------------------------------------
+* The nets of this level are loaded inside its leaves.
+
 .ends preamp
