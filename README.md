@@ -101,7 +101,7 @@ the rest goes to pre_ota. `make allocation` prints the table, and the cells cite
 
 The table below holds the worst figure of each row of the specification at each corner, from
 the sign-off run of the test command (`signoff run signoff/coamic.toml`) that .ci/run made on a
-fresh clone of commit 75fe441. Every figure comes from
+fresh clone of commit 6a7dcc1. Every figure comes from
 the schematic netlists with estimated wire loads. None comes from an extracted layout or from a
 model. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and
 ff_hot (1.32 V, 85 C), with the passives at wcs in the slow corners and at bcs in the fast one.
@@ -109,10 +109,10 @@ ff_hot (1.32 V, 85 C), with the passives at wcs in the slow corners and at bcs i
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|
 | Input-referred noise, 20 dB + 21 dB, unweighted | at most -116 dBV | -119.01 | -119.69 | -117.62 | -118.13 | noise |
-| THD at 1 kHz, 0.8 Vpp, maximum gain | at most -80 dB | -86.82 | -86.64 | -83.31 | -82.91 | thd |
-| THD over 5 mismatch samples | at most -80 dB | -86.51 | | | | thd |
+| THD at 1 kHz, 0.8 Vpp, maximum gain | at most -80 dB | -86.81 | -86.64 | -83.31 | -82.91 | thd |
+| THD over 5 mismatch samples | at most -80 dB | -86.50 | | | | thd |
 | Loop gain at 20 kHz, every stage and setting | at least 20 dB | 25.03 | 25.65 | 22.15 | 24.12 | stability |
-| Phase margin, every stage, setting and vcm_buf | at least 60 deg | 65.22 | 65.95 | 66.82 | 65.08 | stability |
+| Phase margin, every stage, setting and vcm_buf | at least 60 deg | 65.41 | 66.14 | 66.99 | 65.26 | stability |
 | PGA step error | at most 0.2 dB | 0.075 | 0.062 | 0.093 | 0.100 | pga_gain |
 | PGA step error over 30 mismatch samples | at most 0.2 dB | 0.097 | | | | pga_gain |
 | Supply current, IREF included | at most 1.3 mA | 1.040 | | | | supply |
