@@ -139,7 +139,11 @@ def harmonics(time, signal, fundamental, count=9):
 
 def thd_db(time, signal, fundamental, count=9):
     """THD in dB and the levels of the second and third harmonics in dBc."""
-    amplitude = harmonics(time, signal, fundamental, count)
+    return distortion_db(harmonics(time, signal, fundamental, count))
+
+
+def distortion_db(amplitude):
+    """THD, HD2 and HD3 in dB from harmonic amplitudes, the fundamental first."""
     if amplitude[0] <= 0.0:
         raise MeasureError("no fundamental in the signal")
     distortion = math.sqrt(float(np.sum(amplitude[1:] ** 2)))

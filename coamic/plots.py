@@ -3,7 +3,6 @@
 #-------------------------------------------------------------------------------
 """Draw doc/noise_tt.png and doc/gains_tt.png from the runs that `make tt` leaves."""
 
-import math
 import sys
 from pathlib import Path
 
@@ -14,7 +13,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from . import measure, post  # noqa: E402
-from .noisefile import noise_spectrum, read_raw  # noqa: E402
+from .noisefile import noise_spectrum  # noqa: E402
 
 RUNS = Path("build/signoff")
 DOC = Path("doc")
@@ -28,8 +27,7 @@ def noise_plot():
     plot = noise_spectrum(run_folder("noise") / "noise.raw")
     freq = np.asarray(plot["frequency"], dtype=float)
     onoise = np.abs(np.asarray(plot["onoise_spectrum"], dtype=float))
-    inoise = np.abs(np.asarray(plot["inoise_spectrum"], dtype=float))
-    gain_1k = float(np.exp(np.interp(math.log(1e3), np.log(freq), np.log(onoise / inoise))))
+    gain_1k = post.gain_at_1k(plot)
     thermal, flicker = post._device_parts(plot, "onoise_n.xboard.xdut.xpre.xota.")
     band = (freq >= measure.AUDIO_BAND[0]) & (freq <= measure.AUDIO_BAND[1])
 
@@ -47,15 +45,8 @@ def noise_plot():
 
 
 def gains_plot():
-    plots = [p for p in read_raw(run_folder("gains") / "gains.raw") if p.name.lower().startswith("ac")]
-    if len(plots) != 16:
-        raise ValueError(f"gains run holds {len(plots)} plots, 16 expected")
-    errors = []
-    for plot in plots:
-        output = plot["v(xboard.outp)"][0] - plot["v(xboard.outn)"][0]
-        errors.append(20 * math.log10(abs(output / plot["v(src)"][0])))
-    nominal = [preamp + 3 * code + post.DIFFERENTIAL_DB for preamp in (10, 20) for code in range(8)]
-    error = np.array(errors) - np.array(nominal)
+    table = post.chain_gains(run_folder("gains"))
+    error = np.array([gain_db - nominal for _, _, gain_db, nominal in table])
 
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
     codes = np.arange(8)

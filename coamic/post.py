@@ -43,6 +43,14 @@ def _log_interp(freq, values, f):
     return float(np.exp(np.interp(math.log(f), np.log(freq), np.log(values))))
 
 
+def gain_at_1k(plot):
+    """Gain from the source to the output at 1 kHz, from a .noise run's two densities."""
+    freq = np.asarray(plot["frequency"], dtype=float)
+    gain = np.abs(np.asarray(plot["onoise_spectrum"], dtype=float)) / np.abs(
+        np.asarray(plot["inoise_spectrum"], dtype=float))
+    return _log_interp(freq, gain, 1e3)
+
+
 def _device_parts(plot, prefix):
     """Thermal and flicker output densities (V2/Hz) of the transistors under an instance path.
 
@@ -94,12 +102,10 @@ def noise(folder):
     plot = noise_spectrum(folder / "noise.raw")
     freq = np.asarray(plot["frequency"], dtype=float)
     onoise = np.abs(np.asarray(plot["onoise_spectrum"], dtype=float))
-    inoise = np.abs(np.asarray(plot["inoise_spectrum"], dtype=float))
     if freq[-1] < measure.AUDIO_BAND[1]:
         raise BenchError(f"noise sweep stops at {freq[-1]:g} Hz")
 
-    gain = onoise / inoise
-    gain_1k = _log_interp(freq, gain, 1e3)
+    gain_1k = gain_at_1k(plot)
     note(f"chain gain at 1 kHz {20 * math.log10(gain_1k):.3f} dB (differential, from the source)")
 
     refer = gain_1k ** 2
@@ -121,11 +127,15 @@ def noise(folder):
 # Raw file access
 # ------------------------------------------------------------------------------
 
-def _plot(path, kind):
+def _plots(path, kind, count=None):
     plots = [plot for plot in read_raw(path) if plot.name.lower().startswith(kind)]
-    if not plots:
-        raise BenchError(f"{path}: no {kind} plot")
-    return plots[-1]
+    if not plots or (count is not None and len(plots) != count):
+        raise BenchError(f"{path}: {len(plots)} {kind} plots, {count or 'some'} expected")
+    return plots
+
+
+def _plot(path, kind):
+    return _plots(path, kind)[-1]
 
 
 def _vector(plot, name):
@@ -151,32 +161,30 @@ def _supply():
 DIFFERENTIAL_DB = 20 * math.log10(2.0)
 
 
-def _ac_plots(path, count):
-    plots = [plot for plot in read_raw(path) if plot.name.lower().startswith("ac")]
-    if len(plots) != count:
-        raise BenchError(f"{path}: {len(plots)} AC plots, {count} expected")
-    return plots
-
-
-def gains(folder):
-    plots = _ac_plots(folder / "gains.raw", 16)
-    errors = []
-    note("setting        gain dB   nominal dB   error dB")
-    for index, plot in enumerate(plots):
+def chain_gains(folder):
+    """(preamp dB, PGA code, gain dB, nominal dB) of the 16 settings of a gains run."""
+    table = []
+    for index, plot in enumerate(_plots(folder / "gains.raw", "ac", 16)):
         preamp_db, code = (10.0, 20.0)[index // 8], index % 8
         source = _vector(plot, "v(src)")[0]
         output = _vector(plot, "v(xboard.outp)")[0] - _vector(plot, "v(xboard.outn)")[0]
         gain_db = 20 * math.log10(abs(output / source))
-        nominal = preamp_db + 3 * code + DIFFERENTIAL_DB
-        errors.append(abs(gain_db - nominal))
+        table.append((preamp_db, code, gain_db, preamp_db + 3 * code + DIFFERENTIAL_DB))
+    return table
+
+
+def gains(folder):
+    table = chain_gains(folder)
+    note("setting        gain dB   nominal dB   error dB")
+    for preamp_db, code, gain_db, nominal in table:
         note(f"{preamp_db:4.0f} + {3 * code:2d} dB   {gain_db:8.3f}   {nominal:10.3f}   "
              f"{gain_db - nominal:+8.3f}")
-    for error in errors:
-        figure("gain_error_db", error)
+    for _, _, gain_db, nominal in table:
+        figure("gain_error_db", abs(gain_db - nominal))
 
 
 def pga_gain(folder):
-    plots = _ac_plots(folder / "pga_gain.raw", 8)
+    plots = _plots(folder / "pga_gain.raw", "ac", 8)
     note("code   gain dB   error dB")
     errors = []
     for code, plot in enumerate(plots):
@@ -230,7 +238,7 @@ def thd(folder):
     keep = time >= time[-1] - 4e-3 - 1e-9
     amplitude = measure.harmonics(time[keep], signal[keep], 1e3)
     note(f"fundamental {2 * amplitude[0]:.4f} Vpp differential")
-    total, second, third = measure.thd_db(time[keep], signal[keep], 1e3)
+    total, second, third = measure.distortion_db(amplitude)
     figure("thd_db", total, 2)
     figure("hd2_db", second, 2)
     figure("hd3_db", third, 2)
@@ -316,7 +324,7 @@ PROBES = {"pre": "vpp", "pga": "vpg", "out": "vpo", "vcm": "vpv"}
 
 
 def stability(folder):
-    plots = _ac_plots(folder / "stability.raw", 2 * len(LOOPS))
+    plots = _plots(folder / "stability.raw", "ac", 2 * len(LOOPS))
     gains_20k, phases = [], []
     for index, (loop, stage) in enumerate(LOOPS):
         voltage_run, current_run = plots[2 * index], plots[2 * index + 1]
