@@ -8,8 +8,12 @@ XMB    IB    IB    VDD   VDD   sg13_lv_pmos  w=16u   l=2u   ng=2    ; 10 uA diod
 XMT    TAIL  IB    VDD   VDD   sg13_lv_pmos  w=8u    l=2u   ng=1    ; 5 uA keeps gm1 and Cc small
 
 * ---- input pair -------------------------------------------------------------
-XM1    X     INP   TAIL  TAIL  sg13_lv_pmos  w=60u   l=4u   ng=12   ; 240 um2, 6.5e-11 V2 own noise at tt (allocation: 7.1e-11)
+XM1    X     INP   TAIL  TAIL  sg13_lv_pmos  w=60u   l=4u   ng=12   ; 240 um2 at 2.5 uA (allocation: 369 um2 at 1.3 uA)
 XM2    D2    INN   TAIL  TAIL  sg13_lv_pmos  w=60u   l=4u   ng=12   ; gm/ID 21
+* The tail is one finger of the bias diode, about twice the allocated current,
+* so less area gives the same own noise: 7.0e-11 V2 at tt and 9.3e-11 V2 at
+* ss_hot in the noise bench (schematic), against 7.1e-11 V2 and 9.5e-11 V2
+* allocated. The stage is 0.4 % of the chain noise.
 
 * ---- mirror load ------------------------------------------------------------
 XM3    X     D2    VSS   VSS   sg13_lv_nmos  w=8u    l=12u  ng=2    ; W/L 0.67 at 2.5 uA, vdsat below VGS of XM6

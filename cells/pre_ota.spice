@@ -18,14 +18,17 @@ XMT   tail  IB    VDD   VDD  sg13_lv_pmos  w=1080u   l=2u     ng=36    $ 180 uA,
 
 * ---- input pair -----------------------------------------------------------------
 * Bulk on the common source in the pair's own n-well.
-XM1   d1    INP   tail  tail sg13_lv_pmos  w=15000u  l=2.5u   ng=750   $ allocation: 46475 um2, here 37500 um2
-XM2   d2    INN   tail  tail sg13_lv_pmos  w=15000u  l=2.5u   ng=750   $ allocation: 125 uA, here 90 uA at gm/ID 30
-* The allocation's 125 uA a device does not fit beside the 144 uA follower in
-* 400 uA. At 90 uA the wide device reaches gm/ID 30 instead of 24, so the
-* thermal part stays near the allocated 3.9e-13 V2 (3.6e-13 V2 in the noise
-* bench at tt). The area is 20 % short, so flicker is 2.6e-13 V2 against
-* 1.9e-13 V2. pga_ota and out_ota are quieter than their shares, and the chain
-* meets the -118.5 dBV target at tt.
+XM1   d1    INP   tail  tail sg13_lv_pmos  w=15000u  l=2.5u   ng=750   $ allocation: 41730 um2, here 37500 um2
+XM2   d2    INN   tail  tail sg13_lv_pmos  w=15000u  l=2.5u   ng=750   $ allocation: 132 uA, here 90 uA at gm/ID 30
+* The pair gets 32 % less current than allocated, because the cell keeps to its
+* own 400 uA. The allocation's 263 uA tail needs current that pga_ota and
+* out_ota spend above 15 times their loads (290 uA and 230 uA against 262 uA and
+* 180 uA). At 90 uA the wide device reaches gm/ID 30 instead of 24, so the
+* whole cell's thermal part in the noise bench (schematic) is 3.6e-13 V2 at tt
+* and 5.3e-13 V2 at ss_hot, against 3.7e-13 V2 and 5.1e-13 V2 allocated to the
+* pair. The area is 10 % short, so flicker is 2.6e-13 V2 and 3.4e-13 V2 against
+* 2.1e-13 V2 and 2.8e-13 V2. The same runs give the chain -119.01 dBV at tt and
+* -117.62 dBV at ss_hot.
 
 * ---- mirror load ----------------------------------------------------------------
 XM3   d2    d2    VSS   VSS  sg13_lv_nmos  w=135u    l=24u    ng=9     $ gm/ID 6.4, 3240 um2, 17 % of own noise

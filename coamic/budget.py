@@ -23,6 +23,11 @@ OUT_FB_OHM = 100e3                  # each of the two out_fb resistors
 R_BIAS_OHM = 100e3
 SOURCE_OHM = 200.0
 
+# ---- loads at full scale -----------------------------------------------------
+FULL_SCALE_PEAK = 0.2               # V at OUTN and at OUTP, 0.8 Vpp differential
+ADC_OHM = 40e3                      # between OUTP and OUTN
+OUTPUT_LOAD_RATIO = 15.0            # output-stage current over its peak load current
+
 # ---- tap switches (on-resistance at VCM, NMOS half only) ---------------------
 PRE_SWITCH_OHM = 50.0
 PGA_SWITCH_OHM = 500.0
@@ -100,6 +105,27 @@ def chain(setting=HARDEST):
 
 
 # ------------------------------------------------------------------------------
+# Peak load currents
+# ------------------------------------------------------------------------------
+
+def peak_loads(setting=HARDEST):
+    """Peak signal current (A) that each op-amp delivers at full scale.
+
+    The 10 pF of the ADC draws 13 nA at 1 kHz and is left out."""
+    _, code = setting
+    gains = chain(setting)
+    preout = FULL_SCALE_PEAK / gains.pga
+    pre_string = PRE_UNITS * PRE_UNIT_OHM
+    pga_input = PGA_TAPS[code] * PGA_UNIT_OHM
+    pga_feedback = (PGA_UNITS - PGA_TAPS[code]) * PGA_UNIT_OHM
+    adc = 2.0 * FULL_SCALE_PEAK / ADC_OHM
+    out_fb = FULL_SCALE_PEAK / OUT_FB_OHM
+    return {"pre_ota": preout / pre_string + preout / pga_input,
+            "pga_ota": adc + FULL_SCALE_PEAK / pga_feedback + out_fb,
+            "out_ota": adc + out_fb}
+
+
+# ------------------------------------------------------------------------------
 # Resistor noise
 # ------------------------------------------------------------------------------
 
@@ -162,6 +188,18 @@ def opamp_budget(target=TARGET_TT, corner="tt", setting=HARDEST):
 # ------------------------------------------------------------------------------
 # Closed-form share
 # ------------------------------------------------------------------------------
+
+def least_total(cost, k, g):
+    """Least sum of K_i / (G_i c_i) over costs c_i that add up to cost.
+
+    The costs that reach it are c_i = cost sqrt(K_i/G_i) / sum_j sqrt(K_j/G_j), so the
+    closed form of this total gives each stage's part."""
+    if cost <= 0:
+        raise ValueError(f"cost {cost!r} must be positive")
+    if set(k) != set(g) or any(k[n] <= 0 or g[n] <= 0 for n in k):
+        raise ValueError("K and G must name the same stages and be positive")
+    return sum(math.sqrt(k[n] / g[n]) for n in k) ** 2 / cost
+
 
 def closed_form(total, k, g, low=None, high=None):
     """P_i = P_T sqrt(K_i/G_i) / sum_j sqrt(K_j/G_j).

@@ -169,3 +169,16 @@ pre_ota needs 46500 um2 per input device.
 The first gains and stability benches held 16 and 24 copies of the chain in one netlist. Their
 common operating point needed gmin stepping and took 3.5 minutes at tt. One chain stepped
 through its settings with alter gives the same figures in 17 s and 25 s.
+
+4.3 Currents set by the loads
+-----------------------------
+The first allocation gave pre_ota's pair 250 uA of the stage's 400 uA and set the other pairs
+from it, without the currents that the loads fix. pre_ota's follower (144 uA) and second stage
+(60 uA) leave 180 uA for its tail, so the printed table gave 125 uA and 46475 um2 a device where
+the cell has 90 uA and 37500 um2, and the table did not size the cell.
+The allocation now gives every output stage 15 times its peak load current at full scale and
+takes the bias branches and pre_ota's second stage as the cells have them. Only the remaining
+298 uA is shared in closed form between the input pairs, which gives pre_ota 132 uA and
+41730 um2 a device (``make allocation``). The cell still has less current than that, because
+pga_ota and out_ota carry more than 15 times their loads, and its comment gives the noise
+figures that hold it.
