@@ -114,3 +114,67 @@ and are kept as rules of the parts that are not built yet.
      - The gain control registers PRE20 and updates it on the same clock edge as the PGA code.
      - The chain bench now changes PRE20 and G together (10 dB + 21 dB to 20 dB + 12 dB on one
        edge). The registered PRE20 output is a rule of the logic row of the pending list.
+
+3. Findings of the first-cut chain
+==================================
+
+The first-cut chain was reviewed as built, from its leaf netlists, bench decks and figure
+code to the logs of a whole sign-off run. The table below holds each finding with its failing
+case, its severity, the fix and the test or run that covers it. Findings that belong to the
+datasheet or to later work are open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - high
+     - THD is -83.3 dB at ss_hot and -82.9 dB at ff_hot (thd bench, schematic), outside
+       the plan's -86 dB budget.
+       It rests on a cancellation between the gds curvature of pga_ota's NMOS output device
+       and a short PMOS source, two unlike devices, and mismatch was sampled at tt only.
+     - More low-frequency gain in pga_ota's first stage, so that feedback rather than a
+       cancellation holds HD2, aiming at -86 dB at every corner. Mismatch is sampled at
+       the hot corners.
+     - The thd bench at every corner in CI. The thd bench with 5 mismatch samples at ss_hot
+       and ff_hot in the crossings target (``make crossings``, table in doc/crossings.rst).
+   * - L2
+     - medium
+     - The allocation shared the whole op-amp current between the input pairs, although
+       pre_ota's follower (144 uA) and second stage (60 uA) are set by the load. Its
+       printed table gave the pair 125 uA and 46475 um2 a device where the cell has 90 uA
+       and 37500 um2, so the table did not size the cell.
+     - Each output stage carries 15 times its peak load current at full scale, and the bias
+       branches and pre_ota's second stage are taken as the cells have them. Only the rest
+       of the op-amp budget is shared in closed form between the input pairs. Each cell
+       follows the printed table within 10 % or gives the reason beside the device.
+     - ``make allocation`` and ``tests/test_allocate.py``. The noise bench's split by block
+       at tt and ss_hot, held against the allocation's prediction.
+   * - L3
+     - medium
+     - VCM drives the non-inverting inputs of pga_ota and out_ota, so OUTP minus OUTN
+       carries -2G times VCM, as for a signal at PGAIN. Supply ripple reaches VCM through
+       the VCMF divider, and vcm_buf gives 5.9 % of the input-referred noise (noise bench
+       at tt, schematic).
+     - None in the design, because no row of the specification covers it. The datasheet
+       will state the supply rejection from a recorded run. A quieter VCM for the PGA and
+       the unity stage is later work.
+     - Open. The supply-rejection figure comes with the datasheet.
+   * - L4
+     - medium
+     - Power-up takes seconds, because C_IN charges through R_BIAS (0.47 s) and C_RET
+       through the preamp string (0.24 s). The outputs sit at a rail meanwhile.
+     - None in the design, because no row of the specification covers it. The datasheet
+       will state the start-up time from a recorded run. A fast-settle mode is later work.
+     - Open. The start-up figure comes with the datasheet.
+   * - L5
+     - low
+     - coamic/post.py holds the figures of every bench in one module, and the model and
+       logic benches would add to it.
+     - One figure module for each family of benches.
+     - Open. post.py is split when the model and the logic land.
