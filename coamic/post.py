@@ -98,29 +98,46 @@ def block_densities(plot, prefix):
     return densities
 
 
-def noise(folder):
-    plot = noise_spectrum(folder / "noise.raw")
+def referred_noise(path):
+    """The .noise plot, its frequencies and output density, and the source-to-output power
+    gain at 1 kHz that refers the output to the input."""
+    plot = noise_spectrum(path)
     freq = np.asarray(plot["frequency"], dtype=float)
     onoise = np.abs(np.asarray(plot["onoise_spectrum"], dtype=float))
     if freq[-1] < measure.AUDIO_BAND[1]:
         raise BenchError(f"noise sweep stops at {freq[-1]:g} Hz")
+    return plot, freq, onoise, gain_at_1k(plot) ** 2
 
-    gain_1k = gain_at_1k(plot)
-    note(f"chain gain at 1 kHz {20 * math.log10(gain_1k):.3f} dB (differential, from the source)")
 
-    refer = gain_1k ** 2
+def block_split(plot, freq, refer, irn, prefix):
+    """pre_ota's thermal and flicker figures, and each block's part at the input."""
+    thermal, flicker = _device_parts(plot, prefix + "xpre.xota.")
+    band = lambda psd: measure.band_power(freq, np.sqrt(psd)) / refer
+    figure("pre_ota_thermal_dbv", measure.dbv(band(thermal)), 2)
+    figure("pre_ota_flicker_dbv", measure.dbv(band(flicker)), 2)
+    for block, density in sorted(block_densities(plot, prefix).items(),
+                                 key=lambda item: -band(item[1])):
+        note(f"{block:8s} {band(density):.3e} V2 at the input, {100 * band(density) / irn:5.1f} %")
+
+
+def noise(folder):
+    plot, freq, onoise, refer = referred_noise(folder / "noise.raw")
+    note(f"chain gain at 1 kHz {10 * math.log10(refer):.3f} dB (differential, from the source)")
+
     irn = measure.band_power(freq, onoise) / refer
     irn_a = measure.band_power(freq, onoise, weight=measure.a_weighting_power) / refer
     figure("irn_dbv", measure.dbv(irn), 2)
     figure("irn_dba", measure.dbv(irn_a), 2)
+    block_split(plot, freq, refer, irn, "onoise_n.xboard.xdut.")
 
-    thermal, flicker = _device_parts(plot, "onoise_n.xboard.xdut.xpre.xota.")
-    band = lambda psd: measure.band_power(freq, np.sqrt(psd)) / refer
-    figure("pre_ota_thermal_dbv", measure.dbv(band(thermal)), 2)
-    figure("pre_ota_flicker_dbv", measure.dbv(band(flicker)), 2)
-    for block, density in sorted(block_densities(plot, "onoise_n.xboard.xdut.").items(),
-                                 key=lambda item: -band(item[1])):
-        note(f"{block:8s} {band(density):.3e} V2 at the input, {100 * band(density) / irn:5.1f} %")
+
+def preamp_noise(folder):
+    plot, freq, onoise, refer = referred_noise(folder / "noise.raw")
+    note(f"preamp gain at 1 kHz {10 * math.log10(refer):.3f} dB (PREOUT, from the source)")
+
+    irn = measure.band_power(freq, onoise) / refer
+    figure("irn_dbv", measure.dbv(irn), 2)
+    block_split(plot, freq, refer, irn, "onoise_n.")
 
 
 # ------------------------------------------------------------------------------
@@ -352,8 +369,9 @@ def stability(folder):
 # Entry
 # ------------------------------------------------------------------------------
 
-BENCHES = {"noise": noise, "gains": gains, "pga_gain": pga_gain, "thd": thd,
-           "supply": supply, "chain": chain, "stability": stability}
+BENCHES = {"noise": noise, "preamp_noise": preamp_noise, "gains": gains,
+           "pga_gain": pga_gain, "thd": thd, "supply": supply, "chain": chain,
+           "stability": stability}
 
 
 def main(argv):

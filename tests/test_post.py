@@ -161,3 +161,53 @@ def test_block_densities_refuse_an_unknown_block():
     plot = Plot("noise1", names, [np.array([1.0]), np.array([1.0])])
     with pytest.raises(post.BenchError):
         post.block_densities(plot, base)
+
+
+# ---- preamp noise figure ------------------------------------------------------
+
+def write_noise_raw(path, freq, vectors):
+    names = ["frequency", *vectors]
+    lines = ["Title: preamp noise case", "Date: -", "Plotname: Noise Spectral Density Curves",
+             "Flags: real", f"No. Variables: {len(names)}", f"No. Points: {len(freq)}",
+             "Variables:"]
+    lines += [f"\t{k}\t{name}\tvoltage-density" for k, name in enumerate(names)]
+    lines.append("Values:")
+    columns = [freq, *vectors.values()]
+    for point in range(len(freq)):
+        lines.append(f" {point}\t{columns[0][point]:.12e}")
+        lines += [f"\t{column[point]:.12e}" for column in columns[1:]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def preamp_case(path, stop=25e3):
+    # 10 nV/rtHz white at PREOUT with a gain of 10, so 1 nV/rtHz at the input. pre_ota
+    # gives 8 nV/rtHz, a quarter of its power flicker, and pre_fb the rest.
+    freq = np.logspace(math.log10(20.0), math.log10(stop), 121)
+    white = np.full_like(freq, 10e-9)
+    write_noise_raw(path, freq, {
+        "inoise_spectrum": white / 10.0,
+        "onoise_spectrum": white,
+        "onoise_n.xpre.xota.xm1.nsg13_lv_pmos": np.full_like(freq, 8e-9),
+        "onoise_n.xpre.xota.xm1.nsg13_lv_pmos_flicker": np.full_like(freq, 4e-9),
+        "onoise_n.xpre.xfb.xr1.nr1": np.full_like(freq, 6e-9),
+    })
+
+
+def test_preamp_noise_known_level(tmp_path, monkeypatch, capsys):
+    preamp_case(tmp_path / "noise.raw")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "preamp_noise"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines()
+                   if " = " in line)
+    width = 22e3 - 20.0
+    assert float(printed["irn_dbv"]) == pytest.approx(10 * math.log10(1e-18 * width), abs=0.01)
+    assert float(printed["pre_ota_thermal_dbv"]) == pytest.approx(
+        10 * math.log10(0.48e-18 * width), abs=0.01)
+    assert float(printed["pre_ota_flicker_dbv"]) == pytest.approx(
+        10 * math.log10(0.16e-18 * width), abs=0.01)
+
+
+def test_preamp_noise_short_sweep_fails(tmp_path, monkeypatch):
+    preamp_case(tmp_path / "noise.raw", stop=20e3)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "preamp_noise"]) == 1
