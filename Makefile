@@ -6,7 +6,7 @@ CONFIG  := signoff/coamic.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := noise thd stability pga_gain supply gains chain
 
-.PHONY: all tables allocation tt results plots test pytest signoff clean
+.PHONY: all tables allocation layout layout-plots tt results plots test pytest signoff clean
 
 # ---- main job ---------------------------------------------------------------
 all: results
@@ -17,8 +17,12 @@ tables:
 allocation: tables
 	$(PYTHON) -m coamic.allocate
 
+# GDS of the drawn preamp core, into build/layout; needs gdstk (1.0.2).
+layout:
+	$(PYTHON) layout/preamp_core.py
+
 # A bench whose row is missed does not stop the others, so the table is whole.
-tt: allocation
+tt: allocation layout
 	@mkdir -p build; : > build/tt_missed
 	@for bench in $(BENCHES); do \
 	  echo "---- $$bench at tt"; \
@@ -31,6 +35,10 @@ results: tt
 	  echo "rows missed or not measured in: $$(tr '\n' ' ' < build/tt_missed)"; exit 1; \
 	fi
 
+# Layout views in doc/; needs the klayout module of $PYTHON_EXE.
+layout-plots: layout
+	$${PYTHON_EXE:?the klayout Python} layout/render.py
+
 # Datasheet curves from the runs of tt; needs matplotlib (3.10.0).
 plots:
 	$(PYTHON) -m coamic.plots
@@ -41,7 +49,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  echo "---- signoff run $$config"; \

@@ -21,7 +21,9 @@ Vg1     g1      0       pwl(0 {vdd} {edge} {vdd} {edge + 10n} 0)
 Vg2     g2      0       {vdd}
 Xboard  src pre20 g0 g1 g2  board
 
-.options method=gear reltol=1e-4
+* The extracted preamp's supply branch fails to converge at the first steps
+* under the default 1 pA current tolerance, so currents converge to 1 nA.
+.options method=gear reltol=1e-4 abstol=1e-9
 
 .control
 set filetype=ascii

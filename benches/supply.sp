@@ -13,7 +13,9 @@ Vhigh   high    0       {vdd}
 Vsrc    src     0       dc 0
 Xboard  src high high high high  board
 
-.options method=gear reltol=1e-4
+* The extracted preamp's supply branch fails to converge at the first steps
+* under the default 1 pA current tolerance, so currents converge to 1 nA.
+.options method=gear reltol=1e-4 abstol=1e-9
 
 * A short transient, because a failed operating point would pass unseen in op.
 .control

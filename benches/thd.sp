@@ -14,7 +14,9 @@ Vhigh   high    0       {vdd}
 Vsrc    src     0       dc 0 sin(0 {amplitude} 1k)
 Xboard  src high high high high  board
 
-.options method=gear reltol=1e-4
+* The extracted preamp's supply branch fails to converge at the first steps
+* under the default 1 pA current tolerance, so currents converge to 1 nA.
+.options method=gear reltol=1e-4 abstol=1e-9
 
 * Five periods, of which the post keeps the last four.
 .control

@@ -18,8 +18,11 @@ XMT   tail  IB    VDD   VDD  sg13_lv_pmos  w=1080u   l=2u     ng=36    $ 180 uA,
 
 * ---- input pair -----------------------------------------------------------------
 * Bulk on the common source in the pair's own n-well.
-XM1   d1    INP   tail  tail sg13_lv_pmos  w=15000u  l=2.5u   ng=750   $ allocation: 41730 um2, here 37500 um2
-XM2   d2    INN   tail  tail sg13_lv_pmos  w=15000u  l=2.5u   ng=750   $ allocation: 132 uA, here 90 uA at gm/ID 30
+XM1   d1    INP   tail  tail sg13_lv_pmos  w=15000u  l=2.5u   ng=500   $ allocation: 41730 um2, here 37500 um2
+XM2   d2    INN   tail  tail sg13_lv_pmos  w=15000u  l=2.5u   ng=500   $ allocation: 132 uA, here 90 uA at gm/ID 30
+* Fingers are 30 um, so the middle of each finger lies within the latch-up
+* rule's 20 um of the well taps above and below its row. Ten rows of 50 fingers
+* each, ABAB rows alternating with BABA, hold both devices about one centroid.
 * The pair gets 32 % less current than allocated, because the cell keeps to its
 * own 400 uA. The allocation's 263 uA tail needs current that pga_ota and
 * out_ota spend above 15 times their loads (290 uA and 230 uA against 262 uA and
@@ -31,8 +34,8 @@ XM2   d2    INN   tail  tail sg13_lv_pmos  w=15000u  l=2.5u   ng=750   $ allocat
 * -117.62 dBV at ss_hot.
 
 * ---- mirror load ----------------------------------------------------------------
-XM3   d2    d2    VSS   VSS  sg13_lv_nmos  w=135u    l=24u    ng=9     $ gm/ID 6.4, 3240 um2, 17 % of own noise
-XM4   d1    d2    VSS   VSS  sg13_lv_nmos  w=135u    l=24u    ng=9     $ VGS 0.49 V at ss_hot keeps the pair 75 mV above vdsat
+XM3   d2    d2    VSS   VSS  sg13_lv_nmos  w=135u    l=24u    ng=8     $ gm/ID 6.4, 3240 um2, 17 % of own noise
+XM4   d1    d2    VSS   VSS  sg13_lv_nmos  w=135u    l=24u    ng=8     $ VGS 0.49 V at ss_hot keeps the pair 75 mV above vdsat
 
 * ---- second stage ---------------------------------------------------------------
 XM6   n2    d1    VSS   VSS  sg13_lv_nmos  w=24u     l=4u     ng=4     $ 60 uA, gm/ID 8, VGS near the mirror's for zero offset
@@ -52,21 +55,23 @@ XM9   OUT   nb    VSS   VSS  sg13_lv_nmos  w=108u    l=2u     ng=27    $ 144 uA,
 * 10 dB) and the mirror doublet. A smaller Rz loses phase margin at ff_hot,
 * where 1/gm6 is largest.
 XRZ   d1    cz    VSS        rppd          w=1u      l=17u    b=0      $ 4.44 kOhm at tt
-XC1   cz    n2               cap_cmim      w=120u    l=120u            $ 4 x 21.6 pF, GBW 3.5 MHz at tt, 2.5 MHz at ss_hot
-XC2   cz    n2               cap_cmim      w=120u    l=120u
-XC3   cz    n2               cap_cmim      w=120u    l=120u
-XC4   cz    n2               cap_cmim      w=120u    l=120u
-
-* ---- estimated wire loads -------------------------------------------------------
-CW1   tail  VSS   5p       $ n-well of the input pair and its source wiring
-CW2   d1    VSS   200f
-CW3   d2    VSS   200f
-CW4   INP   VSS   500f     $ gate wiring across the pair array
-CW5   INN   VSS   500f
-CW6   cz    VSS   50f
-CW7   n2    VSS   600f     $ MIM bottom plate
-CW8   OUT   VSS   500f
-CW9   IB    VSS   50f
-CW10  nb    VSS   20f
+* The kit allows at most 5625 um2 a MIM device, so the 86.4 pF is sixteen
+* 60 um squares.
+XC1   cz    n2               cap_cmim      w=60u     l=60u             $ 16 x 5.4 pF, GBW 3.5 MHz at tt, 2.5 MHz at ss_hot
+XC2   cz    n2               cap_cmim      w=60u     l=60u
+XC3   cz    n2               cap_cmim      w=60u     l=60u
+XC4   cz    n2               cap_cmim      w=60u     l=60u
+XC5   cz    n2               cap_cmim      w=60u     l=60u
+XC6   cz    n2               cap_cmim      w=60u     l=60u
+XC7   cz    n2               cap_cmim      w=60u     l=60u
+XC8   cz    n2               cap_cmim      w=60u     l=60u
+XC9   cz    n2               cap_cmim      w=60u     l=60u
+XC10  cz    n2               cap_cmim      w=60u     l=60u
+XC11  cz    n2               cap_cmim      w=60u     l=60u
+XC12  cz    n2               cap_cmim      w=60u     l=60u
+XC13  cz    n2               cap_cmim      w=60u     l=60u
+XC14  cz    n2               cap_cmim      w=60u     l=60u
+XC15  cz    n2               cap_cmim      w=60u     l=60u
+XC16  cz    n2               cap_cmim      w=60u     l=60u
 
 .ends pre_ota

@@ -182,3 +182,48 @@ takes the bias branches and pre_ota's second stage as the cells have them. Only 
 41730 um2 a device (``make allocation``). The cell still has less current than that, because
 pga_ota and out_ota carry more than 15 times their loads, and its comment gives the noise
 figures that hold it.
+
+5. Drawn preamp core
+====================
+
+The notes below come from the layout of pre_ota and pre_fb (layout/preamp_core.py), checked by
+``signoff run signoff/preamp_core.toml`` and simulated through the extracted netlist in the thd
+bench at tt.
+
+5.1 MIM device size
+-------------------
+The schematic's four 120 um square Miller capacitors (21.6 pF each) break the kit's largest MIM
+device of 5625 um2 (MIM.g). The 86.4 pF is now sixteen 60 um squares, with their bottom plates
+on one Metal5 sheet and their top plates joined on TopMetal1 across the gaps.
+
+5.2 Finger width of the input pair
+----------------------------------
+The latch-up rule asks for a well tap within 20 um of every part of the pair's diffusion. With
+taps above and below each row, fingers of 40 um leave their middles about 20.3 um from a tap.
+Fingers of 20 um as in the first cut give 1500 transistors in the extracted pair, and a thd run
+of a schematic with that many separate fingers stopped advancing at tt after 10 minutes. Fingers
+of 30 um (500 a device, ten rows) meet the rule. In the schematic noise bench this moves the
+chain noise from -119.01 dBV to about -118.94 dBV at tt.
+
+5.3 Spacing rules met on the first draw
+---------------------------------------
+The first GDS failed DRC on pSD spacing between islands of one row (0.24 um against 0.31 um), on
+SalBlock spacing between string units at a 4.8 um pitch (0.40 um against 0.42 um), and on Via1
+enclosure where a Metal1 drop ended at the via's edge. Islands now sit 1 um apart, the units
+4.9 um apart, and each drop covers its via. The string unit's length became 1.015 um, because
+1.016 um is off the 5 nm grid.
+
+5.4 Transient start of the extracted chain
+------------------------------------------
+With the extracted preamp in the chain, the thd transient at tt failed at about 20 ns with a
+timestep too small on the supply branch, although its operating point was right (PREOUT within
+0.2 mV of VCM). The supply current jumped by 1.9 mA within the first 40 fs while no node moved
+by more than 0.3 uV. Three changes were tried on that netlist. Series resistance of 0.05 Ohm
+and 1 Ohm in the board capacitors, a shunt capacitance on every node and a second-order Gear
+limit all failed in the same way. The extraction had also given two dummy transistors (gate,
+source and drain on the common net) the whole area of the tap strips as source area (8430 um2
+with a 45 mm perimeter, and 1095 um2). The row ends now carry poly dummies beside the diffusion
+instead, so no extracted transistor holds a tap's area, but the failure stayed. An absolute
+current tolerance of 1 nA in place of 1 pA (abstol=1e-9, with reltol still 1e-4) lets the run
+finish, with -86.32 dB of THD at tt against -86.8 dB on the schematic. The transient benches
+(thd, supply and chain) carry that tolerance.

@@ -1,0 +1,474 @@
+#-------------------------------------------------------------------------------
+# preamp_core.py        drawn pre_ota and pre_fb
+#-------------------------------------------------------------------------------
+"""Write build/layout/pre_ota.gds and build/layout/pre_fb.gds.
+
+Every device is drawn in rows of fingers. Each net of a row has one horizontal
+Metal2 track, and each track runs left into a channel of Metal3 columns, one
+column a net, where a Via2 joins it to its own net."""
+
+import argparse
+from pathlib import Path
+
+import gdstk
+
+# ---- layers -------------------------------------------------------------------
+ACTIV, GATPOLY, CONT, METAL1, PSD = (1, 0), (5, 0), (6, 0), (8, 0), (14, 0)
+METAL2, VIA1, SALBLOCK, VIA2, METAL3 = (10, 0), (19, 0), (28, 0), (29, 0), (30, 0)
+NWELL, MIM, VIA3, METAL4, VIA4, METAL5 = (31, 0), (36, 0), (49, 0), (50, 0), (66, 0), (67, 0)
+EXTBLOCK, TOPVIA1, TOPMETAL1, POLYRES, VMIM = (111, 0), (125, 0), (126, 0), (128, 0), (129, 0)
+PIN = {METAL3: (30, 2)}
+TEXT = {METAL3: (30, 25)}
+
+# ---- rules in nm, from the kit's PCell technology file --------------------------
+CUT, CUT_SPACE = 160, 200              # Cont, spaced as in an array
+CUT_IN_ACTIV, CUT_IN_POLY = 70, 70
+CUT_TO_GATE, GATE_CUT_TO_ACTIV = 110, 140
+GATE_OVER_ACTIV = 180
+VIA, VIA_SPACE = 190, 220               # Via1 to Via4
+MIM_VIA, MIM_VIA_SPACE = 420, 840       # Vmim and TopVia1
+PSD_OVER_ACTIV, PSD_OVER_GATE_END = 180, 300
+NWELL_OVER_PACTIV, NWELL_OVER_NTAP = 310, 240
+COLUMN = CUT + 2 * CUT_IN_ACTIV        # diffusion under one contact column
+STRAP = 260                            # Metal1 over a contact column
+TRACK, TRACK_PITCH = 500, 900          # Metal2 tracks
+PAD_GAP = 500                          # Activ edge to the gate track
+TAP = 700                              # tap strip width
+LANE, LANE_PITCH = 1000, 2000          # Metal3 channel columns
+
+
+def snap(value):
+    return int(round(value / 5.0)) * 5
+
+
+class Block:
+    """One cell under construction, in nm."""
+
+    def __init__(self, name, nets):
+        self.cell = gdstk.Cell(name)
+        self.lanes = {net: -(len(nets) - n) * LANE_PITCH for n, net in enumerate(nets)}
+        self.tracks = []               # (net, y0, y1, x1) of Metal2 to be joined to the channel
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.cell.add(gdstk.rectangle((x0 / 1e3, y0 / 1e3), (x1 / 1e3, y1 / 1e3),
+                                      layer=layer[0], datatype=layer[1]))
+
+    def cuts(self, layer, x0, y0, x1, y1, size, space):
+        """Fill a box with square cuts, centred."""
+        pitch = size + space
+        nx, ny = max(1, (x1 - x0 + space) // pitch), max(1, (y1 - y0 + space) // pitch)
+        left = (x0 + x1 - nx * pitch + space) / 2
+        bottom = (y0 + y1 - ny * pitch + space) / 2
+        for i in range(int(nx)):
+            for j in range(int(ny)):
+                self.rect(layer, left + i * pitch, bottom + j * pitch,
+                          left + i * pitch + size, bottom + j * pitch + size)
+
+    def via12(self, x0, y0, x1, y1):
+        self.cuts(VIA1, x0 + 30, y0 + 60, x1 - 30, y1 - 60, VIA, VIA_SPACE)
+
+    def track(self, net, x0, y0, x1, y1):
+        """A Metal2 track that the channel joins to its net."""
+        self.rect(METAL2, x0, y0, x1, y1)
+        self.tracks.append((net, y0, y1, x0))
+
+    def channel(self, top, bottom):
+        """Metal3 columns and the Metal2 runs from each track into its column."""
+        for net, x in self.lanes.items():
+            self.rect(METAL3, x, bottom, x + LANE, top)
+        for net, y0, y1, x0 in self.tracks:
+            lane = self.lanes[net]
+            self.rect(METAL2, lane, y0, x0 + 10, y1)
+            self.cuts(VIA2, lane + 50, y0 + 50, lane + LANE - 50, y1 - 50, VIA, VIA_SPACE)
+
+    def port(self, net, y):
+        x = self.lanes[net]
+        self.rect(PIN[METAL3], x, y, x + LANE, y + LANE)
+        self.cell.add(gdstk.Label(net, ((x + LANE / 2) / 1e3, (y + LANE / 2) / 1e3),
+                                  layer=TEXT[METAL3][0], texttype=TEXT[METAL3][1]))
+
+
+# ------------------------------------------------------------------------------
+# Transistor rows
+# ------------------------------------------------------------------------------
+
+def finger_pitch(length):
+    return CUT + 2 * CUT_TO_GATE + length
+
+
+def island(block, x, y, width, length, columns, gates, pmos, dummy_ends):
+    """Fingers on one diffusion: columns holds len(gates) + 1 net names.
+
+    With dummy_ends, the first and last gates are poly dummies beside the
+    diffusion, not transistors. Returns the x of each contact column's centre,
+    each gate's (x0, x1) and the island's right end."""
+    pitch = finger_pitch(length)
+    count = len(gates)
+    inner = range(1, count) if dummy_ends else range(count + 1)
+    left, right = x + inner[0] * pitch, x + inner[-1] * pitch + COLUMN
+    block.rect(ACTIV, left, y, right, y + width)
+    centres, spans = [], []
+    for k in range(count + 1):
+        column = x + k * pitch
+        centres.append(column + COLUMN / 2 if k in inner else None)
+        if k in inner:
+            block.cuts(CONT, column + CUT_IN_ACTIV, y + CUT_IN_ACTIV, column + CUT_IN_ACTIV + CUT,
+                       y + width - CUT_IN_ACTIV, CUT, CUT_SPACE)
+            block.rect(METAL1, column + COLUMN / 2 - STRAP / 2, y, column + COLUMN / 2 + STRAP / 2, y + width)
+        if k < count:
+            gate = column + CUT + CUT_IN_ACTIV + CUT_TO_GATE
+            # Poly dummies keep the rule's 70 nm from the diffusion.
+            shift = -30 if dummy_ends and k == 0 else 30 if dummy_ends and k == count - 1 else 0
+            spans.append((gate + shift, gate + shift + length))
+    if pmos:
+        block.rect(PSD, left - PSD_OVER_ACTIV, y - PSD_OVER_GATE_END, right + PSD_OVER_ACTIV,
+                   y + width + PSD_OVER_GATE_END)
+    return centres, spans, x + count * pitch + COLUMN
+
+
+def mos_row(block, x, y, width, length, devices, pmos, tap_net, gate_side):
+    """A row of islands with its tracks and two tap strips.
+
+    devices holds, for each island, (columns, gates, dummy_ends). gate_side maps a gate net
+    to "top" or "bottom". Returns the row's (x1, y0, y1)."""
+    column_nets = sorted({net for columns, _, _ in devices for net in columns})
+    pitch = (width - 2 * 150) / len(column_nets)
+    if pitch < TRACK + 210:
+        raise ValueError(f"{len(column_nets)} tracks do not fit in {width} nm")
+    level = {net: y + 150 + n * pitch + (pitch - TRACK) / 2 for n, net in enumerate(column_nets)}
+
+    # islands, straps, gates
+    gate_nets = {"top": [], "bottom": []}
+    for columns, gates, _ in devices:
+        for net in gates:
+            side = gate_side.get(net, "top")
+            if net not in gate_nets[side]:
+                gate_nets[side].append(net)
+    cursor = x
+    gate_level = {}
+    for side, sign in (("top", 1), ("bottom", -1)):
+        for n, net in enumerate(gate_nets[side]):
+            base = y + width + PAD_GAP if sign > 0 else y - PAD_GAP - TRACK
+            gate_level[net] = base + sign * n * TRACK_PITCH
+    for columns, gates, dummy_ends in devices:
+        centres, spans, right = island(block, cursor, y, width, length, columns, gates, pmos, dummy_ends)
+        for centre, net in zip(centres, columns):
+            if centre is None:
+                continue
+            block.via12(centre - STRAP / 2 - 0, level[net], centre + STRAP / 2, level[net] + TRACK)
+        for (g0, g1), net in zip(spans, gates):
+            side = gate_side.get(net, "top")
+            pad = max(g1 - g0, COLUMN + 2 * 0)
+            middle = (g0 + g1) / 2
+            p0, p1 = middle - pad / 2, middle + pad / 2
+            if side == "top":
+                ya, yb = y - GATE_OVER_ACTIV, gate_level[net] + TRACK
+                cut_y = y + width + PAD_GAP - CUT_IN_POLY - CUT
+            else:
+                ya, yb = gate_level[net], y + width + GATE_OVER_ACTIV
+                cut_y = y - PAD_GAP + CUT_IN_POLY
+            block.rect(GATPOLY, g0, y - GATE_OVER_ACTIV, g1, y + width + GATE_OVER_ACTIV)
+            if side == "top":
+                block.rect(GATPOLY, p0, y + width + 100, p1, cut_y + CUT + CUT_IN_POLY)
+                block.rect(METAL1, p0, cut_y - 60, p1, gate_level[net] + TRACK)
+            else:
+                block.rect(GATPOLY, p0, cut_y - CUT_IN_POLY, p1, y - 100)
+                block.rect(METAL1, p0, gate_level[net], p1, cut_y + CUT + 60)
+            block.cuts(CONT, p0 + CUT_IN_POLY, cut_y, p1 - CUT_IN_POLY, cut_y + CUT, CUT, CUT_SPACE)
+            block.via12(p0, gate_level[net], p1, gate_level[net] + TRACK)
+        cursor = right + 1000
+    x1 = cursor - 1000
+
+    # tracks
+    for net in column_nets:
+        block.track(net, x, level[net], x1, level[net] + TRACK)
+    for net, level_y in gate_level.items():
+        block.track(net, x, level_y, x1, level_y + TRACK)
+
+    # taps
+    top_gate = max([gate_level[n] + TRACK for n in gate_nets["top"]], default=y + width + GATE_OVER_ACTIV)
+    bottom_gate = min([gate_level[n] for n in gate_nets["bottom"]], default=y - GATE_OVER_ACTIV)
+    low = min(bottom_gate, y - PSD_OVER_GATE_END) - 400 - TAP
+    high = max(top_gate, y + width + PSD_OVER_GATE_END) + 400
+    for tap_y in (low, high):
+        block.rect(ACTIV, x, tap_y, x1, tap_y + TAP)
+        block.cuts(CONT, x + 100, tap_y + CUT_IN_ACTIV, x1 - 100, tap_y + TAP - CUT_IN_ACTIV, CUT, CUT_SPACE)
+        block.rect(METAL1, x, tap_y, x1, tap_y + TAP)
+        block.via12(x + 100, tap_y + 100, x1 - 100, tap_y + TAP - 100)
+        block.track(tap_net, x, tap_y + 100, x1, tap_y + TAP - 100)
+        if not pmos:
+            block.rect(PSD, x - 30, tap_y - 30, x1 + 30, tap_y + TAP + 30)
+    if pmos:
+        block.rect(NWELL, x - NWELL_OVER_PACTIV - 200, low - NWELL_OVER_NTAP,
+                   x1 + NWELL_OVER_PACTIV + 200, high + TAP + NWELL_OVER_NTAP)
+    return x1, low, high + TAP
+
+
+def paired(units, first, second, drains, source, dummy):
+    """Columns and gates of one island of two-finger units sharing their drains.
+
+    units is a string such as "ABBA"; a poly dummy on the dummy net closes
+    each end."""
+    columns, gates = [dummy, source], [dummy]
+    for unit in units:
+        device = first if unit == "A" else second
+        columns += [drains[unit], source]
+        gates += [device, device]
+    columns.append(dummy)
+    gates.append(dummy)
+    return columns, gates, True
+
+
+def single(count, gate, source, drain):
+    """Columns and gates of one device of count fingers."""
+    columns = [source if k % 2 == 0 else drain for k in range(count + 1)]
+    return columns, [gate] * count, False
+
+
+# ------------------------------------------------------------------------------
+# Passives
+# ------------------------------------------------------------------------------
+
+HEAD = 430                             # poly head beyond the body, holding the contacts
+
+
+def rppd(block, x, y, width, length):
+    """One vertical rppd: body from y to y + length. Returns its two head boxes of Metal1."""
+    block.rect(GATPOLY, x, y - HEAD, x + width, y + length + HEAD)
+    block.rect(POLYRES, x, y, x + width, y + length)
+    block.rect(SALBLOCK, x - 200, y, x + width + 200, y + length)
+    block.rect(PSD, x - 180, y - HEAD - 180, x + width + 180, y + length + HEAD + 180)
+    block.rect(EXTBLOCK, x - 200, y - HEAD - 180, x + width + 200, y + length + HEAD + 180)
+    heads = []
+    for cut_y in (y - 360, y + length + 200):
+        block.cuts(CONT, x + 70, cut_y, x + width - 70, cut_y + CUT, CUT, CUT_SPACE)
+        box = (x + 20, cut_y - 70, x + width - 20, cut_y + CUT + 70)
+        block.rect(METAL1, *box)
+        heads.append(box)
+    return heads
+
+
+def mim(block, x, y, side):
+    """One cap_cmim: Metal5 bottom plate, Vmim array under a TopMetal1 top plate."""
+    block.rect(MIM, x, y, x + side, y + side)
+    block.rect(METAL5, x - 600, y - 600, x + side + 600, y + side + 600)
+    block.cuts(VMIM, x + 600, y + 600, x + side - 600, y + side - 600, MIM_VIA, MIM_VIA_SPACE)
+    block.rect(TOPMETAL1, x + 550, y + 550, x + side - 550, y + side - 550)
+
+
+def stack(block, x, y, top):
+    """Vias from a Metal3 channel column up to Metal5, and to TopMetal1 if top."""
+    for cut in (VIA3, VIA4):
+        block.cuts(cut, x + 100, y + 100, x + LANE - 100, y + 1900, VIA, VIA_SPACE)
+    block.rect(METAL4, x, y, x + LANE, y + 2000)
+    block.rect(METAL5, x, y, x + LANE, y + 2000)
+    if top:
+        block.rect(METAL5, x - 500, y - 500, x + LANE + 500, y + 2500)
+        block.cuts(TOPVIA1, x, y, x + LANE, y + 2000, MIM_VIA, MIM_VIA_SPACE)
+        block.rect(TOPMETAL1, x - 500, y - 500, x + LANE + 500, y + 2500)
+
+
+def rppd_across(block, x, y, width, length):
+    """One horizontal rppd: body from x to x + length. Returns its two head boxes of Metal1."""
+    block.rect(GATPOLY, x - HEAD, y, x + length + HEAD, y + width)
+    block.rect(POLYRES, x, y, x + length, y + width)
+    block.rect(SALBLOCK, x, y - 200, x + length, y + width + 200)
+    block.rect(PSD, x - HEAD - 180, y - 180, x + length + HEAD + 180, y + width + 180)
+    block.rect(EXTBLOCK, x - HEAD - 180, y - 200, x + length + HEAD + 180, y + width + 200)
+    heads = []
+    for cut_x in (x - 360, x + length + 200):
+        block.cuts(CONT, cut_x, y + 70, cut_x + CUT, y + width - 70, CUT, CUT_SPACE)
+        box = (cut_x - 70, y + 20, cut_x + CUT + 70, y + width - 20)
+        block.rect(METAL1, *box)
+        heads.append(box)
+    return heads
+
+
+def drop(block, net, head, level, down):
+    """Metal1 from a head to a Metal2 level, with its Via1; a channel track if net."""
+    x0, y0, x1, y1 = head
+    middle = (x0 + x1) / 2
+    block.rect(METAL1, middle - 200, level if down else level + TRACK, middle + 200, y0 if down else y1)
+    block.via12(middle - 200, level, middle + 200, level + TRACK)
+    if net:
+        block.tracks.append((net, level, level + TRACK, middle + 200))
+    return middle
+
+
+# ------------------------------------------------------------------------------
+# pre_ota
+# ------------------------------------------------------------------------------
+
+def row_height_below(bottom_gates):
+    return (PAD_GAP + TRACK + (bottom_gates - 1) * TRACK_PITCH if bottom_gates else PSD_OVER_GATE_END) + 400 + TAP
+
+
+def pre_ota():
+    block = Block("pre_ota", ["VDD", "VSS", "IB", "nb", "n2", "cz", "OUT", "d1", "d2", "tail", "INN", "INP"])
+    y = row_height_below(0)
+
+    # follower and its sink
+    _, _, top = mos_row(block, 0, y, 4000, 2000,
+                        [single(27, "nb", "VSS", "OUT"), single(1, "nb", "VSS", "nb")],
+                        False, "VSS", {})
+    y = top + 2000 + row_height_below(0)
+    _, _, top = mos_row(block, 0, y, 10000, 2000, [single(40, "n2", "OUT", "VDD")], False, "VSS", {})
+
+    # second stage
+    y = top + 2000 + row_height_below(0)
+    _, _, top = mos_row(block, 0, y, 6000, 4000, [single(4, "d1", "VSS", "n2")], False, "VSS", {})
+
+    # mirror load, two rows of two-finger units about one centre
+    for units in ("ABBA", "BAAB"):
+        y = top + 2000 + row_height_below(0)
+        _, _, top = mos_row(block, 0, y, 16875, 24000,
+                            [paired(units, "d2", "d2", {"A": "d1", "B": "d2"}, "VSS", "VSS")],
+                            False, "VSS", {})
+
+    # PMOS bias, tail and second-stage source in one VDD well
+    y = top + 3000 + row_height_below(0)
+    _, _, top = mos_row(block, 0, y, 30000, 2000,
+                        [single(12, "IB", "VDD", "n2"), single(36, "IB", "VDD", "tail"),
+                         single(2, "IB", "VDD", "IB"), single(1, "IB", "VDD", "nb")],
+                        True, "VDD", {})
+
+    # input pair, ABAB rows alternating with BABA for one common centroid
+    y = top + 3000
+    pair_top = 0
+    for row in range(10):
+        units = ("AB" if row % 2 == 0 else "BA") * 25
+        y += row_height_below(1)
+        _, _, pair_top = mos_row(block, 0, y, 30000, 2500,
+                                 [paired(units, "INP", "INN", {"A": "d1", "B": "d2"}, "tail", "tail")],
+                                 True, "tail", {"INN": "bottom"})
+        y = pair_top + 400
+
+    # nulling resistor and Miller capacitors
+    base = pair_top + 4000
+    low, high = rppd(block, 1000, base + 1000, 1000, 17000)
+    drop(block, "d1", low, low[1] - 1500, True)
+    drop(block, "cz", high, high[3] + 1000, False)
+    caps = (4000, base)
+    side, pitch = 60000, 62000
+    for i in range(4):
+        for j in range(4):
+            mim(block, caps[0] + 600 + i * pitch, caps[1] + 600 + j * pitch, side)
+    right, top = caps[0] + 4 * pitch, caps[1] + 4 * pitch
+    block.rect(METAL5, caps[0], caps[1], right, top)
+    for i in range(3):
+        x = caps[0] + 600 + i * pitch + side - 550
+        block.rect(TOPMETAL1, x, caps[1] + 1150, x + pitch - side + 1100, top - 1150)
+    for j in range(3):
+        y = caps[1] + 600 + j * pitch + side - 550
+        block.rect(TOPMETAL1, caps[0] + 1150, y, right - 1150, y + pitch - side + 1100)
+
+    # plates to the channel
+    lane = block.lanes["n2"]
+    block.rect(METAL5, lane, caps[1] + 2000, caps[0], caps[1] + 4000)
+    stack(block, lane, caps[1] + 2000, False)
+    lane = block.lanes["cz"]
+    block.rect(TOPMETAL1, lane - 500, top + 2000, caps[0] + 3000, top + 4000)
+    block.rect(TOPMETAL1, caps[0] + 1150, top - 3000, caps[0] + 3000, top + 4000)
+    stack(block, lane, top + 2000, True)
+
+    block.channel(top + 5000, 0)
+    for n, net in enumerate(("VDD", "VSS", "IB", "INP", "INN", "OUT")):
+        block.port(net, top + 3000)
+    return block.cell
+
+
+# ------------------------------------------------------------------------------
+# pre_fb
+# ------------------------------------------------------------------------------
+
+UNIT_W, UNIT_L, UNIT_PITCH = 4000, 1015, 4900
+
+# String units in series order, by position in a row of 60. The 6 units from
+# RET sit at the centre, the next 13 on both sides of them and the last 41
+# outside, so the three parts and both taps share a centroid within one unit.
+SERIES = [*range(27, 33), *range(33, 39), *range(26, 19, -1), *range(19, -1, -1), *range(39, 60)]
+TAPS = {5: "tap6", 18: "tap19"}        # node after the series unit of this index
+DUMMIES = 2                            # at each end of the row
+
+
+def pre_fb():
+    block = Block("pre_fb", ["VDD", "VSS", "OUT", "RET", "INN", "PRE20", "IN", "VCM", "tap6", "tap19", "PRE20B"])
+
+    # tap switches and select inverter
+    y = row_height_below(0)
+    _, _, top = mos_row(block, 0, y, 5000, 130,
+                        [single(24, "PRE20", "tap6", "INN"), single(16, "PRE20B", "tap19", "INN")],
+                        False, "VSS", {})
+    y = top + 2000 + row_height_below(0)
+    _, _, top = mos_row(block, 0, y, 2000, 130, [single(1, "PRE20", "VSS", "PRE20B")], False, "VSS", {})
+    y = top + 3000 + row_height_below(0)
+    _, _, top = mos_row(block, 0, y, 2000, 130, [single(1, "PRE20", "VDD", "PRE20B")], True, "VDD", {})
+
+    # string
+    levels = ({"RET": 0, "OUT": 1, "tap6": 2, 11: 3, "VSS": 4},    # below the row
+              {"tap19": 0, 38: 1, "VSS": 2})                      # above it
+    body = top + 3000 + 1000 + 430 + len(levels[0]) * TRACK_PITCH
+    heads = []
+    for position in range(60 + 2 * DUMMIES):
+        heads.append(rppd(block, position * UNIT_PITCH, body, UNIT_W, UNIT_L))
+    below = heads[0][0][1] - 1000 - TRACK
+    above = heads[0][1][3] + 1000
+
+    def level(key, side):
+        return below - levels[0][key] * TRACK_PITCH if side == 0 else above + levels[1][key] * TRACK_PITCH
+
+    for position in [*range(DUMMIES), *range(60 + DUMMIES, 60 + 2 * DUMMIES)]:
+        for side in (0, 1):
+            drop(block, "VSS", heads[position][side], level("VSS", side), side == 0)
+    unit = [heads[p + DUMMIES] for p in SERIES]
+    drop(block, "RET", unit[0][0], level("RET", 0), True)
+    drop(block, "OUT", unit[59][0], level("OUT", 0), True)
+    for k in range(59):
+        side = 1 if k % 2 == 0 else 0                  # out end of unit k: top when k is even
+        a, b = unit[k][side], unit[k + 1][side]
+        if abs(SERIES[k] - SERIES[k + 1]) == 1:
+            left, right = sorted((a, b))
+            block.rect(METAL1, left[2] - 10, left[1], right[0] + 10, left[3])
+        else:
+            ends = [drop(block, None, head, level(k, side), side == 0) for head in (a, b)]
+            block.rect(METAL2, min(ends) - 200, level(k, side), max(ends) + 200, level(k, side) + TRACK)
+        if k in TAPS:
+            drop(block, TAPS[k], a, level(TAPS[k], side), side == 0)
+
+    # input bias
+    y = level("VSS", 1) + 3000
+    left, right = rppd_across(block, 1000, y, 500, 196700)
+    drop(block, "IN", left, y + 2000, False)
+    drop(block, "VCM", right, y + 2000 + TRACK_PITCH, False)
+
+    # the lowest track sets the channel's foot
+    foot = min(y0 for _, y0, _, _ in block.tracks) - 2000
+    roof = y + 7000
+    block.channel(roof, foot)
+    for net in ("VDD", "VSS", "OUT", "RET", "INN", "PRE20", "IN", "VCM"):
+        block.port(net, roof - 1500)
+    return block.cell
+
+
+# ------------------------------------------------------------------------------
+# main
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="draw pre_ota and pre_fb")
+    parser.add_argument("--output", default="build/layout")
+    args = parser.parse_args(argv)
+    folder = Path(args.output)
+    folder.mkdir(parents=True, exist_ok=True)
+    for make in (pre_ota, pre_fb):
+        cell = make()
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        library.add(cell)
+        library.write_gds(folder / f"{cell.name}.gds")
+        print(f"{cell.name}: {cell.bounding_box()}")
+
+
+if __name__ == "__main__":
+    main()
