@@ -6,7 +6,7 @@ CONFIG  := signoff/coamic.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := noise thd stability pga_gain supply gains chain
 
-.PHONY: all tables allocation tt results plots test pytest signoff clean
+.PHONY: all tables allocation tt results plots crossings test pytest signoff clean
 
 # ---- main job ---------------------------------------------------------------
 all: results
@@ -34,6 +34,24 @@ results: tt
 # Datasheet curves from the runs of tt; needs matplotlib (3.10.0).
 plots:
 	$(PYTHON) -m coamic.plots
+
+# ---- crossings of the ranges, outside CI --------------------------------------
+# Every run gets its own --out folder, so runs of the one configuration share no
+# build folder, and three of them run at a time on one ngspice thread each.
+CROSSINGS := crossings/crossings.toml
+CROSSED   := build/crossings
+
+crossings:
+	@rm -rf $(CROSSED); mkdir -p $(CROSSED)
+	@echo "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells benches coamic crossings signoff || echo ' with local changes')" \
+	  > $(CROSSED)/commit
+	$(PYTHON) -m coamic.crossings jobs > $(CROSSED)/jobs
+	@xargs -P 3 -L 1 sh -c 'start=$$(date +%s); \
+	  echo "---- $$1 at $$0, $$2 samples"; \
+	  signoff sim $(CROSSINGS) $$1 --corner $$0 --samples $$2 -j 1 --out $(CROSSED)/$$0.$$1 \
+	    > $(CROSSED)/$$0.$$1.log 2>&1; \
+	  echo $$? $$(( $$(date +%s) - start )) > $(CROSSED)/$$0.$$1.time' < $(CROSSED)/jobs
+	$(PYTHON) -m coamic.crossings report $(CROSSED) doc/crossings.rst
 
 # ---- tests ------------------------------------------------------------------
 test: pytest signoff

@@ -3,11 +3,14 @@
 *-------------------------------------------------------------------------------
 * The gain pins PRE20 G0 G1 G2 are driven by the bench at logic levels.
 
+* A corner may set iref. Its .param follows the deck, so it overrides this one.
+.param iref = 10u
+
 .subckt board SRC PRE20 G0 G1 G2
 
 * ---- supply and reference ---------------------------------------------------
 Vdd     vdd     0       {vdd}
-Iref    vdd     iref    10u
+Iref    vdd     iref    {iref}
 
 * ---- microphone and board parts ---------------------------------------------
 Rsrc    SRC     srcr    200     noisy=0

@@ -25,6 +25,8 @@ Xboard  src pre20 g0 g1 g2  board
 
 .control
 set filetype=ascii
+let reference = @i.xboard.iref[dc]
+echo reference current $&reference A
 save v(xboard.outp) v(xboard.outn) v(xboard.ret) v(xboard.preout) v(xboard.xdut.vcm)
 tran 1u 3m 0 1u
 write chain.raw all

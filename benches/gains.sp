@@ -22,6 +22,8 @@ Xboard  src pre20 g0 g1 g2  board
 * plot a setting, PRE20 low first, PGA code rising.
 .control
 set filetype=ascii
+let reference = @i.xboard.iref[dc]
+echo reference current $&reference A
 set appendwrite
 save v(src) v(xboard.outp) v(xboard.outn)
 let level = @vhigh[dc]

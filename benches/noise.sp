@@ -16,6 +16,8 @@ Xboard  src high high high high  board
 * The source resistor is noisy=0, so the figure excludes its noise.
 .control
 set filetype=ascii
+let reference = @i.xboard.iref[dc]
+echo reference current $&reference A
 noise v(xboard.outp,xboard.outn) vsrc dec 40 20 25k 1
 write noise.raw noise1.all noise2.all
 rusage time

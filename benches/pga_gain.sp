@@ -20,6 +20,8 @@ Xboard  src high g0 g1 g2  board
 * The raw file holds one plot a code, rising.
 .control
 set filetype=ascii
+let reference = @i.xboard.iref[dc]
+echo reference current $&reference A
 set appendwrite
 save v(xboard.pgain) v(xboard.outn)
 let level = @vhigh[dc]

@@ -7,9 +7,11 @@ coamic loop gain and phase margin of every loop
 * built from the leaf cells with every board part and load in place.
 
 * ---- supply and board parts ---------------------------------------------------
+* A corner may set iref. Its .param follows the deck, so it overrides this one.
+.param iref = 10u
 Vhigh   high    0       {vdd}
 Vdd     vdd     0       {vdd}
-Iref    vdd     iref    10u
+Iref    vdd     iref    {iref}
 Rsrc    0       srcr    200
 Cin     srcr    in      4.7u
 Cret    ret     0       47u
@@ -73,6 +75,8 @@ set appendwrite
 save v(pre_x) v(pre_y) v(pre_inn) i(vpp) v(pga_x) v(pga_y) v(pga_inn) i(vpg)
 save v(out_x) v(out_y) v(out_inn) i(vpo) v(vcm_x) v(vcm_y) i(vpv)
 let level = @vhigh[dc]
+let reference = @iref[dc]
+echo reference current $&reference A
 let pre   = vector(12) * 0 + 1
 let pre[0] = 0
 let code  = vector(12) - 2

@@ -18,6 +18,8 @@ Xboard  src high high high high  board
 * A short transient, because a failed operating point would pass unseen in op.
 .control
 set filetype=ascii
+let reference = @i.xboard.iref[dc]
+echo reference current $&reference A
 save v(xboard.outp) v(xboard.outn) v(xboard.ret) v(xboard.preout) v(xboard.xdut.vcm) i(v.xboard.vdd)
 tran 0.1u 50u 0 0.1u
 write supply.raw all

@@ -19,6 +19,8 @@ Xboard  src high high high high  board
 * Five periods, of which the post keeps the last four.
 .control
 set filetype=ascii
+let reference = @i.xboard.iref[dc]
+echo reference current $&reference A
 save v(xboard.outp) v(xboard.outn) v(xboard.ret) v(xboard.preout) v(xboard.xdut.vcm)
 tran 1u 5m 0 1u
 write thd.raw all
