@@ -1,5 +1,5 @@
 #-------------------------------------------------------------------------------
-# Makefile              tables, allocation, typical run and tests
+# Makefile              tables, allocation, typical run, crossings and tests
 #-------------------------------------------------------------------------------
 PYTHON  ?= python3
 CONFIG  := signoff/coamic.toml
@@ -46,11 +46,13 @@ crossings:
 	@echo "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells benches coamic crossings signoff || echo ' with local changes')" \
 	  > $(CROSSED)/commit
 	$(PYTHON) -m coamic.crossings jobs > $(CROSSED)/jobs
+	@date +%s > $(CROSSED)/started
 	@xargs -P 3 -L 1 sh -c 'start=$$(date +%s); \
 	  echo "---- $$1 at $$0, $$2 samples"; \
 	  signoff sim $(CROSSINGS) $$1 --corner $$0 --samples $$2 -j 1 --out $(CROSSED)/$$0.$$1 \
 	    > $(CROSSED)/$$0.$$1.log 2>&1; \
 	  echo $$? $$(( $$(date +%s) - start )) > $(CROSSED)/$$0.$$1.time' < $(CROSSED)/jobs
+	@date +%s > $(CROSSED)/finished
 	$(PYTHON) -m coamic.crossings report $(CROSSED) doc/crossings.rst
 
 # ---- tests ------------------------------------------------------------------

@@ -14,7 +14,10 @@ Vhigh   high    0       {vdd}
 Vsrc    src     0       dc 0 sin(0 {amplitude} 1k)
 Xboard  src high high high high  board
 
-.options method=gear reltol=1e-4
+* A larger pivrel keeps the sparse solver off tiny pivots. One ss_hot mismatch
+* sample otherwise met a singular matrix in the operating point, and the pivot
+* order left by its gmin stepping made every transient step 100 times slower.
+.options method=gear reltol=1e-4 pivrel=1e-2
 
 * Five periods, of which the post keeps the last four.
 .control

@@ -30,7 +30,7 @@ CROSSINGS = (
     ("ff_hot_wcs",        EVERY + ("thd",), "loop gain and distortion, with the MIM capacitors slow"),
     ("ff_cold_wcs",       EVERY,            "loop gain at the lowest gm per current"),
     ("ff_cold_low",       EVERY + ("thd",), "phase margin at the highest crossover, and swing at 1.08 V"),
-    ("ff_hot_low",        EVERY + ("thd",), "distortion and leakage at 1.08 V"),
+    ("ff_hot_low",        EVERY,            "distortion and leakage at 1.08 V"),
     ("tt_bcs",            EVERY,            "typical transistors against fast passives"),
     ("tt_wcs",            EVERY,            "typical transistors against slow passives"),
     ("ss_hot_iref_low",   EVERY + ("thd",), "noise and loop gain with 10 % less bias"),
@@ -38,10 +38,12 @@ CROSSINGS = (
     ("ff_cold_iref_high", EVERY,            "phase margin with 10 % more bias"),
 )
 
-# THD over fixed-seed mismatch samples at the two locked hot corners.
+# THD over fixed-seed mismatch samples at the two locked hot corners, and at
+# ff_hot_low, whose HD3 at 1.08 V makes it the worst THD of the crossings.
 MISMATCH = (
-    ("ss_hot", "thd", 5, "distortion over mismatch, slow and hot"),
-    ("ff_hot", "thd", 5, "distortion over mismatch, fast and hot"),
+    ("ss_hot",     "thd", 5, "distortion over mismatch, slow and hot"),
+    ("ff_hot",     "thd", 5, "distortion over mismatch, fast and hot"),
+    ("ff_hot_low", "thd", 5, "distortion over mismatch at 1.08 V"),
 )
 
 
@@ -66,8 +68,8 @@ def jobs():
 
 
 def threats():
-    return {corner: text for corner, _, text in CROSSINGS} | {
-        corner: text for corner, _, _, text in MISMATCH}
+    return {corner: text for corner, _, _, text in MISMATCH} | {
+        corner: text for corner, _, text in CROSSINGS}
 
 
 # ------------------------------------------------------------------------------
@@ -97,7 +99,7 @@ class Run:
     analysis_seconds: float = 0.0
     simulations: int = 0
     references: list = field(default_factory=list)
-    details: list = field(default_factory=list)
+    details: dict = field(default_factory=dict)
     problem: str = ""
 
 
@@ -156,24 +158,48 @@ def read_timing(path):
     return int(words[0]), float(words[1])
 
 
-DETAIL = {
-    "stability": re.compile(r"^(\w+)\s+loop gain at 20 kHz\s+(\S+) dB, phase margin\s+(\S+) deg", re.M),
-    "thd": re.compile(r"^(hd[23]_db) = (\S+)", re.M),
-}
+LOOP = re.compile(r"^(\w+)\s+loop gain at 20 kHz\s+(\S+) dB, phase margin\s+(\S+) deg", re.M)
+HARMONIC = re.compile(r"^(hd[23])_db = (\S+)", re.M)
+CODE = re.compile(r"^\s*(\d)\s+\S+\s+([-+]\d\S*)\s*$", re.M)
+SETTING = re.compile(r"^\s*(\d+ \+\s*\d+ dB)\s+\S+\s+\S+\s+([-+]\d\S*)\s*$", re.M)
+SHARE = re.compile(r"^(\w+)\s+\S+ V2 at the input,\s+(\S+) %", re.M)
+
+
+def _worst(pairs, key):
+    return min(pairs, key=key) if pairs else None
 
 
 def details(bench, post_log):
-    """Worst loop of a stability run, or HD2 and HD3 of a thd run, from the post's log."""
-    if bench not in DETAIL or not post_log.is_file():
-        return ""
-    found = DETAIL[bench].findall(post_log.read_text(errors="replace"))
-    if bench == "stability" and found:
-        gain = min(found[:-1] or found, key=lambda item: float(item[1]))
-        margin = min(found, key=lambda item: float(item[2]))
-        return f"least loop gain {gain[0]}, least margin {margin[0]}"
-    if bench == "thd" and found:
-        return ", ".join(f"{name[:3].upper()} {value} dB" for name, value in found)
-    return ""
+    """Where in a run each row's worst figure sits, read from the post's own notes."""
+    if not post_log.is_file():
+        return {}
+    text = post_log.read_text(errors="replace")
+    if bench == "stability":
+        loops = LOOP.findall(text)
+        gain = _worst([loop for loop in loops if loop[0] != "vcm"], lambda loop: float(loop[1]))
+        margin = _worst(loops, lambda loop: float(loop[2]))
+        return {"loop_gain": f"loop {gain[0]}" if gain else "",
+                "phase_margin": f"loop {margin[0]}" if margin else ""}
+    if bench == "thd":
+        text = ", ".join(f"{name.upper()} {value} dB" for name, value in HARMONIC.findall(text))
+        return {"thd": text, "thd_mismatch": text}
+    if bench == "pga_gain":
+        code = _worst(CODE.findall(text), lambda pair: -abs(float(pair[1])))
+        text = f"code {code[0]}, {code[1]} dB" if code else ""
+        return {"pga_step": text, "pga_step_mismatch": text}
+    if bench == "gains":
+        setting = _worst(SETTING.findall(text), lambda pair: -abs(float(pair[1])))
+        return {"function_tt": f"{setting[0]}, {setting[1]} dB" if setting else ""}
+    if bench == "noise":
+        shares = sorted(SHARE.findall(text), key=lambda pair: -float(pair[1]))[:2]
+        text = ", ".join(f"{name} {share} %" for name, share in shares)
+        return {"irn": text, "irn_stretch": text, "irn_a_stretch": text}
+    return {}
+
+
+def folder_of(where):
+    """The simulation folder that signoff names after a row's where (corner, sample)."""
+    return re.sub(r"[^\w.+-]", "_", where)
 
 
 def read_run(folder, job, names, iref):
@@ -190,13 +216,15 @@ def read_run(folder, job, names, iref):
             run.references.append(reference)
             run.analysis_seconds += seconds
             run.simulations += 1
-            run.details.append(details(job.bench, simulation / "post.log"))
+            run.details[simulation.name] = details(job.bench, simulation / "post.log")
     except RunError as error:
         run.problem = str(error)
         return run
     if any(not math.isclose(reference, iref, rel_tol=1e-6) for reference in run.references):
         run.problem = (f"the reference source held {sorted(set(run.references))} A "
                        f"where the corner sets {iref} A")
+    elif run.exit_status != 0 and _binding_met(run):
+        run.problem = f"signoff sim exited with status {run.exit_status}"
     return run
 
 
@@ -240,17 +268,21 @@ def title(text, mark):
     return [text, mark * len(text), ""]
 
 
-def verdict(run):
-    """Short word for a run: met, missed or did not run."""
-    if run.problem:
-        return "did not run"
+def _binding_met(run):
     binding = [row for row in run.rows if "stretch" not in row.status]
-    if any(not row.status.startswith("met") for row in binding):
+    return bool(binding) and all(row.status.startswith("met") for row in binding)
+
+
+def verdict(run):
+    """Short word for a run: met, missed, invalid (its setup or logs are wrong) or did not run."""
+    if not run.rows:
+        return "did not run"
+    if not _binding_met(run):
         return "missed"
-    return "met" if binding else "nothing judged"
+    return "invalid" if run.problem else "met"
 
 
-def report(runs, corner_table, commit):
+def report(runs, corner_table, commit, elapsed=None):
     lines = ["..  Generated by coamic/crossings.py (python3 -m coamic.crossings report) from the",
              "    runs of make crossings. Change the generator or rerun the target, not this file.",
              "", "=" * 23, "coamic range crossings", "=" * 23, ""]
@@ -269,7 +301,8 @@ def report(runs, corner_table, commit):
         corner = corner_table[name]
         rows.append([name, corner["process"], f"{corner['vdd']:g} V", f"{corner['temp']:g} C",
                      passives(corner), f"{1e6 * reference_of(corner):g} uA", threat.get(name, "")])
-    lines += list_table("The crossings and the two mismatch runs are set as the table below shows.",
+    lines += list_table("The crossings, and the corners of the mismatch runs, are set as the "
+                        "table below shows.",
                         [14, 7, 8, 10, 9, 8, 44],
                         ["Corner", "Process", "Supply", "Temperature", "Passives", "IREF",
                          "Threat"], rows)
@@ -280,19 +313,21 @@ def report(runs, corner_table, commit):
         samples = f", {run.job.samples} samples" if run.job.samples else ""
         label = f"{run.job.corner}{samples}"
         if run.problem:
-            rows.append([label, run.job.bench, "", "", "", run.problem, "did not run"])
-            continue
-        detail = "; ".join(dict.fromkeys(text for text in run.details if text))
+            rows.append([label, run.job.bench, "", "", "", run.problem, verdict(run)])
         for row in run.rows:
+            detail = run.details.get(folder_of(row.where), {}).get(row.name, "")
+            if run.job.samples and row.where != run.job.corner:
+                detail = ", ".join(filter(None, [row.where, detail]))
             rows.append([label, run.job.bench, row.name, row.limit,
                          f"{row.worst} {row.unit}".strip(), detail, row.status])
     lines += list_table("The worst figure of every row that each run judged is listed below. "
-                        "Stretch rows gate nothing.",
+                        "The row function_tt is bound to tt alone, and it is given at the "
+                        "crossings against the same limit. Stretch rows gate nothing.",
                         [16, 9, 14, 11, 11, 24, 15],
                         ["Crossing", "Bench", "Row", "Limit", "Worst", "Detail", "Status"], rows)
     missed = [run for run in runs if verdict(run) != "met"]
     if missed:
-        lines += ["The runs below missed a binding row or did not run."]
+        lines += ["The runs below missed a binding row, are invalid or did not run."]
         lines += [""] + [f"- {run.job.folder_name}: {verdict(run)}" for run in missed] + [""]
     else:
         lines += ["Every binding row was met at every crossing.", ""]
@@ -306,8 +341,18 @@ def report(runs, corner_table, commit):
                         "time is ngspice's own CPU time, summed over the run's simulations.",
                         [20, 12, 12, 16, 14],
                         ["Corner", "Bench", "Simulations", "Analysis (s)", "Wall (s)"], rows)
-    lines += [f"The runs took {total / 60:.0f} minutes of wall time one after another.", ""]
+    lines += [f"The runs took {total / 60:.0f} minutes of wall time one after another"
+              + (f", and the whole target {elapsed / 60:.0f} minutes." if elapsed else "."), ""]
     return "\n".join(lines)
+
+
+def elapsed(folder):
+    """Seconds between the start and the end of the runs, if the target wrote both."""
+    try:
+        start, end = (int((folder / name).read_text()) for name in ("started", "finished"))
+    except (OSError, ValueError):
+        return None
+    return end - start
 
 
 def main(argv):
@@ -324,11 +369,11 @@ def main(argv):
     commit_file = folder / "commit"
     commit = commit_file.read_text().strip() if commit_file.is_file() else "unknown"
     runs = [read_run(folder, job, names, reference_of(corner_table[job.corner])) for job in jobs()]
-    output.write_text(report(runs, corner_table, commit))
+    output.write_text(report(runs, corner_table, commit, elapsed(folder)))
     failed = [run for run in runs if verdict(run) != "met"]
     for run in runs:
         print(f"{run.job.folder_name:28s} {verdict(run)}" + (f": {run.problem}" if run.problem else ""))
-    print(f"wrote {output}; {len(failed)} of {len(runs)} runs missed a row or did not run")
+    print(f"wrote {output}; {len(failed)} of {len(runs)} runs missed a row, are invalid or did not run")
     return 1 if failed else 0
 
 

@@ -169,3 +169,15 @@ pre_ota needs 46500 um2 per input device.
 The first gains and stability benches held 16 and 24 copies of the chain in one netlist. Their
 common operating point needed gmin stepping and took 3.5 minutes at tt. One chain stepped
 through its settings with alter gives the same figures in 17 s and 25 s.
+
+4.3 Pivot order after a failed operating point
+----------------------------------------------
+In the crossings run, the thd bench at ss_hot stopped at its 10 minute limit on mismatch sample 2,
+where the other samples took 11 s to 13 s of analysis. The operating point of that sample met a
+singular matrix at the first iteration on internal nodes of the PGA string's rppd units, so
+ngspice fell back to gmin and then source stepping. The point it found was correct (every signal
+node within 1 mV of VCM), but the pivot order left behind made each matrix factorisation about
+100 times slower, with the same number of time points. pivrel=1e-2 in the thd deck keeps the
+sparse solver off the tiny pivots. The sample then converges at once, takes 11.6 s and gives
+-82.93 dB, and sample 1 gives -83.53 dB with and without the option. The row thd_mismatch at
+ss_hot is kept in signoff/crossings.toml.

@@ -69,8 +69,9 @@ test or run that covers it now. Open findings name the later work that will cove
      - At 85 C with the MIM capacitors high and IREF 10 % low, a 3.5 MHz PGA has 19.8 dB of
        loop gain at 20 kHz. Phase margin is worst at -20 C with MIM low.
      - PGA GBW of 5 MHz, stability at ss_hot in CI, the phase-margin crossing outside CI.
-     - Partly open. The stability bench runs at ss_hot in CI. The crossings target (MIM bcs
-       at ss and -20 C, IREF 10 % high and low) comes with the corner work.
+     - The stability bench at ss_hot in CI, and at every crossing of ``make crossings``
+       (MIM bcs at ss and -20 C, IREF 10 % low at ss_hot and 10 % high at ss and ff at -20 C),
+       whose figures doc/crossings.rst holds.
    * - R8
      - medium
      - Clocked logic in a 12 ms THD transient would take hours a run.
