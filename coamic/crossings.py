@@ -31,6 +31,7 @@ CROSSINGS = (
     ("ff_cold_wcs",       EVERY,            "loop gain at the lowest gm per current"),
     ("ff_cold_low",       EVERY + ("thd",), "phase margin at the highest crossover, and swing at 1.08 V"),
     ("ff_hot_low",        EVERY,            "distortion and leakage at 1.08 V"),
+    ("ff_hot_mid",        EVERY + ("thd",), "distortion where HD2 and HD3 of the output stages trade"),
     ("tt_bcs",            EVERY,            "typical transistors against fast passives"),
     ("tt_wcs",            EVERY,            "typical transistors against slow passives"),
     ("ss_hot_iref_low",   EVERY + ("thd",), "noise and loop gain with 10 % less bias"),
@@ -288,10 +289,10 @@ def report(runs, corner_table, commit, elapsed=None):
              "", "=" * 23, "coamic range crossings", "=" * 23, ""]
     lines += ["The chain is signed off at four locked corners. The corners below cross the",
               "specification's ranges in the ways that the locked ones leave out, and each bench",
-              "runs once at each of them, outside CI. Every figure comes from `make crossings` on",
+              "runs once at each of them, outside CI. Every figure comes from ``make crossings`` on",
               f"commit {commit}, with the schematic netlists and their estimated wire loads. None",
               "comes from a model or an extracted layout. Each verdict is the one that",
-              "`signoff sim` printed against the specification's limit.", ""]
+              "``signoff sim`` printed against the specification's limit.", ""]
 
     lines += title("1. Crossings", "=")
     threat = threats()
