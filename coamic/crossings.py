@@ -40,7 +40,7 @@ CROSSINGS = (
 )
 
 # THD over fixed-seed mismatch samples at the two locked hot corners, and at
-# ff_hot_low, whose HD3 at 1.08 V makes it the worst THD of the crossings.
+# ff_hot_low, where the output stages' HD3 leads.
 MISMATCH = (
     ("ss_hot",     "thd", 5, "distortion over mismatch, slow and hot"),
     ("ff_hot",     "thd", 5, "distortion over mismatch, fast and hot"),
