@@ -14,13 +14,18 @@ Vhigh   high    0       {vdd}
 Vsrc    src     0       dc 0 sin(0 {amplitude} 1k)
 Xboard  src high high high high  board
 
+* A larger pivrel keeps the sparse solver off tiny pivots. One ss_hot mismatch
+* sample otherwise met a singular matrix in the operating point, and the pivot
+* order left by its gmin stepping made every transient step 100 times slower.
 * The extracted preamp's supply branch fails to converge at the first steps
 * under the default 1 pA current tolerance, so currents converge to 1 nA.
-.options method=gear reltol=1e-4 abstol=1e-9
+.options method=gear reltol=1e-4 pivrel=1e-2 abstol=1e-9
 
 * Five periods, of which the post keeps the last four.
 .control
 set filetype=ascii
+let reference = @i.xboard.iref[dc]
+echo reference current $&reference A
 save v(xboard.outp) v(xboard.outn) v(xboard.ret) v(xboard.preout) v(xboard.xdut.vcm)
 tran 1u 5m 0 1u
 write thd.raw all
