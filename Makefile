@@ -49,7 +49,7 @@ plots:
 CROSSINGS := crossings/crossings.toml
 CROSSED   := build/crossings
 
-crossings:
+crossings: layout
 	@rm -rf $(CROSSED); mkdir -p $(CROSSED)
 	@echo "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells benches coamic crossings signoff || echo ' with local changes')" \
 	  > $(CROSSED)/commit

@@ -17,13 +17,12 @@ ACTIV, GATPOLY, CONT, METAL1, PSD = (1, 0), (5, 0), (6, 0), (8, 0), (14, 0)
 METAL2, VIA1, SALBLOCK, VIA2, METAL3 = (10, 0), (19, 0), (28, 0), (29, 0), (30, 0)
 NWELL, MIM, VIA3, METAL4, VIA4, METAL5 = (31, 0), (36, 0), (49, 0), (50, 0), (66, 0), (67, 0)
 EXTBLOCK, TOPVIA1, TOPMETAL1, POLYRES, VMIM = (111, 0), (125, 0), (126, 0), (128, 0), (129, 0)
-PIN = {METAL3: (30, 2)}
-TEXT = {METAL3: (30, 25)}
+METAL3_PIN, METAL3_TEXT = (30, 2), (30, 25)
 
 # ---- rules in nm, from the kit's PCell technology file --------------------------
 CUT, CUT_SPACE = 160, 200              # Cont, spaced as in an array
 CUT_IN_ACTIV, CUT_IN_POLY = 70, 70
-CUT_TO_GATE, GATE_CUT_TO_ACTIV = 110, 140
+CUT_TO_GATE = 110
 GATE_OVER_ACTIV = 180
 VIA, VIA_SPACE = 190, 220               # Via1 to Via4
 MIM_VIA, MIM_VIA_SPACE = 420, 840       # Vmim and TopVia1
@@ -47,7 +46,7 @@ class Block:
     def __init__(self, name, nets):
         self.cell = gdstk.Cell(name)
         self.lanes = {net: -(len(nets) - n) * LANE_PITCH for n, net in enumerate(nets)}
-        self.tracks = []               # (net, y0, y1, x1) of Metal2 to be joined to the channel
+        self.tracks = []               # (net, y0, y1, x0) of Metal2 to be run left into the channel
 
     def rect(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((snap(x0), snap(x1)))
@@ -85,9 +84,9 @@ class Block:
 
     def port(self, net, y):
         x = self.lanes[net]
-        self.rect(PIN[METAL3], x, y, x + LANE, y + LANE)
+        self.rect(METAL3_PIN, x, y, x + LANE, y + LANE)
         self.cell.add(gdstk.Label(net, ((x + LANE / 2) / 1e3, (y + LANE / 2) / 1e3),
-                                  layer=TEXT[METAL3][0], texttype=TEXT[METAL3][1]))
+                                  layer=METAL3_TEXT[0], texttype=METAL3_TEXT[1]))
 
 
 # ------------------------------------------------------------------------------
@@ -157,23 +156,17 @@ def mos_row(block, x, y, width, length, devices, pmos, tap_net, gate_side):
         for centre, net in zip(centres, columns):
             if centre is None:
                 continue
-            block.via12(centre - STRAP / 2 - 0, level[net], centre + STRAP / 2, level[net] + TRACK)
+            block.via12(centre - STRAP / 2, level[net], centre + STRAP / 2, level[net] + TRACK)
         for (g0, g1), net in zip(spans, gates):
-            side = gate_side.get(net, "top")
-            pad = max(g1 - g0, COLUMN + 2 * 0)
-            middle = (g0 + g1) / 2
+            middle, pad = (g0 + g1) / 2, max(g1 - g0, COLUMN)
             p0, p1 = middle - pad / 2, middle + pad / 2
-            if side == "top":
-                ya, yb = y - GATE_OVER_ACTIV, gate_level[net] + TRACK
-                cut_y = y + width + PAD_GAP - CUT_IN_POLY - CUT
-            else:
-                ya, yb = gate_level[net], y + width + GATE_OVER_ACTIV
-                cut_y = y - PAD_GAP + CUT_IN_POLY
             block.rect(GATPOLY, g0, y - GATE_OVER_ACTIV, g1, y + width + GATE_OVER_ACTIV)
-            if side == "top":
+            if gate_side.get(net, "top") == "top":
+                cut_y = y + width + PAD_GAP - CUT_IN_POLY - CUT
                 block.rect(GATPOLY, p0, y + width + 100, p1, cut_y + CUT + CUT_IN_POLY)
                 block.rect(METAL1, p0, cut_y - 60, p1, gate_level[net] + TRACK)
             else:
+                cut_y = y - PAD_GAP + CUT_IN_POLY
                 block.rect(GATPOLY, p0, cut_y - CUT_IN_POLY, p1, y - 100)
                 block.rect(METAL1, p0, gate_level[net], p1, cut_y + CUT + 60)
             block.cuts(CONT, p0 + CUT_IN_POLY, cut_y, p1 - CUT_IN_POLY, cut_y + CUT, CUT, CUT_SPACE)
