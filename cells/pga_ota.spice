@@ -6,24 +6,48 @@
 * ---- bias -------------------------------------------------------------------
 XMB    IB    IB    VDD   VDD   sg13_lv_pmos  w=16u   l=2u     ng=2    ; 10 uA diode, 5 uA a finger
 XMT    TAIL  IB    VDD   VDD   sg13_lv_pmos  w=32u   l=2u     ng=4    ; 20 uA, 119 mV over vdsat at ss_cold
+XMBB   BN    IB    VDD   VDD   sg13_lv_pmos  w=8u    l=2u     ng=1    ; 5 uA, one finger of XMB
+XMBD   BN    BN    VSS   VSS   sg13_lv_nmos  w=5u    l=8u     ng=5    ; bleed reference, 1 uA a finger
 
 * ---- input pair -------------------------------------------------------------
-* Short wide devices give the least flicker noise for the INN capacitance,
-* because the drain overlap of XM2 is multiplied by the gain to D2.
-XM1    X     INP   TAIL  TAIL  sg13_lv_pmos  w=320u  l=1u     ng=32   ; gm/ID 28, 2.9e-11 V2 own noise at tt (allocation: 4.1e-11)
-XM2    D2    INN   TAIL  TAIL  sg13_lv_pmos  w=320u  l=1u     ng=32   ; 0.80 pF into INN at tt
+* Short wide devices give the least flicker noise for the INN capacitance.
+XM1    F1    INP   TAIL  TAIL  sg13_lv_pmos  w=320u  l=1u     ng=32   ; gm/ID 28, 0.93 pF into INN at tt
+XM2    F2    INN   TAIL  TAIL  sg13_lv_pmos  w=320u  l=1u     ng=32
+
+* ---- current bleed ----------------------------------------------------------
+* The lv NMOS keeps a gds of about 0.3 uS per uA even at l=8u, and X sits at
+* the gate voltage of XM6, too low for an NMOS cascode at ff_hot. XMS1 and XMS2
+* therefore take 7 uA of each input current at F1 and F2, and only about
+* 2.7 uA passes the PMOS cascodes into the mirror, whose gds then sets a
+* first-stage gain of 47 dB to 51 dB.
+* The bleed must stay below the input-device current (7/5 of XMBB against half
+* of XMT); a larger ratio starves the mirror and opens the loop.
+XMS1   F1    BN    VSS   VSS   sg13_lv_nmos  w=7u    l=8u     ng=7    ; 7.2 uA, gm/ID 8.5 for low noise
+XMS2   F2    BN    VSS   VSS   sg13_lv_nmos  w=7u    l=8u     ng=7
+
+* ---- cascodes ---------------------------------------------------------------
+* XM2's gate-drain overlap sees the gain from INN to F2, gm2 over the gm of
+* XMC2. Weak inversion at 2.7 uA holds that gain to 4 and INN to 0.95 pF.
+XMC1   X     VG    F1    F1    sg13_lv_pmos  w=64u   l=1u     ng=8    ; gm/ID 27, VSD 0.25 V at ss_hot
+XMC2   D2    VG    F2    F2    sg13_lv_pmos  w=64u   l=1u     ng=8
+
+* ---- cascode gate -----------------------------------------------------------
+* VG is VDD/5, 0.19 V to 0.23 V below VCM, which leaves XM1 and XMC1 each
+* 0.17 V or more at every corner. Keep the divider in rppd, because one of
+* rhigh stalled the operating point of a mismatch sample in source stepping.
+XRG0   VDD   VG4   VSS   rppd                w=0.5u  l=230u   b=0      ; 2 uA at tt
+XRG1   VG4   VG3   VSS   rppd                w=0.5u  l=230u   b=0
+XRG2   VG3   VG2   VSS   rppd                w=0.5u  l=230u   b=0
+XRG3   VG2   VG    VSS   rppd                w=0.5u  l=230u   b=0
+XRG4   VG    VSS   VSS   rppd                w=0.5u  l=230u   b=0
 
 * ---- mirror load ------------------------------------------------------------
-XM3    X     D2    VSS   VSS   sg13_lv_nmos  w=32u   l=8u     ng=8    ; W/L 4, vdsat below VGS of XM6 at ff_hot
-XM4    D2    D2    VSS   VSS   sg13_lv_nmos  w=32u   l=8u     ng=8    ; 15 % of the noise, gain to D2 of 1
+XM3    X     D2    VSS   VSS   sg13_lv_nmos  w=8u    l=8u     ng=1    ; 0.85 uS at 2.7 uA, VGS within 25 mV of X
+XM4    D2    D2    VSS   VSS   sg13_lv_nmos  w=8u    l=8u     ng=1
 
 * ---- output stage -----------------------------------------------------------
-* The gds of the lv NMOS falls with VDS (about -100 uS/V at 290 uA), so XM6
-* sinks a current quadratic in V(OUT) that sets HD2. XM7 is kept short so that
-* its own gds curvature, seen from OUT with the opposite sign, cancels it.
-* Do not lengthen XM7 for matching or noise: HD2 returns to -76 dBc at l=2u.
 XM6    OUT   X     VSS   VSS   sg13_lv_nmos  w=640u  l=4u     ng=128  ; gm/gds 43, 80 mV over vdsat at 0.205 V, ss_cold
-XM7    OUT   IB    VDD   VDD   sg13_lv_pmos  w=114u  l=0.375u ng=23   ; 290 uA, 17 times the 17 uA peak load
+XM7    OUT   IB    VDD   VDD   sg13_lv_pmos  w=464u  l=2u     ng=58   ; 290 uA, 17 times the 17 uA peak load
 
 * ---- compensation -----------------------------------------------------------
 XRZ    X     XZ    VSS   rppd                w=1u    l=20u    b=0      ; 5.3 kOhm, LHP zero near 4.6 MHz
@@ -32,6 +56,10 @@ XCC    XZ    OUT   cap_cmim                  w=68u   l=68u            ; 6.9 pF, 
 * ---- estimated wire loads ---------------------------------------------------
 CWX    X     VSS   30f
 CWD2   D2    VSS   10f
+CWF1   F1    VSS   20f
+CWF2   F2    VSS   20f
+CWBN   BN    VSS   10f
+CWVG   VG    VSS   20f
 CWTAIL TAIL  VSS   20f
 CWOUT  OUT   VSS   30f
 CWINN  INN   VSS   10f

@@ -108,13 +108,13 @@ The table below lists each attempt with its result.
      - -87.6 dB at tt
      - the drain-voltage curvature of the NMOS output device sets HD2: its gds falls from about
        150 uS to 118 uS between 0.3 V and 0.6 V at 290 uA
-   * - NMOS 640/4 um, PMOS source 114/0.375 um (kept)
+   * - NMOS 640/4 um, PMOS source 114/0.375 um (kept in the first cut)
      - -86.8 dB at tt, -82.9 dB at ff_hot
      - the short PMOS's own gds curvature, seen from the output with the opposite sign, cancels
        most of the NMOS's; the longer NMOS wins back open-loop gain, and a 5.3 kOhm nulling
        resistor (from 3.7 kOhm) recovers the phase margin lost to its 15 pF gate
 
-The kept cell meets the -80 dB limit at every corner (worst -82.91 dB at ff_hot, -83.3 dB at
+That cell meets the -80 dB limit at every corner (worst -82.91 dB at ff_hot, -83.3 dB at
 ss_hot) but misses the plan's -86 dB budget at the two hot corners. The cancellation tracks
 only roughly across corners, because the two curvatures come from different device types, and
 the best PMOS length moves from about 0.25 um at tt to about 0.4 um at ff_hot. The open-loop gain
@@ -128,6 +128,180 @@ A plain Fourier projection of a PGA transient read -90 dB of HD2 that did not sc
 amplitude, because the start-up drift of the 10 uF coupling capacitor leaked into it. The
 harmonic fit in coamic/measure.py fits an offset and a drift together with the harmonics over
 whole periods.
+
+2.6 Mismatch of the cancelling output stage
+-------------------------------------------
+The cell of 2.4 was run on the thd bench (schematic) with 5 mismatch samples at each hot
+corner. At ss_hot four samples gave -82.92 dB to -83.53 dB, and the transient of the fifth
+(sample 2) had not finished after 10 minutes. At ff_hot the five samples gave -82.40 dB to
+-83.41 dB. At ss_hot HD3 (-85.3 dB) exceeded HD2 (-87.8 dB).
+
+A block run of pga_ota alone (.op and .ac into 11.8 kOhm and 10 pF, the load at code 7) gave a
+first-stage gain of only 37.5 dB at tt and 35.8 dB at ff_hot. The NMOS mirror loads had 3.2 uS
+of gds against 0.5 uS for the input devices. Device sweeps of sg13_lv at 2.5 uA and 0.28 V give
+the NMOS a gds/ID of 0.2/V to 0.55/V from l=16u down to l=4u, and up to 0.9/V in deep weak
+inversion, while the PMOS gives 0.05/V to 0.1/V. A current error at the output node is divided
+by the feedback factor times the first-stage gain times gm of XM6, up to 1/(2 pi R1 Cc) of 10 kHz
+to 20 kHz, where R1 is the first-stage output resistance. The second-stage gain does not enter, so
+the first-stage gain is the lever. X sits at the gate voltage of XM6 (0.22 V at ff_hot), which
+leaves no room for an NMOS cascode under it.
+
+The three attempts below keep the input pair, the output device, RZ and Cc, and return the PMOS
+source to 464/2 um, so no cancellation is left. Each moves most of the input current out of
+the mirror with NMOS bleed sinks at the input devices' drains (F1, F2) and passes the rest to
+the mirror through PMOS cascodes, so the gds of X falls with the mirror current.
+
+2.7 Attempt 1, bleed with 2.3 uA in the mirror
+----------------------------------------------
+The bleed sinks took 7.5 uA of each 10 uA input current, the cascodes were 2/1 um with their
+gates at VSS, and the mirror was 4/4 um. A first try with a wide 72/2 um mirror in deep weak
+inversion had gds/ID of 0.9/V and let D2 fall to 59 mV at ff_hot, so the mirror stays short
+and square.
+
+The table below holds the figures of the attempt. THD comes from the thd bench (schematic),
+the first-stage gain from the block run of 2.6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - First-stage gain
+     - 48.2 dB
+     - 49.6 dB
+     - 47.1 dB
+     - 45.7 dB
+   * - THD
+     - -92.73 dB
+     - -91.60 dB
+     - -87.78 dB
+     - -95.57 dB
+
+The stability bench gave the PGA 72.3 degrees at tt and 69.4 degrees at ff_hot (code 0). HD2
+followed the first-stage gain without a cancellation, but a block .ac at tt with INN driven
+put 1.35 pF on INN, over the 1 pF bound of the plan. The gain from INN to F2 is gm of XM2 over
+gm of the cascode (24 uS), about 11, and it multiplies the 60 fF gate-drain overlap of XM2. This
+was not seen until after attempt 2.
+
+2.8 Attempt 2, mirror current of 0.9 uA and 1.4 uA
+--------------------------------------------------
+The bleed ratio was raised to leave 0.9 uA in the mirror, with 1/1 um cascodes whose larger
+gate voltage gives them more drain-source voltage. The thd bench gave -97.73 dB at tt, -96.90 dB
+at ss_cold, -91.00 dB at ss_hot and -90.69 dB at ff_hot, but the PGA's phase margin fell to
+61.6 degrees at ss_cold (code 0, stability bench), because the cascode's gm of 10 uS against
+the drain capacitance of the input devices adds a pole to the loop. A mirror current of 1.4 uA
+(bleed 5/3 of 5 uA) was kept for the figures below.
+
+The table below holds the figures at 1.4 uA, all from the schematic. THD over mismatch is the
+range of 5 samples of the thd bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - First-stage gain
+     - 50.5 dB
+     - 52.2 dB
+     - 48.8 dB
+     - 48.3 dB
+   * - THD
+     - -95.97 dB
+     - -94.59 dB
+     - -89.16 dB
+     - -92.16 dB
+   * - THD, 5 samples
+     - -95.28 dB to -95.90 dB
+     - -93.96 dB to -94.63 dB
+     - -88.56 dB to -89.15 dB
+     - -91.61 dB to -92.17 dB
+   * - Least phase margin, any loop
+     - 65.9 deg
+     - 64.0 deg
+     - 70.1 deg
+     - 63.7 deg
+
+The stability, pga_gain, noise and supply rows held, but INN carried 1.78 pF at tt (block .ac,
+2.01 pF at 0.9 uA). The cascode's gm of 14 uS leaves a gain of 17 from INN to F2. The 1 pF
+bound holds that gain to about 4, so the INN-side cascode needs at least a quarter of gm of XM2,
+which in weak inversion means about 2.5 uA.
+
+2.9 Attempt 3, weak-inversion cascodes on a divider (kept)
+----------------------------------------------------------
+The cascodes are 64/1 um in weak inversion (gm/ID 27) at 2.7 uA, the bleed is 7/5 of 5 uA and
+the mirror is 8/8 um. A cascode at that density has about the gate voltage of the input
+devices, so a gate at VSS would leave it in triode, and the gates are held at VDD/5 by an rppd
+divider. VG is then 0.19 V to 0.23 V below VCM, and each input device and cascode keeps at
+least 0.17 V at every corner. A first divider of rhigh made the operating point of mismatch
+sample 8 at tt hang in source stepping in the pga_gain and gains benches. The rppd divider
+converges in dynamic gmin stepping, as the rest of the chain does.
+
+The block run of 2.6 gives a first-stage gain of 49.8 dB at tt, 51.2 dB at ss_cold, 49.0 dB at
+ss_hot and 46.9 dB at ff_hot, and 0.93 pF on INN at tt (0.95 pF at ss_cold). The table below
+holds the sign-off figures of the kept cell, from `signoff sim signoff/coamic.toml` on the
+named bench with 5 mismatch samples at each corner, all from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - THD (thd)
+     - -97.42 dB
+     - -94.64 dB
+     - -92.70 dB
+     - -91.32 dB
+   * - THD, 5 samples (thd)
+     - -96.90 dB to -97.46 dB
+     - -94.21 dB to -94.68 dB
+     - -92.25 dB to -92.54 dB
+     - -90.52 dB to -92.77 dB
+   * - PGA phase margin, code 0 (stability)
+     - 69.6 deg
+     - 68.6 deg
+     - 73.5 deg
+     - 65.4 deg
+   * - PGA loop gain at 20 kHz, code 7 (stability)
+     - 26.6 dB
+     - 27.0 dB
+     - 24.0 dB
+     - 25.9 dB
+   * - PGA step error (pga_gain)
+     - 0.051 dB
+     - 0.046 dB
+     - 0.054 dB
+     - 0.060 dB
+   * - Input-referred noise (noise)
+     - -118.94 dBV
+     - -119.61 dBV
+     - -117.56 dBV
+     - -118.08 dBV
+   * - pga_ota noise at the input (noise)
+     - 3.75e-13 V2
+     - 3.25e-13 V2
+     - 4.98e-13 V2
+     - 4.37e-13 V2
+
+The plan's -86 dB budget now holds at every corner by feedback, with 5.3 dB to spare at ff_hot
+and 4.5 dB at the worst mismatch sample (ff_hot, sample 1). Over 30 mismatch samples at tt the
+PGA step error is at most 0.067 dB. pga_ota's share of the noise at tt rose from 3.5e-13 V2 to
+3.75e-13 V2, and the chain's input-referred noise moved from -119.01 dBV to -118.94 dBV. The
+supply current at tt rose from 1.040 mA to 1.046 mA, mostly for the bleed reference (5 uA) and
+the divider (2 uA at tt). The worst THD sits at ff_hot, where the first-stage gain is lowest.
+out_ota was left unchanged, because the whole-chain THD of every corner and sample is at least
+4.5 dB under the budget.
 
 3. References
 =============
