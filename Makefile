@@ -45,9 +45,10 @@ plots:
 
 # ---- crossings of the ranges, outside CI --------------------------------------
 # Every run gets its own --out folder, so runs of the one configuration share no
-# build folder, and three of them run at a time on one ngspice thread each.
+# build folder, and CROSSING_JOBS of them run at a time on one ngspice thread each.
 CROSSINGS := crossings/crossings.toml
 CROSSED   := build/crossings
+CROSSING_JOBS ?= 3
 
 crossings: layout
 	@rm -rf $(CROSSED); mkdir -p $(CROSSED)
@@ -55,7 +56,7 @@ crossings: layout
 	  > $(CROSSED)/commit
 	$(PYTHON) -m coamic.crossings jobs > $(CROSSED)/jobs
 	@date +%s > $(CROSSED)/started
-	@xargs -P 3 -L 1 sh -c 'start=$$(date +%s); \
+	@xargs -P $(CROSSING_JOBS) -L 1 sh -c 'start=$$(date +%s); \
 	  echo "---- $$1 at $$0, $$2 samples"; \
 	  signoff sim $(CROSSINGS) $$1 --corner $$0 --samples $$2 -j 1 --out $(CROSSED)/$$0.$$1 \
 	    > $(CROSSED)/$$0.$$1.log 2>&1; \

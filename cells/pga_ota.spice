@@ -11,8 +11,13 @@ XMBD   BN    BN    VSS   VSS   sg13_lv_nmos  w=5u    l=8u     ng=5    ; bleed re
 
 * ---- input pair -------------------------------------------------------------
 * Short wide devices give the least flicker noise for the INN capacitance.
-XM1    F1    INP   TAIL  TAIL  sg13_lv_pmos  w=320u  l=1u     ng=32   ; gm/ID 28, 0.93 pF into INN at tt
-XM2    F2    INN   TAIL  TAIL  sg13_lv_pmos  w=320u  l=1u     ng=32
+XM1    F1    INP   TAIL  TAIL  sg13_lv_pmos  w=320u  l=1u     ng=32   ; 320 um2 at 10 uA (allocation: 228 um2 at 16.3 uA)
+XM2    F2    INN   TAIL  TAIL  sg13_lv_pmos  w=320u  l=1u     ng=32   ; gm/ID 28, 0.93 pF into INN at tt
+* The pair runs 39 % under the allocated current, at gm/ID 28 instead of 20,
+* with 0.93 pF of the 1 pF bound on INN. At the chain input the noise bench
+* (schematic) gives pga_ota 3.75e-13 V2 at tt and 4.98e-13 V2 at ss_hot, against
+* 4.85e-13 V2 and 6.41e-13 V2 allocated. The allocation does not count the
+* bleed sinks, whose noise is in these figures.
 
 * ---- current bleed ----------------------------------------------------------
 * The lv NMOS keeps a gds of about 0.3 uS per uA even at l=8u, and X sits at

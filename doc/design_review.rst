@@ -140,10 +140,12 @@ datasheet or to later work are open.
        It rests on a cancellation between the gds curvature of pga_ota's NMOS output device
        and a short PMOS source, two unlike devices, and mismatch was sampled at tt only.
      - More low-frequency gain in pga_ota's first stage, so that feedback rather than a
-       cancellation holds HD2, aiming at -86 dB at every corner. Mismatch is sampled at
-       the hot corners.
-     - The thd bench at every corner in CI. The thd bench with 5 mismatch samples at ss_hot
-       and ff_hot in the crossings target (``make crossings``, table in doc/crossings.rst).
+       cancellation holds HD2. NMOS sinks take 7.2 uA of each 10 uA input current, and the
+       remaining 2.7 uA passes weak-inversion PMOS cascodes into a small mirror, which gives
+       47 dB to 51 dB of first-stage gain. The output stage is a plain PMOS source again.
+     - The thd bench at every corner in CI. The thd bench with 5 mismatch samples at ss_hot,
+       ff_hot and ff_hot_low in the crossings target (``make crossings``, table in
+       doc/crossings.rst), and at ss_hot in signoff/crossings.toml in CI.
    * - L2
      - medium
      - The allocation shared the whole op-amp current between the input pairs, although
