@@ -298,45 +298,37 @@ def row_height_below(bottom_gates):
     return (PAD_GAP + TRACK + (bottom_gates - 1) * TRACK_PITCH if bottom_gates else PSD_OVER_GATE_END) + 400 + TAP
 
 
+def place_rows(block, top, rows):
+    """Rows upward from top, each (gap, width, length, devices, pmos, tap_net, gate_side).
+    Returns the top of the last row."""
+    for gap, width, length, devices, pmos, tap_net, gate_side in rows:
+        below = row_height_below(sum(side == "bottom" for side in gate_side.values()))
+        _, _, top = mos_row(block, 0, top + gap + below, width, length, devices, pmos, tap_net, gate_side)
+    return top
+
+
 def pre_ota():
     block = Block("pre_ota", ["VDD", "VSS", "IB", "nb", "n2", "cz", "OUT", "d1", "d2", "tail", "INN", "INP"])
-    y = row_height_below(0)
+    mirror = {"A": "d1", "B": "d2"}
+    pair_top = place_rows(block, 0, [
+        # follower and its sink, second stage
+        (0, 4000, 2000, [single(27, "nb", "VSS", "OUT"), single(1, "nb", "VSS", "nb")], False, "VSS", {}),
+        (2000, 10000, 2000, [single(40, "n2", "OUT", "VDD")], False, "VSS", {}),
+        (2000, 6000, 4000, [single(4, "d1", "VSS", "n2")], False, "VSS", {}),
 
-    # follower and its sink
-    _, _, top = mos_row(block, 0, y, 4000, 2000,
-                        [single(27, "nb", "VSS", "OUT"), single(1, "nb", "VSS", "nb")],
-                        False, "VSS", {})
-    y = top + 2000 + row_height_below(0)
-    _, _, top = mos_row(block, 0, y, 10000, 2000, [single(40, "n2", "OUT", "VDD")], False, "VSS", {})
+        # mirror load, two rows of two-finger units about one centre
+        (2000, 16875, 24000, [paired("ABBA", "d2", "d2", mirror, "VSS", "VSS")], False, "VSS", {}),
+        (2000, 16875, 24000, [paired("BAAB", "d2", "d2", mirror, "VSS", "VSS")], False, "VSS", {}),
 
-    # second stage
-    y = top + 2000 + row_height_below(0)
-    _, _, top = mos_row(block, 0, y, 6000, 4000, [single(4, "d1", "VSS", "n2")], False, "VSS", {})
+        # PMOS bias, tail and second-stage source in one VDD well
+        (3000, 30000, 2000, [single(12, "IB", "VDD", "n2"), single(36, "IB", "VDD", "tail"),
+                             single(2, "IB", "VDD", "IB"), single(1, "IB", "VDD", "nb")], True, "VDD", {}),
 
-    # mirror load, two rows of two-finger units about one centre
-    for units in ("ABBA", "BAAB"):
-        y = top + 2000 + row_height_below(0)
-        _, _, top = mos_row(block, 0, y, 16875, 24000,
-                            [paired(units, "d2", "d2", {"A": "d1", "B": "d2"}, "VSS", "VSS")],
-                            False, "VSS", {})
-
-    # PMOS bias, tail and second-stage source in one VDD well
-    y = top + 3000 + row_height_below(0)
-    _, _, top = mos_row(block, 0, y, 30000, 2000,
-                        [single(12, "IB", "VDD", "n2"), single(36, "IB", "VDD", "tail"),
-                         single(2, "IB", "VDD", "IB"), single(1, "IB", "VDD", "nb")],
-                        True, "VDD", {})
-
-    # input pair, ABAB rows alternating with BABA for one common centroid
-    y = top + 3000
-    pair_top = 0
-    for row in range(10):
-        units = ("AB" if row % 2 == 0 else "BA") * 25
-        y += row_height_below(1)
-        _, _, pair_top = mos_row(block, 0, y, 30000, 2500,
-                                 [paired(units, "INP", "INN", {"A": "d1", "B": "d2"}, "tail", "tail")],
-                                 True, "tail", {"INN": "bottom"})
-        y = pair_top + 400
+        # input pair, ABAB rows alternating with BABA for one common centroid
+        *[(3000 if row == 0 else 400, 30000, 2500,
+           [paired(("AB" if row % 2 == 0 else "BA") * 25, "INP", "INN", mirror, "tail", "tail")],
+           True, "tail", {"INN": "bottom"}) for row in range(10)],
+    ])
 
     # nulling resistor and Miller capacitors
     base = pair_top + 4000
@@ -390,14 +382,12 @@ def pre_fb():
     block = Block("pre_fb", ["VDD", "VSS", "OUT", "RET", "INN", "PRE20", "IN", "VCM", "tap6", "tap19", "PRE20B"])
 
     # tap switches and select inverter
-    y = row_height_below(0)
-    _, _, top = mos_row(block, 0, y, 5000, 130,
-                        [single(24, "PRE20", "tap6", "INN"), single(16, "PRE20B", "tap19", "INN")],
-                        False, "VSS", {})
-    y = top + 2000 + row_height_below(0)
-    _, _, top = mos_row(block, 0, y, 2000, 130, [single(1, "PRE20", "VSS", "PRE20B")], False, "VSS", {})
-    y = top + 3000 + row_height_below(0)
-    _, _, top = mos_row(block, 0, y, 2000, 130, [single(1, "PRE20", "VDD", "PRE20B")], True, "VDD", {})
+    top = place_rows(block, 0, [
+        (0, 5000, 130, [single(24, "PRE20", "tap6", "INN"), single(16, "PRE20B", "tap19", "INN")],
+         False, "VSS", {}),
+        (2000, 2000, 130, [single(1, "PRE20", "VSS", "PRE20B")], False, "VSS", {}),
+        (3000, 2000, 130, [single(1, "PRE20", "VDD", "PRE20B")], True, "VDD", {}),
+    ])
 
     # string
     levels = ({"RET": 0, "OUT": 1, "tap6": 2, 11: 3, "VSS": 4},    # below the row

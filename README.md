@@ -68,36 +68,75 @@ below shows. The 20 dB tap and every PGA tap are exact unit ratios to within 0.0
 ## 3. Cells
 
 Every leaf is a hand-written SPICE subcircuit in cells/, with the reason for each size beside
-the device and its estimated wire loads in a marked block. The levels preamp, pga, outinv and
-coamic only connect leaves.
+the device. The leaves that are not drawn carry their estimated wire loads in a marked block.
+pre_ota and pre_fb are drawn (section 4) and are simulated from their extracted netlists, so
+they carry none. The levels preamp, pga, outinv and coamic only connect leaves.
 
 | Cell | Function | Current at tt |
 |---|---|---|
 | bias | self-cascode NMOS mirror tree, 10 uA to each block | 60 uA with IREF |
 | vcm_buf | 3/8 rppd divider and PMOS-input follower | 51 uA |
-| pre_ota | low-noise PMOS-input op-amp, two stages and an NMOS follower | 399 uA |
-| pre_fb | 60-unit rppd string, taps at 6 and 19 units, tap switches, R_BIAS | 0 |
-| pga_ota | PMOS-input two-stage Miller op-amp | 323 uA |
+| pre_ota | low-noise PMOS-input op-amp, two stages and an NMOS follower, drawn | 399 uA |
+| pre_fb | 60-unit rppd string, taps at 6 and 19 units, tap switches, R_BIAS, drawn | 0 |
+| pga_ota | PMOS-input two-stage Miller op-amp with a current-bled cascoded first stage | 330 uA |
 | pga_fb | 404-unit rppd string, taps at 202 167 135 106 81 61 45 33 units, switches at INN | 0 |
 | pga_dec | 3-to-8 decoder of kit standard cells, S and SB from gates of equal depth | static 20 nA |
 | out_ota | PMOS-input two-stage Miller op-amp | 247 uA |
 | out_fb | two 100 kOhm rppd resistors | 0 |
 
-pga_fb.spice is written by cells/pga_fb.py, and a test holds the two equal. Two cells differ from
-the plan. pre_ota buffers its second stage with an NMOS source follower, because the 2 kOhm signal
-load would otherwise leave it 52 dB of open-loop gain. out_fb has a VSS port for the rppd body.
+pga_fb.spice is written by cells/pga_fb.py, and a test holds the two equal. Three cells differ
+from the plan. pre_ota buffers its second stage with an NMOS source follower, because the 2 kOhm
+signal load would otherwise leave it 52 dB of open-loop gain. pga_ota bleeds 7.2 uA of each
+10 uA input current to VSS at the input devices' drains and passes the remaining 2.7 uA through
+weak-inversion PMOS cascodes, whose gates sit at VDD/5, into a small NMOS mirror. The lv NMOS has
+a large gds and the first-stage output sits too low for an NMOS cascode, so this low mirror
+current is what sets the first stage's 47 dB to 51 dB of gain, and feedback alone holds the
+output stage's second harmonic. out_fb has a VSS port for the rppd body.
 
-## 4. Noise budget
+## 4. Layout
+
+layout/preamp_core.py draws pre_ota and pre_fb with gdstk (`make layout`, GDS in build/layout).
+Every device is a row of fingers. Each net of a row has one Metal2 track, and every track runs
+left into a channel of Metal3 columns, one for each net. The rows and channel are placed by the
+script itself, and no router is used. The ports are labelled on their Metal3 columns.
+
+The input pair is ten rows of 50 fingers (30/2.5 um) a device, with ABAB rows alternating with
+BABA rows, so both devices share one centroid. Poly dummies close each row, and well taps on
+the common source run above and below every row within the latch-up rule's 20 um. The NMOS
+mirror is two rows of two-finger units, ABBA over BAAB. The 86.4 pF Miller capacitor is sixteen
+60 um MIM squares, because the kit allows at most 5625 um2 a device. The 60 string units sit in
+one row with two dummies at each end. The six units from RET are at its centre and the next 13
+on both sides of them, so the three parts of the string share a centroid within one unit.
+
+The table below gives the checks of the drawn core, from `signoff run signoff/preamp_core.toml`.
+
+| Cell | Area | DRC | LVS | Extracted devices |
+|---|---|---|---|---|
+| pre_ota | 318 um x 732 um (0.233 mm2) | clean | match | 1180 |
+| pre_fb | 335 um x 50 um (0.017 mm2) | clean | match | 111 |
+
+![pre_ota](doc/layout_pre_ota.png)
+
+![pre_fb](doc/layout_pre_fb.png)
+
+The two views are drawn by `make layout-plots` (layout/render.py, with the klayout module of
+$PYTHON_EXE).
+
+## 5. Noise budget
 
 At 20 dB + 21 dB the resistor noise of the strings and switches is taken off first, then the VCM
 path (1.3e-13 V2 at the input). The rest is shared among the three op-amps in closed form,
 P_i = P_T sqrt(K_i/G_i) / sum of sqrt(K_j/G_j), with G_i the power gain ahead of stage i. Thermal
 power is shared against drain current with K_T and flicker power against gate area with K_f,
-both fitted from the kit's own sg13_lv sweeps (the flicker exponent fits to 1.00). pga_ota's
+both fitted from the kit's own sg13_lv sweeps (the flicker exponent fits to 1.00). Each output
+stage carries 15 times its peak load current at full scale (pre_ota 9.0 uA, pga_ota 17.45 uA,
+out_ota 12 uA), and the bias branches and pre_ota's second stage are taken as the cells have
+them. Only the remaining 298 uA is shared between the input pairs in closed form. pga_ota's
 inverting input may carry at most 1 pF, so its flicker share is held at what that area allows and
-the rest goes to pre_ota. `make allocation` prints the table, and the cells cite it.
+the rest goes to pre_ota. `make allocation` prints the table, and the cells cite it. Where a cell
+differs from the table by more than 10 %, the comment beside its input pair gives the reason.
 
-## 5. Results
+## 6. Results
 
 The table below holds the worst figure of each row of the specification at each corner, from
 the sign-off run of the test command (`signoff run signoff/coamic.toml`) that .ci/run made on a
@@ -141,7 +180,7 @@ known. The THD at the hot corners misses the plan's own budget of -86 dB, though
 and at PGA code 0 with 0.2 V peak at PREOUT the preamp gives -72.6 dB THD at ss_cold (a block
 run, not a row of the specification).
 
-## 6. Use
+## 7. Use
 
 Two commands cover the work. The first builds the device tables from kit sweeps, runs the
 allocation and every bench at the typical corner, and prints the results table. The second is
