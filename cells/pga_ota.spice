@@ -55,8 +55,12 @@ XM6    OUT   X     VSS   VSS   sg13_lv_nmos  w=640u  l=4u     ng=128  ; gm/gds 4
 XM7    OUT   IB    VDD   VDD   sg13_lv_pmos  w=464u  l=2u     ng=58   ; 290 uA, 17 times the 17 uA peak load
 
 * ---- compensation -----------------------------------------------------------
-XRZ    X     XZ    VSS   rppd                w=1u    l=20u    b=0      ; 5.3 kOhm, LHP zero near 4.6 MHz
-XCC    XZ    OUT   cap_cmim                  w=68u   l=68u            ; 6.9 pF, gm1/Cc = 6.5 MHz
+XRZ    X     XZ    VSS   rppd                w=1u    l=20u    b=0      ; 5.3 kOhm, LHP zero near 3.6 MHz
+* With 6.9 pF the PGA at code 0 kept only 58.4 deg of phase margin at ss,
+* -20 C and MIM bcs, crossing at 3.3 MHz. 8.4 pF, the kit's largest MIM
+* device, gives 67.4 deg there and keeps 22.5 dB of loop gain at 20 kHz at
+* code 7 and ss_hot.
+XCC    XZ    OUT   cap_cmim                  w=75u   l=75u            ; 8.4 pF, gm1/Cc = 5.3 MHz
 
 * ---- estimated wire loads ---------------------------------------------------
 CWX    X     VSS   30f

@@ -303,6 +303,18 @@ the divider (2 uA at tt). The worst THD sits at ff_hot, where the first-stage ga
 out_ota was left unchanged, because the whole-chain THD of every corner and sample is at least
 4.5 dB under the budget.
 
+2.10 Phase margin at the slow, cold crossing
+--------------------------------------------
+The crossings run (``make crossings``, extracted preamp) found the PGA at code 0 with 58.4
+degrees of phase margin at ss, 1.08 V and -20 C with the passives at bcs, crossing at 3.3 MHz.
+The fast MIM corner shrinks the 6.9 pF Miller capacitor. With the old cell every loop kept at
+least 63.95 degrees at every crossing (crossings run on the schematic), so the bled first stage
+of section 2.9 costs phase at this crossing. A longer nulling resistor
+helped little (60.3 degrees at 6.9 kOhm, 58.1 degrees at 8.5 kOhm, stability bench at that
+crossing, schematic), because it also raised the crossover. The Miller capacitor is now 8.4 pF,
+a 75 um square and the kit's largest MIM device, which gives 67.4 degrees there and 22.5 dB of
+loop gain at 20 kHz at code 7 and ss_hot. The case is kept as a row of signoff/crossings.toml.
+
 3. References
 =============
 
