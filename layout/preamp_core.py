@@ -227,19 +227,25 @@ def single(count, gate, source, drain):
 HEAD = 430                             # poly head beyond the body, holding the contacts
 
 
-def rppd(block, x, y, width, length):
-    """One vertical rppd: body from y to y + length. Returns its two head boxes of Metal1."""
-    block.rect(GATPOLY, x, y - HEAD, x + width, y + length + HEAD)
-    block.rect(POLYRES, x, y, x + width, y + length)
-    block.rect(SALBLOCK, x - 200, y, x + width + 200, y + length)
-    block.rect(PSD, x - 180, y - HEAD - 180, x + width + 180, y + length + HEAD + 180)
-    block.rect(EXTBLOCK, x - 200, y - HEAD - 180, x + width + 200, y + length + HEAD + 180)
+def rppd(block, x, y, width, length, across=False):
+    """One rppd with its body from y to y + length, or from x to x + length if
+    across. Returns its two head boxes of Metal1."""
+    def box(layer, u0, v0, u1, v1):
+        # u runs across the body and v along it
+        corners = (x + v0, y + u0, x + v1, y + u1) if across else (x + u0, y + v0, x + u1, y + v1)
+        if layer:
+            block.rect(layer, *corners)
+        return corners
+
+    box(GATPOLY, 0, -HEAD, width, length + HEAD)
+    box(POLYRES, 0, 0, width, length)
+    box(SALBLOCK, -200, 0, width + 200, length)
+    box(PSD, -180, -HEAD - 180, width + 180, length + HEAD + 180)
+    box(EXTBLOCK, -200, -HEAD - 180, width + 200, length + HEAD + 180)
     heads = []
-    for cut_y in (y - 360, y + length + 200):
-        block.cuts(CONT, x + 70, cut_y, x + width - 70, cut_y + CUT, CUT, CUT_SPACE)
-        box = (x + 20, cut_y - 70, x + width - 20, cut_y + CUT + 70)
-        block.rect(METAL1, *box)
-        heads.append(box)
+    for cut in (-360, length + 200):
+        block.cuts(CONT, *box(None, 70, cut, width - 70, cut + CUT), CUT, CUT_SPACE)
+        heads.append(box(METAL1, 20, cut - 70, width - 20, cut + CUT + 70))
     return heads
 
 
@@ -261,22 +267,6 @@ def stack(block, x, y, top):
         block.rect(METAL5, x - 500, y - 500, x + LANE + 500, y + 2500)
         block.cuts(TOPVIA1, x, y, x + LANE, y + 2000, MIM_VIA, MIM_VIA_SPACE)
         block.rect(TOPMETAL1, x - 500, y - 500, x + LANE + 500, y + 2500)
-
-
-def rppd_across(block, x, y, width, length):
-    """One horizontal rppd: body from x to x + length. Returns its two head boxes of Metal1."""
-    block.rect(GATPOLY, x - HEAD, y, x + length + HEAD, y + width)
-    block.rect(POLYRES, x, y, x + length, y + width)
-    block.rect(SALBLOCK, x, y - 200, x + length, y + width + 200)
-    block.rect(PSD, x - HEAD - 180, y - 180, x + length + HEAD + 180, y + width + 180)
-    block.rect(EXTBLOCK, x - HEAD - 180, y - 200, x + length + HEAD + 180, y + width + 200)
-    heads = []
-    for cut_x in (x - 360, x + length + 200):
-        block.cuts(CONT, cut_x, y + 70, cut_x + CUT, y + width - 70, CUT, CUT_SPACE)
-        box = (cut_x - 70, y + 20, cut_x + CUT + 70, y + width - 20)
-        block.rect(METAL1, *box)
-        heads.append(box)
-    return heads
 
 
 def drop(block, net, head, level, down):
@@ -422,7 +412,7 @@ def pre_fb():
 
     # input bias
     y = level("VSS", 1) + 3000
-    left, right = rppd_across(block, 1000, y, 500, 196700)
+    left, right = rppd(block, 1000, y, 500, 196700, across=True)
     drop(block, "IN", left, y + 2000, False)
     drop(block, "VCM", right, y + 2000 + TRACK_PITCH, False)
 
