@@ -290,8 +290,9 @@ def report(runs, corner_table, commit, elapsed=None):
     lines += ["The chain is signed off at four locked corners. The corners below cross the",
               "specification's ranges in the ways that the locked ones leave out, and each bench",
               "runs once at each of them, outside CI. Every figure comes from ``make crossings`` on",
-              f"commit {commit}, with the schematic netlists and their estimated wire loads. None",
-              "comes from a model or an extracted layout. Each verdict is the one that",
+              f"commit {commit}, with pre_ota and pre_fb from their netlists extracted by Magic",
+              "(capacitance only) and every other cell from its schematic netlist with estimated",
+              "wire loads. None comes from a model. Each verdict is the one that",
               "``signoff sim`` printed against the specification's limit.", ""]
 
     lines += title("1. Crossings", "=")

@@ -138,32 +138,28 @@ differs from the table by more than 10 %, the comment beside its input pair give
 
 ## 6. Results
 
-The table below holds the worst figure of each row of the specification at each corner, from
-the sign-off run of the test command (`signoff run signoff/coamic.toml`) that .ci/run made on a
-fresh clone of commit 6a7dcc1. Every figure comes from
-the schematic netlists with estimated wire loads. None comes from an extracted layout or from a
-model. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and
-ff_hot (1.32 V, 85 C), with the passives at wcs in the slow corners and at bcs in the fast one.
+The table of this section in earlier releases came from a CI run on the schematic chain. The
+present chain (pga_ota with its bled cascoded first stage and 8.4 pF Miller capacitor, pre_ota
+and pre_fb simulated from their extracted netlists) has not yet been through a CI run on a fresh
+clone, so no whole sign-off figure is given here. The figures below come from `make` (every bench
+at tt, `signoff sim`, extracted preamp, every other cell from its schematic with estimated wire
+loads). None comes from a model.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
-|---|---|---|---|---|---|---|
-| Input-referred noise, 20 dB + 21 dB, unweighted | at most -116 dBV | -119.01 | -119.69 | -117.62 | -118.13 | noise |
-| THD at 1 kHz, 0.8 Vpp, maximum gain | at most -80 dB | -86.81 | -86.64 | -83.31 | -82.91 | thd |
-| THD over 5 mismatch samples | at most -80 dB | -86.50 | | | | thd |
-| Loop gain at 20 kHz, every stage and setting | at least 20 dB | 25.03 | 25.65 | 22.15 | 24.12 | stability |
-| Phase margin, every stage, setting and vcm_buf | at least 60 deg | 65.41 | 66.14 | 66.99 | 65.26 | stability |
-| PGA step error | at most 0.2 dB | 0.075 | 0.062 | 0.093 | 0.100 | pga_gain |
-| PGA step error over 30 mismatch samples | at most 0.2 dB | 0.097 | | | | pga_gain |
-| Supply current, IREF included | at most 1.3 mA | 1.040 | | | | supply |
-| Chain gain at all 16 settings | at most 0.3 dB | 0.150 | | | | gains |
-| Gain change during a 1 kHz tone | at most 0.5 dB | 0.150 | 0.129 | 0.169 | 0.188 | chain |
-| Input-referred noise, stretch | at most -122 dBV | -119.01 | -119.69 | -117.62 | -118.13 | noise |
-| A-weighted input-referred noise, stretch | at most -124 dBA | -121.63 | -122.32 | -120.23 | -120.73 | noise |
+| Row | Limit | tt | Bench |
+|---|---|---|---|
+| PGA step error | at most 0.2 dB | 0.051 | pga_gain |
+| PGA step error over 30 mismatch samples | at most 0.2 dB | not measured, one sample stopped at its time limit | pga_gain |
+| Supply current, IREF included | at most 1.3 mA | 1.046 | supply |
+| Chain gain at all 16 settings | at most 0.3 dB | 0.122 | gains |
+| Gain change during a 1 kHz tone | at most 0.5 dB | 0.094 | chain |
 
-The noise bench also splits the input-referred noise by block. At tt, pre_ota gives 6.2e-13 V2
-(3.6e-13 V2 thermal, 2.6e-13 V2 flicker), pga_ota 3.5e-13 V2, the preamp string and switch
-1.7e-13 V2, the VCM path 7.4e-14 V2 and the rest 3.3e-14 V2. The allocation predicts -118.54 dBV
-at tt and -117.38 dBV at ss_hot for the same chain.
+The preamp core alone at 20 dB (preamp_noise bench, `signoff run signoff/preamp_core.toml`, an
+earlier drawing of the same core with diffusion dummies, extracted) gave -120.91 dBV at tt,
+-121.74 dBV at ss_cold, -119.50 dBV at ss_hot and -119.90 dBV at ff_hot, with DRC clean and LVS
+matched. doc/crossings.rst holds the crossings of the ranges from `make crossings` on the
+extracted preamp. Every binding row was met there except one run that stopped at its time limit
+(see signoff/pending). doc/design_failures.rst sections 2.6 to 2.10 and 5 hold the design
+failures met.
 
 ![Input-referred noise density at tt](doc/noise_tt.png)
 
@@ -183,16 +179,22 @@ run, not a row of the specification).
 ## 7. Use
 
 Two commands cover the work. The first builds the device tables from kit sweeps, runs the
-allocation and every bench at the typical corner, and prints the results table. The second is
-the test command that CI runs: the pytest suite, then `signoff run` on each configuration in
-signoff/, with the analysis CPU time of every bench run.
+allocation, draws the preamp core and runs every bench at the typical corner, and prints the
+results table. The second is the test command that CI runs: the pytest suite, then `signoff run`
+on each configuration in signoff/, with the analysis CPU time of every bench run.
 
 ```
-make          # tables, allocation, whole chain at tt, results table
+make          # tables, allocation, layout, whole chain at tt, results table
 make test     # pytest, then signoff run on each configuration
 ```
 
+Three more targets are run by hand and their results committed. `make crossings` runs the
+benches at the crossings of the specification's ranges and rewrites doc/crossings.rst,
+`make plots` redraws the curves of section 6 from the typical run, and `make layout-plots`
+redraws the layout views of section 4.
+
 The project needs `signoff`, the sign-off command, besides ngspice with the IHP SG13G2 kit under
-$PDK_ROOT and Python 3.11 with NumPy. The last line of `signoff run` is its verdict, and only
-SIGNOFF PASS is signed off. signoff/pending lists every row that is not met yet and every part that
-is not built, each with its reason, and CI prints it at the end.
+$PDK_ROOT, Magic, netgen and KLayout for the drawn core, and Python 3.11 with NumPy and gdstk.
+The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
+signoff/pending lists every row that is not met yet and every part that is not built, each with
+its reason, and CI prints it at the end.
