@@ -181,3 +181,97 @@ datasheet or to later work are open.
        logic benches would add to it.
      - One figure module for each family of benches.
      - Open. post.py is split when the model and the logic land.
+
+4. Findings of the gain-control design
+======================================
+
+The design of zc_cmp, gain_ctl and the chain testbench (doc/gain_control.rst) was reviewed against
+the specification before they were built, by working concrete cases through it clock by clock. Some
+numbers came from short probe runs of kit devices and cells. The table below holds each finding and
+what became of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - Z1
+     - high
+     - After reset the lowest gain is applied. A tone 20 dB below full scale at 41 dB gives
+       0.56 mV at OUTN at 10 dB + 0 dB, below a 3 mV offset, so no crossing is seen and the
+       first setting waits for the 20 ms time-out.
+     - The first request after reset is applied at once, without a crossing. The reset value
+       stays the lowest gain.
+     - The logic testbench's reset case (pins high, ZC still). The chain testbench starts
+       every run in its first setting.
+   * - Z2
+     - high
+     - A change from a low to a high gain is detected at the low gain, so a tone below the
+       offset there is changed at the time-out at any phase, with a step of up to the offset
+       times the gain ratio less one.
+     - Not taken. The specification asks for PRE20 and G to change whole on one edge. The
+       datasheet states the detection threshold and the time-out case.
+     - The datasheet, section on gain changes.
+   * - Z3
+     - medium
+     - At 38 dB the -20 dBFS tone is 14.2 mV at OUTN, so 3 mV moves a crossing by 34 us,
+       early on one slope and late on the other. A one-sided window of 50 us after the
+       crossing rejects the early edge, and a request can wait 584 us, over half a period.
+     - The testbench bounds the residue at OUTN at the step (half its peak) and the wait
+       (half a period, twice the offset's shift and four clocks), and runs both signs.
+     - The chain testbench's two offset runs at every corner.
+   * - Z4
+     - medium
+     - ZC high at reset release, against a reset value of 0 in the edge detector, is seen as
+       a crossing two clocks later, and a pending request is applied at any phase.
+     - ``zc_last`` follows ``zc_sync`` until ``armed`` is set. The testbench releases RST_N half
+       a clock period from a rising edge.
+     - The logic testbench's reset case with ZC high. The chain testbench.
+   * - Z5
+     - medium
+     - The logic is about 1500 transistors, and a probe of kit cells took 0.4 s of CPU a clock
+       edge. A 3 ms run at 250 kHz (1500 edges) would take over 10 minutes a corner for the
+       logic alone.
+     - CLK of 100 kHz, runs that start in their first setting, 600 edges in all, and the
+       time-out and request sequences covered in Icarus.
+     - The CPU time of the chain testbench in the CI log.
+   * - Z6
+     - medium
+     - An ideal 3 mV source in series with zc_cmp's input, in a copy of the top cell, is an
+       ideal source between the IP's blocks and tests a netlist that can drift from the
+       product.
+     - The offset is a threshold shift on one input device (``alter`` of delvto), on the
+       product's own netlist.
+     - The chain testbench's offset runs.
+   * - Z7
+     - low
+     - Taking a request after two equal samples needs a copy of the previous sample, which
+       the register table lacked.
+     - ``request_last`` is added, and the latency is four clocks at most.
+     - The logic testbench's skewed-write case, swept across a clock edge.
+   * - Z8
+     - low
+     - No transistor run reaches the time-out, and with zero input the comparator's output
+       can rest near the inverter threshold and draw crossover current.
+     - About 1 mV of hysteresis in zc_cmp. The time-out is covered in Icarus only, and the
+       testbench list says so.
+     - The logic testbench's time-out cases. The supply testbench with the clock running.
+   * - Z9
+     - low
+     - The tail source has 0.16 V at ss, -20 C and 1.08 V, so a short device leaves its
+       current 20 % low. The NMOS load's offset and zc_cmp's current were not budgeted.
+     - Tail W/L of 20 or more, the load sized for the offset, and 20 uA for the cell in the
+       supply current.
+     - zc_cmp's sizing comments. The supply testbench at tt.
+   * - Z10
+     - low
+     - A request at 1.5 ms falls on a crossing of the 1 kHz tone, so the step lands at one
+       crossing or the next depending on the corner, and 0.4 Vpp was not said to be
+       differential.
+     - Every request falls midway between two crossings, and the level is 0.4 Vpp
+       differential.
+     - The chain testbench.

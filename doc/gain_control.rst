@@ -1,0 +1,161 @@
+=========================
+coamic gain control
+=========================
+
+1. Function
+===========
+
+The host sets the chain's gain with four static pins, PRE20 and G[2:0]. A change of these pins is a
+request. The gain-control logic, gain_ctl, holds the request and applies it to the preamp's PRE20
+input and to the PGA decoder at the next zero crossing of the output, so the gain step lands where
+the signal is near zero and makes no audible click (zipper noise). If no crossing comes, because
+the input is silent or below the comparator's offset, the request is applied after a time-out of
+20 ms. PRE20 and G always change together, on one clock edge. The first request after a reset is
+applied at once, because the chain is still starting then and a crossing may never come at the
+lowest gain (a small tone at 10 dB + 0 dB can stay below the comparator's offset).
+
+The zero-crossing comparator, zc_cmp, is a transistor leaf cell. It compares OUTN with VCM. OUTN
+crosses VCM at the same instant as PGAIN, the PGA's input, but with up to 11 times the signal
+(the PGA's 21 dB), so the comparator's offset costs less there.
+
+The block diagram below shows the signals between the cells.
+
+.. code-block:: text
+
+      PRE20 G[2:0] ---> gain_ctl ---> PRE20A ----------------> preamp
+      CLK RST_N ------>          ---> GA[2:0] ---> pga_dec --> pga (tap switches)
+                         ^
+                         ZC
+                         |
+               OUTN --> zc_cmp <-- VCM
+                         ^
+                         IB_ZC (bias)
+
+2. Pins
+=======
+
+The table below lists the pins that the gain control adds to the top cell, coamic.
+
+============  =========  ==================================================================
+Pin           Direction  Function
+============  =========  ==================================================================
+PRE20         input      requested preamp gain, 0 for 10 dB, 1 for 20 dB
+G[2:0]        input      requested PGA code, 0 dB to 21 dB in 3 dB steps
+CLK           input      100 kHz logic clock, CMOS levels at the supply
+RST_N         input      asynchronous reset, active low, to the lowest gain
+============  =========  ==================================================================
+
+The request pins are asynchronous to CLK. They may change in any order within 1 us of each other.
+
+3. Zero-crossing comparator
+===========================
+
+zc_cmp runs from IB_ZC, a 10 uA sink output of the bias tree that exists and is unloaded today.
+A PMOS diode in zc_cmp takes the 10 uA and mirrors 5 uA to the tail of a PMOS input pair, because
+OUTN and VCM sit at 3/8 of the supply (0.405 V at 1.08 V), too low for an NMOS pair. The pair's NMOS
+mirror load drives a common-source NMOS stage with a 5 uA PMOS load, and two inverters give full
+logic levels to gain_ctl's ZC input. The cell takes 20 uA in all, which the supply current row
+counts.
+
+The design values are the following.
+
+* Input pair weak inversion at 2.5 uA each. At ss, -20 C and 1.08 V its source-gate voltage is
+  about 0.52 V, so the tail node sits near 0.92 V and the tail device needs a saturation voltage
+  below 0.1 V (W/L of 20 or more).
+* The offset of the pair and of the NMOS mirror load together is at most 0.6 mV at one sigma, so
+  3 mV is five sigma. The load is sized for it, because the kit's NMOS mismatch is nearly twice the
+  PMOS's.
+* Open-loop gain about 60 dB before the inverters, so 1 mV of overdrive gives a full swing.
+* Delay below 10 us at 0.09 mV/us of input slope (a 14 mV peak at 1 kHz).
+* About 1 mV of hysteresis, so that with no signal ZC rests at a rail and the first inverter
+  draws no crossover current.
+
+At the highest gain a tone 20 dB below full scale (80 mVpp at the differential output) swings OUTN
+20 mV peak about VCM, and 14.2 mV peak at 3 dB less. A 3 mV offset moves the detected crossing by
+asin(3/14.2) of a period, 34 us at 1 kHz, early on one slope and late on the other.
+
+4. Gain-control logic
+=====================
+
+gain_ctl is synthesisable SystemVerilog. It runs from CLK and has the registers below. Every
+register is reset asynchronously by the synchronised reset, so no output is unknown after reset.
+
+=================  =====  ===================================================================
+Register           Bits   Function
+=================  =====  ===================================================================
+reset_sync         2      RST_N synchroniser, asynchronous assertion, synchronous release
+request_meta       4      first stage of the request pins' synchroniser
+request_sync       4      second stage
+request_last       4      request_sync one clock earlier
+request            4      request, taken when request_sync equals request_last
+zc_meta, zc_sync   2      ZC synchroniser
+zc_last            1      ZC one clock earlier, for edge detection
+armed              1      set once reset has ended and the first request is applied
+timer              11     clocks since the request became pending, counts to 1999
+applied            4      PRE20A and GA[2:0], the outputs
+=================  =====  ===================================================================
+
+The sequence is the following.
+
+1. The request pins pass through a two-stage synchroniser. A new word is taken into ``request``
+   only when ``request_sync`` equals ``request_last``, so it has held on two successive clocks. A
+   write that changes PRE20 and G within 1 us of each other (a tenth of a clock period) can be seen
+   half-changed for one clock, but never for two, so a mixed code is never applied. A request is
+   taken four clocks after the pins change, at most.
+2. The update is pending while ``request`` differs from ``applied``. The timer counts only
+   while an update is pending and clears when nothing is pending.
+3. A zero crossing is either edge of the synchronised ZC (``zc_sync`` differs from ``zc_last``).
+   ``zc_last`` follows ``zc_sync`` while ``armed`` is low, so a ZC that is high at reset release is
+   never taken for a crossing.
+4. On the first clock where an update is pending and a crossing is seen, or the timer has reached
+   1999 (20.0 ms at 100 kHz), ``applied`` takes ``request`` whole, and the timer clears.
+5. A request that changes while an update is pending replaces the pending one, and the timer goes
+   on counting, so no request waits more than 20 ms from the first change.
+
+While RST_N is low, ``applied`` and ``request`` are 0 (10 dB + 0 dB) and ``armed`` is low. The
+reset is released on the second clock after RST_N rises. The first request that is taken after that
+is applied on the next clock without a crossing, and ``armed`` is set. Every later request waits for a
+crossing or the time-out.
+
+The latency from a crossing of OUTN to the gain step is the comparator's delay, then two to three
+clocks (20 us to 30 us at 100 kHz). At 1 kHz and full scale (0.2 V peak at OUTN) the output has
+moved up to 44 mV from VCM 35 us after the crossing, so a 3 dB step leaves a residue of 18 mV at
+OUTN. A request waits at most one half period of the tone, plus twice the offset's shift and four
+clocks, for its crossing (608 us at 1 kHz, 14.2 mV peak and 3 mV offset).
+
+A small tone at a low gain can stay below the comparator's offset. Its gain change is then applied
+at the time-out, at any phase, with a step of up to the offset times the gain ratio less one. The
+specification asks for the whole change on one edge, so the change is not broken into 3 dB steps.
+
+The logic's outputs drive the existing decoder, pga_dec, and the preamp's PRE20 input. The logic is
+taken through the PDK's OpenROAD flow (slow and fast corners, 5 % derate), and its routed netlist is
+written as a SPICE netlist of the PDK's standard cells for the chain testbench.
+
+5. Chain testbench
+==================
+
+The chain testbench is the only one in which the logic acts. Every other testbench holds the code
+at the decoder's and preamp's inputs, with no clock, as if the registers held it.
+
+The chain testbench drives CLK from a 100 kHz pulse source with 5 ns edges through 1 kOhm, and
+RST_N, PRE20 and G through 1 kOhm each. RST_N is held low through the operating point and released
+at 25 us, half a clock period from a rising edge. Every run starts at its first setting, which the
+logic applies just after reset, and every request falls midway between two crossings of the tone.
+Its three runs are these.
+
+1. Full-scale change. A 1 kHz tone that gives 0.4 Vpp differential at the output at 10 dB + 21 dB.
+   At 0.25 ms the pins change to 20 dB + 12 dB in one write (PRE20 and G together), a 1 dB step up.
+   The run lasts 1.6 ms. The figure is the output gain over the last full period against its
+   nominal value.
+2. Offset, both signs. The tone is 20 dB below full scale at 20 dB + 21 dB, and the pins step from
+   20 dB + 18 dB to 20 dB + 21 dB at 0.25 ms. A 3 mV threshold shift is put on one device of zc_cmp's
+   input pair with ``alter`` (the PSP instance parameter delvto), once with each sign, so the
+   product's netlist is simulated unchanged. Each run lasts 0.7 ms, and fails unless the change
+   lands within 608 us of the request and OUTN is within 7 mV (half its peak) of VCM at the step.
+
+The time-out, the request sequences and reset are covered by the logic's Icarus testbenches, not
+on transistors, because a 20 ms run with the clock running would take about an hour a corner.
+
+The CPU time of the chain run grows with the clock edges. The logic holds 37 registers and about
+60 gates, about 1500 transistors, and a run of the logic alone took about 0.4 s of CPU a clock edge
+at tt. The three runs hold 600 edges, so with the chain about 8 minutes a corner are expected.
