@@ -2,23 +2,36 @@
 # Makefile              tables, allocation, typical run, crossings and tests
 #-------------------------------------------------------------------------------
 PYTHON  ?= python3
+VENV    := build/venv
+PINNED  := numpy==2.4.6 pytest==8.3.4 gdstk==1.0.2 matplotlib==3.10.0
 CONFIG  := signoff/coamic.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := noise thd stability pga_gain supply gains chain
 
-.PHONY: all tables allocation layout layout-plots tt results plots crossings test pytest signoff clean
+.PHONY: all venv tables allocation layout layout-plots tt results plots crossings crossing-again records test pytest signoff clean
+
+# The pinned packages live in build/venv, and every recipe and bench post finds
+# them first on PATH, so a fresh machine needs no Python packages of its own.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 # ---- main job ---------------------------------------------------------------
 all: results
 
-tables:
+venv: $(VENV)/pinned
+
+$(VENV)/pinned:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --no-cache-dir $(PINNED)
+	@echo $(PINNED) > $@
+
+tables: venv
 	$(PYTHON) -m coamic.sweep
 
 allocation: tables
 	$(PYTHON) -m coamic.allocate
 
-# GDS of the drawn preamp core, into build/layout; needs gdstk (1.0.2).
-layout:
+# GDS of the drawn preamp core, into build/layout.
+layout: venv
 	$(PYTHON) layout/preamp_core.py
 
 # A bench whose row is missed does not stop the others, so the table is whole.
@@ -39,8 +52,8 @@ results: tt
 layout-plots: layout
 	$${PYTHON_EXE:?the klayout Python} layout/render.py
 
-# Datasheet curves from the runs of tt; needs matplotlib (3.10.0).
-plots:
+# Datasheet curves from the runs of tt.
+plots: venv
 	$(PYTHON) -m coamic.plots
 
 # ---- crossings of the ranges, outside CI --------------------------------------
@@ -64,10 +77,40 @@ crossings: layout
 	@date +%s > $(CROSSED)/finished
 	$(PYTHON) -m coamic.crossings report $(CROSSED) doc/crossings.rst
 
+# One run of the crossings again, alone, for example after a fix to its bench:
+# make crossing-again CORNER=ss_hot_bcs BENCH=gains
+crossing-again: layout
+	@test -n "$(CORNER)" -a -n "$(BENCH)" || { echo "CORNER and BENCH must be set"; exit 2; }
+	@start=$$(date +%s); \
+	signoff sim $(CROSSINGS) $(BENCH) --corner $(CORNER) -j 1 --out $(CROSSED)/$(CORNER).$(BENCH) \
+	  > $(CROSSED)/$(CORNER).$(BENCH).log 2>&1; \
+	echo $$? $$(( $$(date +%s) - start )) > $(CROSSED)/$(CORNER).$(BENCH).time
+	@echo "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells benches coamic crossings signoff || echo ' with local changes')" \
+	  > $(CROSSED)/$(CORNER).$(BENCH).rerun
+	$(PYTHON) -m coamic.crossings report $(CROSSED) doc/crossings.rst
+
+# ---- datasheet records, outside CI ---------------------------------------------
+# Supply rejection and start-up at the four corners and THD against level at tt,
+# on one ngspice thread a run.
+RECORDS     := records/records.toml
+RECORDED    := build/records
+RECORD_JOBS ?= 2
+
+records: layout
+	@rm -rf $(RECORDED); mkdir -p $(RECORDED)
+	@echo "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells benches coamic records signoff || echo ' with local changes')" \
+	  > $(RECORDED)/commit
+	@{ echo "tt thd_level"; for corner in tt ss_cold ss_hot ff_hot; do echo "$$corner startup"; \
+	   echo "$$corner psrr"; done; } | \
+	  xargs -P $(RECORD_JOBS) -L 1 sh -c 'echo "---- $$1 at $$0"; \
+	  signoff sim $(RECORDS) $$1 --corner $$0 -j 1 --out $(RECORDED)/$$0.$$1 > $(RECORDED)/$$0.$$1.log 2>&1 || \
+	  echo "$$1 at $$0 failed, see $(RECORDED)/$$0.$$1.log"'
+	$(PYTHON) -m coamic.records report $(RECORDED) doc/records.rst
+
 # ---- tests ------------------------------------------------------------------
 test: pytest signoff
 
-pytest:
+pytest: venv
 	$(PYTHON) -m pytest -q tests
 
 signoff: layout

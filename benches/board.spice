@@ -6,10 +6,14 @@
 * A corner may set iref. Its .param follows the deck, so it overrides this one.
 .param iref = 10u
 
+* The supply starts at vdd_start times vdd and ramps to vdd in 10 us. Only the
+* start-up testbench starts it below vdd.
+.param vdd_start = 1
+
 .subckt board SRC PRE20 G0 G1 G2
 
 * ---- supply and reference ---------------------------------------------------
-Vdd     vdd     0       {vdd}
+Vdd     vdd     0       pwl(0 {vdd * vdd_start} 10u {vdd})
 Iref    vdd     iref    {iref}
 
 * ---- microphone and board parts ---------------------------------------------

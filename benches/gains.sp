@@ -17,6 +17,10 @@ Vg1     g1      0       0
 Vg2     g2      0       0
 Xboard  src pre20 g0 g1 g2  board
 
+* A larger pivrel keeps the sparse solver off tiny pivots after a singular
+* first iteration on a string node, which made every setting far slower.
+.options pivrel=1e-2
+
 * One chain is stepped through the settings, because 16 chains in one matrix
 * need ten times as long to find their operating point. The raw file holds one
 * plot a setting, PRE20 low first, PGA code rising.

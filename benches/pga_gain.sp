@@ -17,6 +17,10 @@ Vg1     g1      0       0
 Vg2     g2      0       0
 Xboard  src high g0 g1 g2  board
 
+* A larger pivrel keeps the sparse solver off tiny pivots after a singular
+* first iteration, which made one mismatch sample 17 times slower.
+.options pivrel=1e-2
+
 * The raw file holds one plot a code, rising.
 .control
 set filetype=ascii

@@ -102,6 +102,7 @@ class Run:
     references: list = field(default_factory=list)
     details: dict = field(default_factory=dict)
     problem: str = ""
+    rerun: str = ""
 
 
 def about_to_name(limits_path=LIMITS):
@@ -206,6 +207,9 @@ def folder_of(where):
 def read_run(folder, job, names, iref):
     run = Run(job)
     base = folder / job.folder_name
+    rerun = folder / f"{job.folder_name}.rerun"
+    if rerun.is_file():
+        run.rerun = rerun.read_text().strip()
     try:
         run.exit_status, run.wall_seconds = read_timing(folder / f"{job.folder_name}.time")
         run.rows = read_table(base / "spec" / "table.md", names)
@@ -333,6 +337,12 @@ def report(runs, corner_table, commit, elapsed=None):
         lines += [""] + [f"- {run.job.folder_name}: {verdict(run)}" for run in missed] + [""]
     else:
         lines += ["Every binding row was met at every crossing.", ""]
+
+    reruns = [run for run in runs if run.rerun]
+    if reruns:
+        lines += ["The runs below were repeated alone after the whole target, at the commit given, "
+                  "and their figures above come from the repeat."]
+        lines += [""] + [f"- {run.job.folder_name}: {run.rerun}" for run in reruns] + [""]
 
     lines += title("3. Run times", "=")
     rows = [[run.job.corner, run.job.bench, run.simulations or "",

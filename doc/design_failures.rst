@@ -381,6 +381,12 @@ sparse solver off the tiny pivots. The sample then converges at once, takes 11.6
 -82.93 dB, and sample 1 gives -83.53 dB with and without the option. The row thd_mismatch at
 ss_hot is kept in signoff/crossings.toml.
 
+The pga_gain bench met the same trap in the CI run of commit af5421e. Its mismatch sample 25 at tt
+found a singular matrix on a string node of pga_fb and took 527 s of analysis, where the other
+samples took 25 s to 40 s, within reach of its 12 minute limit. Rerun alone from the same deck with
+pivrel=1e-2, it took 30.8 s and gave the same step errors to the fourth decimal, so the pga_gain
+deck has the option too.
+
 5. Drawn preamp core
 ====================
 

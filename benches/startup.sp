@@ -1,0 +1,27 @@
+coamic start-up from power-up
+*-------------------------------------------------------------------------------
+* startup.sp            supply ramp to settled outputs
+*-------------------------------------------------------------------------------
+.include ../cells/preamp.spice
+.include ../cells/pga.spice
+.include ../cells/outinv.spice
+.include ../cells/coamic.spice
+.include board.spice
+
+* ---- supply ramp, 20 dB + 21 dB ----------------------------------------------
+* The supply starts at zero, so every board capacitor starts empty.
+.param vdd_start = 0
+Vhigh   high    0       pwl(0 0 10u {vdd})
+Vsrc    src     0       dc 0
+Xboard  src high high high high  board
+
+.options method=gear reltol=1e-4 abstol=1e-9
+
+.control
+set filetype=ascii
+save v(xboard.outp) v(xboard.outn) v(xboard.ret) v(xboard.preout) v(xboard.xdut.vcm) v(xboard.vdd)
+tran 100u 4 0 5m
+write startup.raw all
+rusage time
+.endc
+.end

@@ -1,0 +1,168 @@
+#-------------------------------------------------------------------------------
+# records.py            supply rejection and start-up figures
+#-------------------------------------------------------------------------------
+"""Figures of the datasheet that are not rows of the specification.
+
+`python3 -m coamic.records psrr|startup|thd_level` runs in a bench's folder and prints its figures.
+`python3 -m coamic.records report FOLDER OUTPUT` writes the table of `make records`."""
+
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+from .post import BenchError, _folder, _plots, _vector, _supply, figure, note
+
+SETTINGS = (("20 dB + 21 dB", 41.0), ("10 dB + 0 dB", 10.0))
+RIPPLE_HZ = (217.0, 1e3)
+SETTLED_V = 5e-3
+
+
+# ------------------------------------------------------------------------------
+# Supply rejection
+# ------------------------------------------------------------------------------
+
+def _differential_gain(plot, f):
+    freq = np.real(_vector(plot, "frequency"))
+    out = _vector(plot, "v(xboard.outp)") - _vector(plot, "v(xboard.outn)")
+    magnitude = np.interp(math.log(f), np.log(freq), np.abs(out))
+    return 20 * math.log10(magnitude)
+
+
+def psrr(folder):
+    """Supply gain to the differential output, and its ratio to the signal gain."""
+    plots = _plots(folder / "psrr.raw", "ac", 4)
+    for index, (label, _) in enumerate(SETTINGS):
+        signal, supply = plots[2 * index], plots[2 * index + 1]
+        tag = "high" if index == 0 else "low"
+        for f in RIPPLE_HZ:
+            gain = _differential_gain(signal, f)
+            leak = _differential_gain(supply, f)
+            note(f"{label} at {f:.0f} Hz: signal {gain:.2f} dB, supply {leak:.2f} dB")
+            figure(f"supply_gain_{tag}_{f:.0f}hz_db", leak, 2)
+            figure(f"psrr_{tag}_{f:.0f}hz_db", gain - leak, 2)
+
+
+# ------------------------------------------------------------------------------
+# Start-up
+# ------------------------------------------------------------------------------
+
+def settle_time(time, errors, tolerance):
+    """Last time at which any error is outside the tolerance; the record must end inside it."""
+    outside = np.zeros_like(time, dtype=bool)
+    for error in errors:
+        outside |= np.abs(error) > tolerance
+    if outside[-1]:
+        raise BenchError("the record ends before the chain has settled")
+    if not outside.any():
+        return float(time[0])
+    return float(time[np.nonzero(outside)[0][-1] + 1])
+
+
+def startup(folder):
+    """Time from the start of the supply ramp until VCM, RET, PREOUT, OUTN and OUTP settle."""
+    plot = _plots(folder / "startup.raw", "transient")[-1]
+    time = np.real(_vector(plot, "time"))
+    vcm = np.real(_vector(plot, "v(xboard.xdut.vcm)"))
+    errors = [vcm - 0.375 * _supply()]
+    for node in ("ret", "preout", "outn", "outp"):
+        errors.append(np.real(_vector(plot, f"v(xboard.{node})")) - vcm)
+    for node, error in zip(("vcm", "ret", "preout", "outn", "outp"), errors):
+        note(f"{node:7s} settles at {settle_time(time, [error], SETTLED_V):.3f} s")
+    figure("startup_s", settle_time(time, errors, SETTLED_V), 3)
+
+
+# ------------------------------------------------------------------------------
+# Distortion against level
+# ------------------------------------------------------------------------------
+
+PEAKS_V = (0.05, 0.1, 0.2, 0.4, 0.5, 0.6)
+
+
+def thd_level(folder):
+    """THD of the last four periods at each differential output peak of the sweep."""
+    plots = _plots(folder / "thd_level.raw", "transient", len(PEAKS_V))
+    for peak, plot in zip(PEAKS_V, plots):
+        time = np.real(_vector(plot, "time"))
+        signal = np.real(_vector(plot, "v(xboard.outp)") - _vector(plot, "v(xboard.outn)"))
+        keep = time >= time[-1] - 4e-3 - 1e-9
+        amplitude = measure.harmonics(time[keep], signal[keep], 1e3)
+        total, second, third = measure.distortion_db(amplitude)
+        note(f"{2 * peak:.1f} Vpp: fundamental {2 * amplitude[0]:.4f} Vpp, THD {total:.2f} dB, "
+             f"HD2 {second:.2f} dB, HD3 {third:.2f} dB")
+        figure(f"thd_{round(2000 * peak)}mvpp_db", total, 2)
+
+
+# ------------------------------------------------------------------------------
+# Report
+# ------------------------------------------------------------------------------
+
+SUMMARY = re.compile(r"^(\w+) (\w+): (.+)$")
+ITEM = re.compile(r"^(\w+)=([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)$")
+
+
+def read_figures(path):
+    """The figures of the summary line that `signoff sim` prints first: BENCH CORNER: a=1, b=2."""
+    lines = Path(path).read_text().splitlines()
+    match = SUMMARY.match(lines[0]) if lines else None
+    if not match:
+        raise BenchError(f"{path}: no summary line")
+    figures = {}
+    for item in match.group(3).split(", "):
+        figure_match = ITEM.match(item)
+        if not figure_match:
+            raise BenchError(f"{path}: {item!r} is not a figure")
+        figures[figure_match.group(1)] = float(figure_match.group(2))
+    return figures
+
+
+def report(folder, output):
+    folder = Path(folder)
+    commit = (folder / "commit").read_text().strip()
+    runs = sorted(path for path in folder.glob("*.log"))
+    if not runs:
+        raise BenchError(f"{folder}: no runs")
+    lines = [
+        "..",
+        "   Generated by `make records` (coamic/records.py); do not edit.",
+        "",
+        f"The figures below come from `make records` at commit {commit}, on the schematic chain",
+        "with the extracted preamp core. Supply gain is from VDD to OUTP minus OUTN, and supply",
+        "rejection is the signal gain less the supply gain, at the same setting.",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Corner",
+        "     - Figure",
+        "     - Value",
+    ]
+    for path in runs:
+        corner, bench = path.stem.split(".")
+        try:
+            figures = read_figures(path)
+        except BenchError:
+            lines += [f"   * - {corner}", f"     - {bench}", "     - not measured, the run failed"]
+            continue
+        for name, value in figures.items():
+            unit = "s" if name.endswith("_s") else "dB"
+            lines += [f"   * - {corner}", f"     - {name}", f"     - {value:.3g} {unit}"]
+    Path(output).write_text("\n".join(lines) + "\n")
+
+
+def main(argv):
+    if len(argv) == 2 and argv[1] in ("psrr", "startup", "thd_level"):
+        globals()[argv[1]](_folder())
+        return 0
+    if len(argv) == 4 and argv[1] == "report":
+        report(argv[2], argv[3])
+        return 0
+    print(__doc__, file=sys.stderr)
+    return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

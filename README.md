@@ -108,12 +108,13 @@ mirror is two rows of two-finger units, ABBA over BAAB. The 86.4 pF Miller capac
 one row with two dummies at each end. The six units from RET are at its centre and the next 13
 on both sides of them, so the three parts of the string share a centroid within one unit.
 
-The table below gives the checks of the drawn core, from `signoff run signoff/preamp_core.toml`.
+The table below gives the checks of the drawn core, from `signoff run signoff/preamp_core.toml`
+in the CI run of commit af5421e. A finger of a device counts as one extracted device.
 
 | Cell | Area | DRC | LVS | Extracted devices |
 |---|---|---|---|---|
-| pre_ota | 318 um x 732 um (0.233 mm2) | clean | match | 1180 |
-| pre_fb | 335 um x 50 um (0.017 mm2) | clean | match | 111 |
+| pre_ota | 318 um x 732 um (0.233 mm2) | clean | match | 1156 |
+| pre_fb | 335 um x 50 um (0.017 mm2) | clean | match | 107 |
 
 ![pre_ota](doc/layout_pre_ota.png)
 
@@ -138,28 +139,35 @@ differs from the table by more than 10 %, the comment beside its input pair give
 
 ## 6. Results
 
-The table of this section in earlier releases came from a CI run on the schematic chain. The
-present chain (pga_ota with its bled cascoded first stage and 8.4 pF Miller capacitor, pre_ota
-and pre_fb simulated from their extracted netlists) has not yet been through a CI run on a fresh
-clone, so no whole sign-off figure is given here. The figures below come from `make` (every bench
-at tt, `signoff sim`, extracted preamp, every other cell from its schematic with estimated wire
-loads). None comes from a model.
+The figures below come from the CI run of commit af5421e, `.ci/run` on a fresh clone with the
+shared folder beside it (19.5 minutes on 8 cores), which ran `signoff run` on each configuration
+in signoff/. In every chain bench pre_ota and pre_fb are simulated from their extracted netlists,
+and every other cell from its schematic with estimated wire loads. No figure comes from a model.
+The chain bench of that commit switched PRE20 and G straight from the testbench, because the
+gain-control logic was not built yet.
 
-| Row | Limit | tt | Bench |
-|---|---|---|---|
-| PGA step error | at most 0.2 dB | 0.051 | pga_gain |
-| PGA step error over 30 mismatch samples | at most 0.2 dB | not measured, one sample stopped at its time limit | pga_gain |
-| Supply current, IREF included | at most 1.3 mA | 1.046 | supply |
-| Chain gain at all 16 settings | at most 0.3 dB | 0.122 | gains |
-| Gain change during a 1 kHz tone | at most 0.5 dB | 0.094 | chain |
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
+|---|---|---|---|---|---|---|
+| Input-referred noise, 20 dB + 21 dB | at most -116 dBV | -118.9 | -119.5 | -117.5 | -118.0 | noise |
+| Noise of the preamp core alone, 20 dB | at most -116 dBV | -120.9 | -121.7 | -119.5 | -119.9 | preamp_noise |
+| THD, 1 kHz, 0.8 Vpp, highest gain | at most -80 dB | -94.17 | -92.25 | -91.28 | -89.68 | thd |
+| THD over 5 mismatch samples | at most -80 dB | -96.72 | | | | thd |
+| Loop gain at 20 kHz, least of every stage and setting | at least 20 dB | 24.81 | 25.40 | 21.97 | 23.92 | stability |
+| Phase margin, least of every stage and setting | at least 60 deg | 66.21 | 67.07 | 67.71 | 66.02 | stability |
+| PGA step error | at most 0.2 dB | 0.051 | 0.046 | 0.054 | 0.060 | pga_gain |
+| PGA step error over 30 mismatch samples | at most 0.2 dB | 0.066 | | | | pga_gain |
+| Supply current, IREF included | at most 1.3 mA | 1.046 | | | | supply |
+| Chain gain at all 16 settings | at most 0.3 dB | 0.122 | | | | gains |
+| Gain change during a 1 kHz tone | at most 0.5 dB | 0.094 | 0.079 | 0.102 | 0.120 | chain |
+| Input-referred noise (stretch) | at most -122 dBV | -118.9 | -119.5 | -117.5 | -118.0 | noise |
+| A-weighted input-referred noise (stretch) | at most -124 dBA | -121.5 | -122.2 | -120.1 | -120.6 | noise |
 
-The preamp core alone at 20 dB (preamp_noise bench, `signoff run signoff/preamp_core.toml`, an
-earlier drawing of the same core with diffusion dummies, extracted) gave -120.91 dBV at tt,
--121.74 dBV at ss_cold, -119.50 dBV at ss_hot and -119.90 dBV at ff_hot, with DRC clean and LVS
-matched. doc/crossings.rst holds the crossings of the ranges from `make crossings` on the
-extracted preamp. Every binding row was met there except one run that stopped at its time limit
-(see signoff/pending). doc/design_failures.rst sections 2.6 to 2.10 and 5 hold the design
-failures met.
+The same run held the two crossings that are rows of signoff/crossings.toml: THD over 5 mismatch
+samples at ss_hot (worst -92.39 dB) and the phase margin at ss, -20 C with the passives at bcs
+(least 66.36 deg). The preamp core passed DRC, LVS and extraction, and its layout fault and the
+chain's nulling-resistor fault were caught. The stretch rows are missed, as signoff prints and
+gates nothing on. doc/crossings.rst holds the crossings of the ranges from `make crossings`.
+doc/design_failures.rst holds the design failures met.
 
 ![Input-referred noise density at tt](doc/noise_tt.png)
 
@@ -168,13 +176,7 @@ failures met.
 The two curves come from the typical run of `make` and are drawn by `make plots`
 (coamic/plots.py).
 
-Rows that are not met or not built yet stand in signoff/pending: the model's agreement with the
-transistors, the gain-control logic and its flow, zc_cmp, the drawn preamp core, the crossings
-of the ranges and three of the four planted faults. The noise row asks for an extracted preamp,
-and until the layout exists it is met on the schematic only. Two limits of the first cut are
-known. The THD at the hot corners misses the plan's own budget of -86 dB, though not the limit,
-and at PGA code 0 with 0.2 V peak at PREOUT the preamp gives -72.6 dB THD at ss_cold (a block
-run, not a row of the specification).
+Rows that are not met or parts not built yet stand in signoff/pending, each with its reason.
 
 ## 7. Use
 
