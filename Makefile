@@ -1,12 +1,12 @@
 #-------------------------------------------------------------------------------
-# Makefile              tables, allocation, typical run, crossings and tests
+# Makefile              tables, allocation, logic, typical run and tests
 #-------------------------------------------------------------------------------
 PYTHON  ?= python3
 CONFIG  := signoff/coamic.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := noise thd stability pga_gain supply gains chain
 
-.PHONY: all tables allocation layout layout-plots tt results plots crossings test pytest signoff clean
+.PHONY: all tables allocation layout layout-plots flow logic tt results plots crossings test pytest signoff clean
 
 # ---- main job ---------------------------------------------------------------
 all: results
@@ -34,6 +34,31 @@ results: tt
 	@if [ -s build/tt_missed ]; then \
 	  echo "rows missed or not measured in: $$(tr '\n' ' ' < build/tt_missed)"; exit 1; \
 	fi
+
+# ---- gain-control logic -----------------------------------------------------
+# The stock OpenROAD flow writes only under build/flow, and starts afresh each
+# time, so a changed RTL, SDC or config.mk is never mixed with an older step.
+FLOW_WORK    := build/flow
+FLOW_RESULTS := $(FLOW_WORK)/results/ihp-sg13g2/gain_ctl/base
+FLOW_CORES   ?= 2
+KIT_SPICE    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+GAIN_CTL_PORTS := VDD VSS CLK RST_N ZC PRE20 G0 G1 G2 PRE20A GA0 GA1 GA2
+
+flow:
+	@rm -rf $(FLOW_WORK); mkdir -p $(FLOW_WORK)
+	@echo "---- OpenROAD flow of gain_ctl, log in $(FLOW_WORK)/flow.log"
+	@start=$$(date +%s); \
+	$(MAKE) --no-print-directory -f $${FLOW_HOME:?the OpenROAD flow}/Makefile \
+	  DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/$(FLOW_WORK) \
+	  NUM_CORES=$(FLOW_CORES) > $(FLOW_WORK)/flow.log 2>&1 || \
+	  { tail -40 $(FLOW_WORK)/flow.log; exit 1; }; \
+	echo "flow took $$(( $$(date +%s) - start )) s"
+	$(PYTHON) -m coamic.gates $(FLOW_RESULTS)/6_final.v $(KIT_SPICE) $(FLOW_WORK)/gain_ctl.spice \
+	  --ports "$(GAIN_CTL_PORTS)"
+
+# Icarus testbenches on the RTL and on the routed netlist of the last flow.
+logic:
+	$(PYTHON) -m coamic.logicbench --gates $(FLOW_RESULTS)/6_final.v
 
 # Layout views in doc/; needs the klayout module of $PYTHON_EXE.
 layout-plots: layout
