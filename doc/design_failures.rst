@@ -425,3 +425,29 @@ instead, so no extracted transistor holds a tap's area, but the failure stayed. 
 current tolerance of 1 nA in place of 1 pA (abstol=1e-9, with reltol still 1e-4) lets the run
 finish, with -86.32 dB of THD at tt against -86.8 dB on the schematic. The transient benches
 (thd, supply and chain) carry that tolerance.
+
+6. Gain-control logic
+=====================
+
+6.1 Reset word taken as the first request
+-----------------------------------------
+With request_meta, request_sync and request_last all reset to 0000, request_sync equals
+request_last on the first two clocks after reset, so the reset code was taken as the first request
+and set ``armed``. The pins' own first setting then waited for a crossing or the time-out, which is
+the failing case the first-request rule was made for. The self-checking testbench reports 7523
+failures on that RTL. request_sync now resets to 1111, so the first word taken is a sample of the
+pins, and a first word equal to the reset code sets ``armed`` on the clock that takes it.
+
+6.2 Shift register of the testbench's model
+-------------------------------------------
+The model's three-word shift register was first written as one assignment of an unpacked array
+from a pattern of its own elements. Icarus assigned the elements one by one, so all three took the
+new word, and the model took each request two clocks early. Three separate variables, shifted from
+the oldest, fix it.
+
+6.3 Time step of the routed netlist
+-----------------------------------
+A transient of build/flow/gain_ctl.spice at tt with a 1 MHz clock and a 10 ns step limit stopped
+with a time step too small at a flip-flop's data input on a clock edge. Gear integration with
+reltol=1e-4 runs it, 12 clock edges in 74 s of CPU.
+

@@ -85,7 +85,7 @@ Register           Bits   Function
 =================  =====  ===================================================================
 reset_sync         2      RST_N synchroniser, asynchronous assertion, synchronous release
 request_meta       4      first stage of the request pins' synchroniser
-request_sync       4      second stage
+request_sync       4      second stage, reset to 1111
 request_last       4      request_sync one clock earlier
 request            4      request, taken when request_sync equals request_last
 zc_meta, zc_sync   2      ZC synchroniser
@@ -105,17 +105,23 @@ The sequence is the following.
 2. The update is pending while ``request`` differs from ``applied``. The timer counts only
    while an update is pending and clears when nothing is pending.
 3. A zero crossing is either edge of the synchronised ZC (``zc_sync`` differs from ``zc_last``).
-   ``zc_last`` follows ``zc_sync`` while ``armed`` is low, so a ZC that is high at reset release is
-   never taken for a crossing.
+   ``zc_last`` follows ``zc_sync`` on every clock, also while ``armed`` is low. A ZC that is high at
+   reset release shows as an edge on the third clock after release only, before any request can be
+   pending, so it is never taken for a crossing.
 4. On the first clock where an update is pending and a crossing is seen, or the timer has reached
    1999 (20.0 ms at 100 kHz), ``applied`` takes ``request`` whole, and the timer clears.
 5. A request that changes while an update is pending replaces the pending one, and the timer goes
    on counting, so no request waits more than 20 ms from the first change.
 
 While RST_N is low, ``applied`` and ``request`` are 0 (10 dB + 0 dB) and ``armed`` is low. The
-reset is released on the second clock after RST_N rises. The first request that is taken after that
-is applied on the next clock without a crossing, and ``armed`` is set. Every later request waits for a
-crossing or the time-out.
+synchroniser's three stages hold 0000, 1111 and 0000, so no comparison of two reset values is
+taken for a request, and the first word taken is a sample of the pins. A single sample can be taken
+only on the third clock after release, when it equals the reset code, and it then applies nothing.
+The reset is released on the second clock after RST_N rises. The first request that is taken after
+that is applied on the next clock without a crossing, and ``armed`` is set. A first word equal to
+the reset code makes nothing pending, so it sets ``armed`` on the clock that takes it. Every later
+request waits for a crossing or the time-out. With pins held through reset, the first setting is
+applied on the seventh clock after RST_N rises.
 
 The latency from a crossing of OUTN to the gain step is the comparator's delay, then two to three
 clocks (20 us to 30 us at 100 kHz). At 1 kHz and full scale (0.2 V peak at OUTN) the output has
@@ -130,6 +136,78 @@ specification asks for the whole change on one edge, so the change is not broken
 The logic's outputs drive the existing decoder, pga_dec, and the preamp's PRE20 input. The logic is
 taken through the PDK's OpenROAD flow (slow and fast corners, 5 % derate), and its routed netlist is
 written as a SPICE netlist of the PDK's standard cells for the chain testbench.
+
+4.1 Logic testbenches
+---------------------
+
+Two Icarus testbenches (``make logic``, and the ``logic`` bench of signoff/coamic.toml) run on the
+RTL and on the routed netlist of kit cells, which is simulated with the kit's Verilog models and no
+delays. The self-checking testbench compares the outputs at every falling clock edge with a
+cycle-level model of the sequence above, and checks the latencies of its directed cases against
+the clock counts below. The model and the clock counts are written in the testbench, apart from
+the RTL.
+
+==========================================  ============================================
+Directed case                               Expected update
+==========================================  ============================================
+first request, pins held through reset      7 clocks after RST_N rises, ZC low or high
+request after a ZC high at reset release    time-out, 2004 clocks after the write
+falling and rising crossing                 3 clocks after the ZC edge
+crossing with nothing pending               not kept, the next request times out
+time-out                                    2004 clocks after the write, not 2003
+request taken on a time-out's own clock     a whole time-out later
+request replaced while pending              the new word, 2004 clocks after the first write
+request withdrawn, then written again       2004 clocks after the second write
+skewed write across a clock edge            old or new word only, never a mixed code
+==========================================  ============================================
+
+The skewed write changes PRE20 and G 1 us apart, in both orders, with the first change swept from
+1.45 us before a clock edge to 1.45 us after it in 100 ns steps. Every bit changes, so a mixed code
+differs from both words. After the directed cases, 150000 clocks of stimulus from a fixed seed
+change each pin at its own time within 1 us, at least two clocks apart, toggle ZC with quiet
+stretches long enough for time-outs, and pulse RST_N now and then. Every applied code must then
+also be a word that a write completed.
+
+The reset testbench holds RST_N low while ZC, PRE20, G and CLK take mixtures of 0, 1 and X that
+change every 1.3 us, with the clock running, stopped or unknown. The inputs settle a few clocks
+before RST_N rises. The outputs are counted as unknown (X or Z) at 12 points in each of 12 trials,
+from the fall of RST_N to 20 clocks after release, and after a time-out in three of the trials.
+
+The table below gives the results of ``signoff sim signoff/coamic.toml logic``.
+
+==========================  ===============  ====================  ============================
+View                        Checks           failures              unknown_outputs
+==========================  ===============  ====================  ============================
+RTL                         336585           0                     0
+routed netlist (6_final.v)  336585           0                     0
+==========================  ===============  ====================  ============================
+
+4.2 Flow
+--------
+
+``make flow`` takes gain_ctl through the PDK's stock OpenROAD flow into build/flow, with the slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) standard-cell corners, a 10 us clock, a 5 % derate, and
+the flow settings of flow/config.mk. It then writes build/flow/gain_ctl.spice, a subcircuit of kit
+standard cells with the ports VDD VSS CLK RST_N ZC PRE20 G0 G1 G2 PRE20A GA0 GA1 GA2, which
+signoff/coamic.toml names as the cell gain_ctl. The asynchronous inputs carry a 10 ns bound into
+their synchronisers and no hold check. The outputs have 1 us of the period, since the decoder and
+the preamp are not clocked.
+
+The ``flow`` bench times the final database with its SPEF in one OpenSTA session a corner. The
+table below gives its results for the routed layout.
+
+=================================  ============  ============
+Figure                             slow          fast
+=================================  ============  ============
+worst setup slack                  9.640 ns      9.853 ns
+worst hold slack                   0.365 ns      0.123 ns
+detailed-route DRC violations      0
+antenna violations                 0
+standard cells                     150, 3032 um2
+die                                129.5 um by 129.5 um
+=================================  ============  ============
+
+The flow takes about 35 s on two cores, and the two benches about 6 s together.
 
 5. Chain testbench
 ==================
@@ -156,6 +234,6 @@ Its three runs are these.
 The time-out, the request sequences and reset are covered by the logic's Icarus testbenches, not
 on transistors, because a 20 ms run with the clock running would take about an hour a corner.
 
-The CPU time of the chain run grows with the clock edges. The logic holds 37 registers and about
-60 gates, about 1500 transistors, and a run of the logic alone took about 0.4 s of CPU a clock edge
-at tt. The three runs hold 600 edges, so with the chain about 8 minutes a corner are expected.
+The CPU time of the chain run grows with the clock edges. The routed logic holds 37 registers
+among 150 cells, 1880 transistors in all, and a run of about 1500 transistors of kit cells took
+about 0.4 s of CPU a clock edge at tt. The three runs hold 600 edges, so with the chain about 8 minutes a corner are expected.
