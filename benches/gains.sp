@@ -17,9 +17,10 @@ Vg1     g1      0       0
 Vg2     g2      0       0
 Xboard  src pre20 g0 g1 g2  board
 
-* A larger pivrel keeps the sparse solver off tiny pivots after a singular
-* first iteration on a string node, which made every setting far slower.
-.options pivrel=1e-2
+* A 1 TOhm shunt on every node keeps the matrix regular at the first iteration.
+* Without it a string node of pga_fb left it singular at ss, 85 C, passives at
+* bcs, and every setting fell back to gmin stepping, six minutes in all.
+.options rshunt=1e12
 
 * One chain is stepped through the settings, because 16 chains in one matrix
 * need ten times as long to find their operating point. The raw file holds one

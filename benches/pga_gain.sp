@@ -17,9 +17,10 @@ Vg1     g1      0       0
 Vg2     g2      0       0
 Xboard  src high g0 g1 g2  board
 
-* A larger pivrel keeps the sparse solver off tiny pivots after a singular
-* first iteration, which made one mismatch sample 17 times slower.
-.options pivrel=1e-2
+* A 1 TOhm shunt on every node keeps the matrix regular at the first iteration.
+* Without it one mismatch sample met a singular string node and ran 17 times
+* slower after gmin stepping.
+.options rshunt=1e12
 
 * The raw file holds one plot a code, rising.
 .control

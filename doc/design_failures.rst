@@ -383,9 +383,13 @@ ss_hot is kept in signoff/crossings.toml.
 
 The pga_gain bench met the same trap in the CI run of commit af5421e. Its mismatch sample 25 at tt
 found a singular matrix on a string node of pga_fb and took 527 s of analysis, where the other
-samples took 25 s to 40 s, within reach of its 12 minute limit. Rerun alone from the same deck with
-pivrel=1e-2, it took 30.8 s and gave the same step errors to the fourth decimal, so the pga_gain
-deck has the option too.
+samples took 25 s to 40 s, within reach of its 12 minute limit. Rerun alone from the same deck it
+took 30.8 s with pivrel=1e-2 and 29.6 s with rshunt=1e12 (1 TOhm from every node to ground), and
+both gave the same gains to 0.0001 dB. The gains bench met it in the crossing at ss, 85 C with the
+passives at bcs, where it stopped at its 6 minute limit twice. There pivrel=1e-2 made it worse
+(gmin and source stepping both failed), while rshunt=1e12 took it through all 16 settings in
+47 s of analysis. The pga_gain and gains decks carry rshunt=1e12, because it removes the singular
+first iteration rather than steering round it.
 
 5. Drawn preamp core
 ====================
