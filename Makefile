@@ -6,7 +6,7 @@ CONFIG  := signoff/coamic.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := noise thd stability pga_gain supply gains chain
 
-.PHONY: all tables allocation layout layout-plots tt results plots crossings test pytest signoff clean
+.PHONY: all tables allocation layout layout-plots tt results plots crossings model-records test pytest signoff clean
 
 # ---- main job ---------------------------------------------------------------
 all: results
@@ -64,6 +64,24 @@ crossings: layout
 	@date +%s > $(CROSSED)/finished
 	$(PYTHON) -m coamic.crossings report $(CROSSED) doc/crossings.rst
 
+# ---- model records, outside CI --------------------------------------------------
+# The model bench once at each corner, one after the other, then its tables and
+# the noise curve into doc/; needs matplotlib (3.10.0). A missed row does not stop
+# the records, because they keep failures too.
+MODEL_RUNS    := build/model_records
+MODEL_CORNERS := tt ss_cold ss_hot ff_hot
+
+model-records: layout
+	@rm -rf $(MODEL_RUNS); mkdir -p $(MODEL_RUNS)
+	@echo "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells benches coamic signoff || echo ' with local changes')" \
+	  > $(MODEL_RUNS)/commit
+	@for corner in $(MODEL_CORNERS); do \
+	  echo "---- model at $$corner"; \
+	  signoff sim $(CONFIG) model --corner $$corner --out $(MODEL_RUNS)/$$corner || \
+	    echo "model at $$corner: row missed or not measured"; \
+	done
+	$(PYTHON) -m coamic.model records doc/model_records.rst $(MODEL_RUNS)
+
 # ---- tests ------------------------------------------------------------------
 test: pytest signoff
 
@@ -76,9 +94,10 @@ signoff: layout
 	  echo "---- signoff run $$config"; \
 	  signoff run $$config; status=$$?; \
 	  echo "---- analysis CPU time of each run (bench/corner)"; \
-	  grep -H "Total analysis time" build/signoff/$$name/spec/*/*/run.log | \
+	  grep -sH "Total analysis time" build/signoff/$$name/spec/*/*/run.log \
+	    build/signoff/$$name/spec/*/*/command.log | \
 	    sed -e "s|^build/signoff/$$name/spec/||" \
-	        -e 's|/run.log:Total analysis time (seconds) =| |' -e 's|$$| s|'; \
+	        -e 's#/\(run\|command\).log:Total analysis time (seconds) =# #' -e 's|$$| s|'; \
 	  [ $$status -eq 0 ] || exit $$status; \
 	done
 

@@ -104,10 +104,11 @@ def prepare(workdir):
     return workdir
 
 
-def run(text, workdir, name="deck", outputs=()):
+def run(text, workdir, name="deck", outputs=(), benign=None):
     """Run one deck in batch mode and return its log.
 
-    outputs are file names, relative to workdir, that the deck must write."""
+    outputs are file names, relative to workdir, that the deck must write. benign is a
+    pattern of log lines that the caller accepts although they match a failure."""
     workdir = prepare(workdir)
     path = workdir / f"{name}.sp"
     path.write_text(text)
@@ -124,7 +125,8 @@ def run(text, workdir, name="deck", outputs=()):
 
     if result.returncode != 0:
         raise SpiceError(f"{path}: ngspice exited with {result.returncode}\n{_tail(log)}")
-    failures = [line for line in log.splitlines() if _FAILURES.search(line)]
+    failures = [line for line in log.splitlines()
+                if _FAILURES.search(line) and not (benign and re.search(benign, line))]
     if failures:
         raise SpiceError(f"{path}: ngspice reported\n" + "\n".join(failures[:10]))
     missing = [output for output in outputs if not (workdir / output).is_file()]

@@ -425,3 +425,24 @@ instead, so no extracted transistor holds a tap's area, but the failure stayed. 
 current tolerance of 1 nA in place of 1 pA (abstol=1e-9, with reltol still 1e-4) lets the run
 finish, with -86.32 dB of THD at tt against -86.8 dB on the schematic. The transient benches
 (thd, supply and chain) carry that tolerance.
+
+6. Noise model
+==============
+
+6.1 VCM output impedance
+------------------------
+The first model took VCM as a stiff node. Its gains at the 10 dB settings came out 0.05 dB
+above the chain's (model bench, tt, extracted preamp), and 0.006 dB above at 20 dB. vcm_buf is
+a one-stage follower, so its output impedance is about 1/gm of its input device, 2.1 kOhm at tt
+across the band. The current in R_BIAS therefore puts a part of the input signal on VCM, which
+the PGA and the unity stage subtract. The block run now reads the output impedance with a test
+current into VCM, and the model solves the loop of the source, C_IN, R_BIAS and that impedance.
+The gains then agree within 0.012 dB and the noise within 0.008 dB at tt.
+
+6.2 Singular matrix during gmin stepping
+----------------------------------------
+At ss_cold, ss_hot and ff_hot the string run or the chain run printed a singular-matrix warning
+during dynamic gmin stepping of an operating point, which then completed. The run helper of
+the sweeps takes that warning as a failure, so the model bench stopped at those corners. The
+model bench accepts this one warning and still fails on a failed operating point, a transient
+operating point, a missing plot and any value that is zero or not finite.
