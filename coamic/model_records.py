@@ -134,7 +134,7 @@ def plot_density(blocks, chain, path):
     axes.loglog(freq[band], 1e9 * density[band], "--", label="model")
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("input-referred noise (nV/rtHz)")
-    axes.set_title("20 dB + 21 dB, tt, model and transistors (model bench)")
+    axes.set_title("20 dB + 21 dB, tt, model bench with the extracted preamp")
     axes.grid(True, which="both", alpha=0.3)
     axes.legend()
     figure.tight_layout()
