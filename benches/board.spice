@@ -6,15 +6,20 @@
 * A corner may set iref. Its .param follows the deck, so it overrides this one.
 .param iref = 10u
 
-* The supply starts at vdd_start times vdd and ramps to vdd in 10 us. Only the
-* start-up testbench starts it below vdd.
+* In a transient the supply and the reference current start at vdd_start times
+* their values and ramp up in 10 us. Only the start-up testbench starts them
+* below. The operating point of .ac and .noise takes the dc values.
 .param vdd_start = 1
 
 .subckt board SRC PRE20 G0 G1 G2
 
 * ---- supply and reference ---------------------------------------------------
-Vdd     vdd     0       pwl(0 {vdd * vdd_start} 10u {vdd})
-Iref    vdd     iref    {iref}
+Vdd     vdd     0       dc {vdd} pwl(0 {vdd * vdd_start} 10u {vdd})
+Iref    vdd     iref    dc {iref} pwl(0 {iref * vdd_start} 10u {iref})
+
+* The reference's own output capacitance. Without it the start-up transient
+* stopped on a time step too small at the reference node.
+Ciref   iref    0       1p
 
 * ---- microphone and board parts ---------------------------------------------
 Rsrc    SRC     srcr    200     noisy=0

@@ -15,7 +15,9 @@ Vhigh   high    0       pwl(0 0 10u {vdd})
 Vsrc    src     0       dc 0
 Xboard  src high high high high  board
 
-.options method=gear reltol=1e-4 abstol=1e-9
+* Gear stopped at ff_hot with a time step too small on the reference node near
+* 0.4 s, where the preamp leaves its rail. Trapezoidal integration runs through.
+.options method=trap reltol=1e-4 abstol=1e-9 rshunt=1e12
 
 .control
 set filetype=ascii

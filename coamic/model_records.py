@@ -9,6 +9,7 @@ from . import measure, model, spice
 FREQUENCIES = (20, 50, 100, 200, 500, 1e3, 2e3, 5e3, 10e3, 20e3)
 HIGHEST = (20, 7)
 PLOT = "model_noise_tt.png"
+GAIN_PLOT = "model_gain_tt.png"
 
 
 def run_folder(root, corner):
@@ -110,9 +111,20 @@ def write(doc, root):
         f".. image:: {PLOT}",
         "",
     ]
+    text += [
+        "4. Gain against frequency",
+        "=========================",
+        "",
+        "The curves below show the model's chain gain at every setting at tt, from the source to",
+        "OUTP minus OUTN.",
+        "",
+        f".. image:: {GAIN_PLOT}",
+        "",
+    ]
     doc.write_text("\n".join(text))
     if "tt" in results:
         plot_density(*results["tt"][:2], doc.parent / PLOT)
+        plot_gain(results["tt"][0], doc.parent / GAIN_PLOT)
 
 
 def plot_density(blocks, chain, path):
@@ -137,5 +149,27 @@ def plot_density(blocks, chain, path):
     axes.set_title("20 dB + 21 dB, tt, model bench with the extracted preamp")
     axes.grid(True, which="both", alpha=0.3)
     axes.legend()
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+def plot_gain(blocks, path):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    freq = blocks.freq
+    band = (freq >= 10) & (freq <= 25e3)
+    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
+    for preamp_db, style in ((10, ":"), (20, "-")):
+        for code in range(8):
+            gain = model.gain(blocks, (preamp_db, code))
+            axes.semilogx(freq[band], 20 * np.log10(gain[band]), style, lw=1,
+                          color=plt.cm.viridis(code / 7))
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("chain gain (dB)")
+    axes.set_title("16 settings, tt, model (PRE20 low dotted, high solid)")
+    axes.grid(True, which="both", alpha=0.3)
     figure.tight_layout()
     figure.savefig(path)

@@ -19,6 +19,7 @@ from .post import BenchError, _folder, _plots, _vector, _supply, figure, note
 SETTINGS = (("20 dB + 21 dB", 41.0), ("10 dB + 0 dB", 10.0))
 RIPPLE_HZ = (217.0, 1e3)
 SETTLED_V = 5e-3
+THD_PLOT = "thd_level_tt.png"
 
 
 # ------------------------------------------------------------------------------
@@ -150,7 +151,35 @@ def report(folder, output):
         for name, value in figures.items():
             unit = "s" if name.endswith("_s") else "dB"
             lines += [f"   * - {corner}", f"     - {name}", f"     - {value:.3g} {unit}"]
+    thd_log = folder / "tt.thd_level.log"
+    if thd_log.is_file():
+        try:
+            plot_thd(read_figures(thd_log), Path(output).parent / THD_PLOT, commit)
+        except BenchError:
+            pass
+        else:
+            lines += ["", "The curve below shows THD at 1 kHz against the differential output level "
+                      "at 20 dB + 21 dB and tt.", "", f".. image:: {THD_PLOT}"]
     Path(output).write_text("\n".join(lines) + "\n")
+
+
+def plot_thd(figures, path, commit):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    levels = [2 * peak for peak in PEAKS_V]
+    values = [figures[f"thd_{round(2000 * peak)}mvpp_db"] for peak in PEAKS_V]
+    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
+    axes.semilogx(levels, values, "o-")
+    axes.axhline(-80, color="grey", lw=0.8)
+    axes.set_xlabel("differential output (Vpp)")
+    axes.set_ylabel("THD (dB)")
+    axes.set_title(f"1 kHz, 20 dB + 21 dB, tt, thd_level bench, {commit}")
+    axes.grid(True, which="both", alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
 
 
 def main(argv):

@@ -167,20 +167,22 @@ datasheet or to later work are open.
      - None in the design, because no row of the specification covers it. The datasheet
        will state the supply rejection from a recorded run. A quieter VCM for the PGA and
        the unity stage is later work.
-     - Open. The supply-rejection figure comes with the datasheet.
+     - The datasheet's section 7, from ``make records`` (psrr bench at the four corners).
    * - L4
      - medium
      - Power-up takes seconds, because C_IN charges through R_BIAS (0.47 s) and C_RET
        through the preamp string (0.24 s). The outputs sit at a rail meanwhile.
      - None in the design, because no row of the specification covers it. The datasheet
        will state the start-up time from a recorded run. A fast-settle mode is later work.
-     - Open. The start-up figure comes with the datasheet.
+     - The datasheet's section 7, from ``make records`` (startup bench at the four corners).
    * - L5
      - low
      - coamic/post.py holds the figures of every bench in one module, and the model and
        logic benches would add to it.
-     - One figure module for each family of benches.
-     - Open. post.py is split when the model and the logic land.
+     - One figure module for each family of benches. post.py keeps the chain's seven
+       benches, and the model (model.py), the logic (logicbench.py), the flow (flowbench.py)
+       and the datasheet records (records.py) have their own.
+     - Reading.
 
 4. Findings of the gain-control design
 ======================================
@@ -228,8 +230,9 @@ what became of it.
      - medium
      - ZC high at reset release, against a reset value of 0 in the edge detector, is seen as
        a crossing two clocks later, and a pending request is applied at any phase.
-     - ``zc_last`` follows ``zc_sync`` until ``armed`` is set. The testbench releases RST_N half
-       a clock period from a rising edge.
+     - The request synchroniser's stages reset to 0000, 1111 and 0000, so no request can be
+       pending before the third clock after release, when such a false edge shows and passes.
+       The chain testbench releases RST_N half a clock period from a rising edge.
      - The logic testbench's reset case with ZC high. The chain testbench.
    * - Z5
      - medium
