@@ -7,6 +7,9 @@ input-referred noise at the highest gain (20 dB + 21 dB). The noise budget is sh
 three op-amps in closed form from the kit's own device sweeps, after the resistor and VCM noise
 have been taken off.
 
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the function, pins, gain table and
+every figure at every corner with the run that made it.
+
 ## 1. Block diagram
 
 The signal passes a non-inverting preamp (10 dB or 20 dB), an inverting PGA (0 dB to 21 dB in
@@ -190,13 +193,22 @@ make          # tables, allocation, layout, whole chain at tt, results table
 make test     # pytest, then signoff run on each configuration
 ```
 
-Three more targets are run by hand and their results committed. `make crossings` runs the
-benches at the crossings of the specification's ranges and rewrites doc/crossings.rst,
-`make plots` redraws the curves of section 6 from the typical run, and `make layout-plots`
-redraws the layout views of section 4.
+Both commands set up the pinned Python packages in build/venv themselves (`make venv`), so a
+fresh machine needs only the tools below.
+
+More targets are run by hand and their results committed, because they take too long for CI.
+`make crossings` runs the benches at the crossings of the specification's ranges and rewrites
+doc/crossings.rst. `make model-records` runs the model bench at the four corners and rewrites
+doc/model_records.rst with the noise of every setting and the gain against frequency.
+`make records` runs the supply-rejection and start-up benches at the four corners and THD
+against output level at tt, and rewrites doc/records.rst. `make plots` redraws the curves of
+section 6 from the typical run, and `make layout-plots` redraws the layout views of section 4.
+`make flow` takes the gain-control logic through the OpenROAD flow (CI runs it too), and
+`make logic` runs its Icarus testbenches.
 
 The project needs `signoff`, the sign-off command, besides ngspice with the IHP SG13G2 kit under
-$PDK_ROOT, Magic, netgen and KLayout for the drawn core, and Python 3.11 with NumPy and gdstk.
+$PDK_ROOT, Magic, netgen and KLayout for the drawn core, Icarus Verilog, Yosys and
+OpenROAD-flow-scripts under $FLOW_HOME for the logic, and Python 3.11.
 The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
 signoff/pending lists every row that is not met yet and every part that is not built, each with
 its reason, and CI prints it at the end.
