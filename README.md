@@ -142,35 +142,42 @@ differs from the table by more than 10 %, the comment beside its input pair give
 
 ## 6. Results
 
-The figures below come from the CI run of commit af5421e, `.ci/run` on a fresh clone with the
-shared folder beside it (19.5 minutes on 8 cores), which ran `signoff run` on each configuration
-in signoff/. In every chain bench pre_ota and pre_fb are simulated from their extracted netlists,
-and every other cell from its schematic with estimated wire loads. No figure comes from a model.
-The chain bench of that commit switched PRE20 and G straight from the testbench, because the
-gain-control logic was not built yet.
+The figures below come from the CI run of commit 5f7a661, `.ci/run` on a fresh clone with the
+shared folder beside it, which ran `signoff run` on each configuration in signoff/ and ended in
+SIGNOFF PASS for each. In every chain bench pre_ota and pre_fb are simulated from their extracted
+netlists, and every other cell from its schematic with estimated wire loads. Only the model row
+comes from the model, held against the transistors. The chain bench of that commit switched PRE20
+and G straight from the testbench, because zc_cmp and the logic do not act in the chain yet.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|
 | Input-referred noise, 20 dB + 21 dB | at most -116 dBV | -118.9 | -119.5 | -117.5 | -118.0 | noise |
 | Noise of the preamp core alone, 20 dB | at most -116 dBV | -120.9 | -121.7 | -119.5 | -119.9 | preamp_noise |
-| THD, 1 kHz, 0.8 Vpp, highest gain | at most -80 dB | -94.17 | -92.25 | -91.28 | -89.68 | thd |
-| THD over 5 mismatch samples | at most -80 dB | -96.72 | | | | thd |
+| THD, 1 kHz, 0.8 Vpp, highest gain | at most -80 dB | -94.11 | -92.33 | -91.32 | -89.65 | thd |
+| THD over 5 mismatch samples | at most -80 dB | -96.70 | | | | thd |
 | Loop gain at 20 kHz, least of every stage and setting | at least 20 dB | 24.81 | 25.40 | 21.97 | 23.92 | stability |
 | Phase margin, least of every stage and setting | at least 60 deg | 66.21 | 67.07 | 67.71 | 66.02 | stability |
 | PGA step error | at most 0.2 dB | 0.051 | 0.046 | 0.054 | 0.060 | pga_gain |
-| PGA step error over 30 mismatch samples | at most 0.2 dB | 0.066 | | | | pga_gain |
+| PGA step error over 30 mismatch samples | at most 0.2 dB | 0.065 | | | | pga_gain |
 | Supply current, IREF included | at most 1.3 mA | 1.046 | | | | supply |
 | Chain gain at all 16 settings | at most 0.3 dB | 0.122 | | | | gains |
 | Gain change during a 1 kHz tone | at most 0.5 dB | 0.094 | 0.079 | 0.102 | 0.120 | chain |
+| Model against transistors, 16 settings | at most 1.5 dB | 0.008 | 0.043 | 0.026 | 0.072 | model |
+| Logic testbench, failed checks (RTL and routed netlist) | at most 0 | 0 | | | | logic |
+| Unknown outputs after reset | at most 0 | 0 | | | | logic |
+| Setup slack, slow and fast, 5 % derate | at least 0 ns | 9.640, 9.853 | | | | flow |
+| Hold slack, slow and fast, 5 % derate | at least 0 ns | 0.365, 0.123 | | | | flow |
+| Routing and antenna violations | at most 0 | 0 | | | | flow |
 | Input-referred noise (stretch) | at most -122 dBV | -118.9 | -119.5 | -117.5 | -118.0 | noise |
 | A-weighted input-referred noise (stretch) | at most -124 dBA | -121.5 | -122.2 | -120.1 | -120.6 | noise |
 
-The same run held the two crossings that are rows of signoff/crossings.toml: THD over 5 mismatch
-samples at ss_hot (worst -92.39 dB) and the phase margin at ss, -20 C with the passives at bcs
-(least 66.36 deg). The preamp core passed DRC, LVS and extraction, and its layout fault and the
-chain's nulling-resistor fault were caught. The stretch rows are missed, as signoff prints and
-gates nothing on. doc/crossings.rst holds the crossings of the ranges from `make crossings`.
-doc/design_failures.rst holds the design failures met.
+The logic's rows are judged once, on no transistor corner. The same run held the two crossings
+that are rows of signoff/crossings.toml, and caught the four planted faults: the nulling resistor
+left out of pre_ota (phase margin), the decoder's code inputs wired most significant bit first
+(model row), the pair's well taps tied to VDD in the layout (LVS) and the time-out compare off by
+one (logic testbench). The stretch rows are missed, as signoff prints and gates nothing on.
+doc/crossings.rst holds the crossings of the ranges from `make crossings`, and
+doc/design_failures.rst the design failures met.
 
 ![Input-referred noise density at tt](doc/noise_tt.png)
 
