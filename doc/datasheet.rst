@@ -1,0 +1,216 @@
+=================
+coamic datasheet
+=================
+
+1. Function
+===========
+
+coamic is a single-channel microphone preamplifier and programmable-gain chain for the audio ADC
+of a portable single-cell chip, on IHP SG13G2 with sg13_lv devices. It runs from 1.08 V to 1.32 V
+and from -20 C to 85 C, and drives the ADC differentially at 0.8 Vpp. A non-inverting preamp of
+10 dB or 20 dB is followed by an inverting PGA of 0 dB to 21 dB in 3 dB steps and an inverting
+unity stage, so the gain from the microphone to OUTP minus OUTN is 16 dB to 47 dB. A gain change
+is applied at a zero crossing of the output, so it makes no click. The input-referred noise at the
+highest gain is below -116 dBV from 20 Hz to 22 kHz at every corner.
+
+2. Block diagram
+================
+
+The signal passes the three stages in turn. The bias tree feeds every op-amp and the zero-crossing
+comparator from IREF, and vcm_buf holds VCM at 3/8 of the supply. gain_ctl takes the requested
+gain from the pins and applies it to the preamp and to the PGA's decoder at a crossing that zc_cmp
+reports.
+
+.. code-block:: text
+
+            C_IN                 C_PGA
+  mic o--||--+-- IN      PREOUT --||-- PGAIN
+             |           |               |
+          R_BIAS      +--------+      +--------+  taps    +---------+
+           to VCM  -->| preamp |----->|  PGA   |<---------| pga_dec |<-- GA[2:0]
+                      +--------+      +--------+          +---------+
+                        |  ^ PRE20A     |                       ^
+                 RET --||-- C_RET       +--OUTN--> unity stage --> OUTP
+                                        |                       |
+                                        +--> zc_cmp --ZC--> gain_ctl <-- PRE20 G[2:0] CLK RST_N
+  IREF -->[bias]--> one current per op-amp, vcm_buf and zc_cmp
+  VDD -->[3/8 divider]-- VCMF --||-- C_VCM      VCMF -->[vcm_buf]--> VCM
+
+3. Pins
+=======
+
+The IP has the pins below. The board parts are off chip, and the testbenches model them with the
+values given.
+
+==========  =========  ============================================  ==========================
+Pin         Direction  Function                                      Board part
+==========  =========  ============================================  ==========================
+VDD, VSS    supply     1.08 V to 1.32 V
+IREF        input      10 uA reference current into the bias tree
+IN          input      microphone input, biased to VCM by R_BIAS     C_IN = 4.7 uF from the
+                       (100 kOhm on chip)                            200 Ohm source
+RET         analog     bottom of the preamp string                   C_RET = 47 uF to VSS
+PREOUT      output     preamp output                                 C_PGA = 10 uF to PGAIN
+PGAIN       input      PGA input
+OUTN, OUTP  output     differential output at VCM, 0.4 Vpp each      ADC: 40 kOhm between them,
+                                                                     10 pF from each to VSS
+VCMF        analog     filtered 3/8 divider                          C_VCM = 1 uF to VSS
+PRE20       logic      requested preamp gain, 0 for 10 dB, 1 for 20
+G0 to G2    logic      requested PGA code, 3 dB times the code
+CLK         logic      100 kHz clock of the gain control
+RST_N       logic      asynchronous reset, active low, to 10 dB + 0 dB
+==========  =========  ============================================  ==========================
+
+The netlist of the top cell in cells/coamic.spice does not yet hold zc_cmp and gain_ctl, so it has
+no CLK and RST_N, and PRE20 and G drive the preamp and pga_dec straight (signoff/pending).
+
+4. Gain
+=======
+
+The nominal gain from the source to OUTP minus OUTN is set by PRE20 and G2 G1 G0 as the table below
+shows. The 20 dB tap and every PGA tap are exact unit ratios to within 0.041 dB, and the 10 dB tap
+sits 0.012 dB low.
+
+==============  ========  =====================  =====================
+Code G2 G1 G0   PGA gain  Chain gain, PRE20 = 0  Chain gain, PRE20 = 1
+==============  ========  =====================  =====================
+000             0 dB      16.02 dB               26.02 dB
+001             3 dB      19.02 dB               29.02 dB
+010             6 dB      22.02 dB               32.02 dB
+011             9 dB      25.02 dB               35.02 dB
+100             12 dB     28.02 dB               38.02 dB
+101             15 dB     31.02 dB               41.02 dB
+110             18 dB     34.02 dB               44.02 dB
+111             21 dB     37.02 dB               47.02 dB
+==============  ========  =====================  =====================
+
+The gain table against frequency at every setting, and the input-referred noise of every setting at
+every corner, come from the chain's noise model and are in the noise model records
+(doc/model_records.rst, `make model-records`). The curve below is the model's gain at tt.
+
+.. image:: model_gain_tt.png
+
+5. Gain changes
+===============
+
+A change of PRE20 or G is a request. It is taken when the pins have held for two clocks, and it is
+applied whole, PRE20 and G on one clock edge, at the next crossing of OUTN through VCM that zc_cmp
+reports, two to three clocks after the crossing (20 us to 30 us at 100 kHz). If no crossing comes
+within 20 ms, the request is applied then. The first request after reset is applied at once. The
+comparator finds the crossings of a tone 20 dB below full scale at the highest gain with 3 mV of
+offset. A tone smaller than the offset at the gain in use (for example 2.5 mV at OUTN at
+10 dB + 0 dB) is not seen, and its change is applied at the time-out, at any phase. doc/gain_control.rst
+holds the design of the logic and the comparator.
+
+The logic is run in Icarus as RTL and as its routed netlist (logic bench), and timed after the
+OpenROAD flow (flow bench). The comparator and the logic have not yet acted in a transistor run of
+the whole chain. Until they do, the chain bench switches PRE20 and G straight from the testbench,
+and signoff/pending lists both parts.
+
+6. Electrical characteristics
+=============================
+
+The figures below come from the CI run of commit 5f7a661 (`.ci/run` on a fresh clone, which ran
+`signoff run` on each configuration in signoff/). In every chain bench pre_ota and pre_fb are
+simulated from their netlists extracted from the layout, and every other cell from its schematic
+with estimated wire loads. The model row compares the model with the transistors. The chain bench
+of that commit switched PRE20 and G straight from the testbench. Each figure is the worst of its
+bench at that corner.
+
+==============================================  =================  =======  =======  =======  =======  ========================
+Figure                                          Limit              tt       ss_cold  ss_hot   ff_hot   Bench
+==============================================  =================  =======  =======  =======  =======  ========================
+Input-referred noise, 20 dB + 21 dB            at most -116 dBV   -118.9   -119.5   -117.5   -118.0   noise, extracted preamp
+Noise of the preamp core alone, 20 dB           at most -116 dBV   -120.9   -121.7   -119.5   -119.9   preamp_noise, extracted
+A-weighted input-referred noise (stretch)       at most -124 dBA   -121.5   -122.2   -120.1   -120.6   noise, extracted preamp
+THD, 1 kHz, 0.8 Vpp, highest gain               at most -80 dB     -94.11   -92.33   -91.32   -89.65   thd, transistors
+THD over 5 mismatch samples                     at most -80 dB     -96.70                              thd, transistors
+Loop gain at 20 kHz, least stage and setting    at least 20 dB     24.81    25.40    21.97    23.92    stability, transistors
+Phase margin, least stage and setting           at least 60 deg    66.21    67.07    67.71    66.02    stability, transistors
+PGA step error                                  at most 0.2 dB     0.051    0.046    0.054    0.060    pga_gain, transistors
+PGA step error over 30 mismatch samples         at most 0.2 dB     0.065                               pga_gain, transistors
+Supply current, IREF included                   at most 1.3 mA     1.046                               supply, transistors
+Chain gain error, 16 settings                   at most 0.3 dB     0.122                               gains, transistors
+Gain error after a change during a 1 kHz tone   at most 0.5 dB     0.094    0.079    0.102    0.120    chain, transistors
+Model against transistors, 16 settings          at most 1.5 dB     0.008    0.043    0.026    0.072    model
+==============================================  =================  =======  =======  =======  =======  ========================
+
+The logic's rows are judged once, on no transistor corner, as the table below shows.
+
+=======================================  ===============  ===================  ======
+Figure                                   Limit            Value                Bench
+=======================================  ===============  ===================  ======
+Failed checks of the logic testbench     at most 0        0, RTL and netlist   logic
+Unknown outputs after reset              at most 0        0                    logic
+Setup slack, slow and fast, 5 % derate   at least 0 ns    9.640, 9.853 ns      flow
+Hold slack, slow and fast, 5 % derate    at least 0 ns    0.365, 0.123 ns      flow
+Routing and antenna violations           at most 0        0                    flow
+=======================================  ===============  ===================  ======
+
+The preamp core passed DRC and LVS, with an area of 0.233 mm2 for pre_ota and 0.017 mm2 for pre_fb.
+The stretch rows of the specification (-122 dBV unweighted and -124 dBA A-weighted at the highest
+gain) are missed, by 4.5 dB and 3.9 dB at ss_hot. The unweighted figure is the first row of the
+table, and the A-weighted one the third. Noise is integrated from 20 Hz to 22 kHz with the 200 Ohm
+source's own noise excluded.
+
+7. Figures that are not rows
+============================
+
+The figures below are not rows of the specification. They come from ``make records`` at
+commit 89597d8 (records/records.toml, coamic/records.py), on the chain with pre_ota and pre_fb
+extracted and every other cell from its schematic, and doc/records.rst holds the whole table.
+
+Supply rejection is the chain's signal gain less its gain from VDD to OUTP minus OUTN, at the same
+setting (psrr bench, .ac). VCM follows the supply through the VCMF divider, and OUTP minus OUTN
+carries twice the PGA gain times VCM, so the rejection is lowest at 217 Hz.
+
+==================================  ========  ========  ========  ========
+Figure                              tt        ss_cold   ss_hot    ff_hot
+==================================  ========  ========  ========  ========
+Supply rejection, 47 dB, 217 Hz     80.1 dB   79.9 dB   80.4 dB   79.5 dB
+Supply rejection, 47 dB, 1 kHz      89.4 dB   85.3 dB   86.6 dB   90.2 dB
+Supply rejection, 16 dB, 217 Hz     70.1 dB   70.4 dB   70.6 dB   69.3 dB
+Supply rejection, 16 dB, 1 kHz      80.9 dB   77.9 dB   78.4 dB   80.6 dB
+Supply to output, 47 dB, 217 Hz     -33.1 dB  -32.9 dB  -33.4 dB  -32.5 dB
+Start-up time                       2.56 s    2.74 s    2.87 s    2.36 s
+==================================  ========  ========  ========  ========
+
+The start-up time runs from a 10 us ramp of the supply and the reference current until VCM is within
+5 mV of 3/8 of the supply and RET, PREOUT, OUTN and OUTP are within 5 mV of VCM (startup bench, 4 s
+transient). It is set by C_IN through R_BIAS (0.47 s) and C_RET through the preamp string.
+
+THD at 1 kHz against the differential output level at the highest gain and tt is shown below
+(thd_level bench, transient, last four of five periods).
+
+========  ======  ======  ======  ======  ======  ======
+Vpp       0.1     0.2     0.4     0.8     1.0     1.2
+========  ======  ======  ======  ======  ======  ======
+THD (dB)  -71.2   -78.7   -86.9   -94.0   -90.9   -89.5
+========  ======  ======  ======  ======  ======  ======
+
+Below 0.8 Vpp the THD rises as the level falls, because a residual of about 14 uV at the output
+stays the same at every level, mostly in harmonics above the third. Tightening the transient's
+tolerances from reltol=1e-4 to 1e-6 did not move it. Its source, whether the slow settling of the
+board capacitors within the record or the circuit, has not been found. The specification's row
+holds at 0.8 Vpp.
+
+.. image:: thd_level_tt.png
+
+8. Curves
+=========
+
+The curves below show the input-referred noise density at the highest gain (noise bench, tt,
+extracted preamp, and the model against the transistors), and the chain's gain error at the 16
+settings (gains bench, tt).
+
+.. image:: noise_tt.png
+
+.. image:: model_noise_tt.png
+
+.. image:: gains_tt.png
+
+The drawn preamp core is shown below (layout/preamp_core.py, `make layout-plots`).
+
+.. image:: layout_pre_ota.png
+
+.. image:: layout_pre_fb.png

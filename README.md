@@ -143,7 +143,7 @@ differs from the table by more than 10 %, the comment beside its input pair give
 ## 6. Results
 
 The figures below come from the CI run of commit 5f7a661, `.ci/run` on a fresh clone with the
-shared folder beside it, which ran `signoff run` on each configuration in signoff/ and ended in
+shared folder beside it (14 minutes on 8 cores), which ran `signoff run` on each configuration in signoff/ and ended in
 SIGNOFF PASS for each. In every chain bench pre_ota and pre_fb are simulated from their extracted
 netlists, and every other cell from its schematic with estimated wire loads. Only the model row
 comes from the model, held against the transistors. The chain bench of that commit switched PRE20
