@@ -14,6 +14,9 @@ BENCHES := noise thd stability pga_gain supply gains chain
 # them first on PATH, so a fresh machine needs no Python packages of its own.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
+# The commit that a recorded run came from, marked when the given folders differ.
+commit_of = "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- $(1) || echo ' with local changes')"
+
 # ---- main job ---------------------------------------------------------------
 all: results
 
@@ -90,8 +93,7 @@ CROSSING_JOBS ?= 3
 
 crossings: layout
 	@rm -rf $(CROSSED); mkdir -p $(CROSSED)
-	@echo "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells benches coamic crossings signoff || echo ' with local changes')" \
-	  > $(CROSSED)/commit
+	@echo $(call commit_of,cells benches coamic crossings signoff) > $(CROSSED)/commit
 	$(PYTHON) -m coamic.crossings jobs > $(CROSSED)/jobs
 	@date +%s > $(CROSSED)/started
 	@xargs -P $(CROSSING_JOBS) -L 1 sh -c 'start=$$(date +%s); \
@@ -110,8 +112,7 @@ crossing-again: layout
 	signoff sim $(CROSSINGS) $(BENCH) --corner $(CORNER) -j 1 --out $(CROSSED)/$(CORNER).$(BENCH) \
 	  > $(CROSSED)/$(CORNER).$(BENCH).log 2>&1; \
 	echo $$? $$(( $$(date +%s) - start )) > $(CROSSED)/$(CORNER).$(BENCH).time
-	@echo "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells benches coamic crossings signoff || echo ' with local changes')" \
-	  > $(CROSSED)/$(CORNER).$(BENCH).rerun
+	@echo $(call commit_of,cells benches coamic crossings signoff) > $(CROSSED)/$(CORNER).$(BENCH).rerun
 	$(PYTHON) -m coamic.crossings report $(CROSSED) doc/crossings.rst
 
 # ---- datasheet records, outside CI ---------------------------------------------
@@ -123,8 +124,7 @@ RECORD_JOBS ?= 2
 
 records: layout
 	@rm -rf $(RECORDED); mkdir -p $(RECORDED)
-	@echo "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells benches coamic records signoff || echo ' with local changes')" \
-	  > $(RECORDED)/commit
+	@echo $(call commit_of,cells benches coamic records signoff) > $(RECORDED)/commit
 	@{ echo "tt thd_level"; for corner in tt ss_cold ss_hot ff_hot; do echo "$$corner startup"; \
 	   echo "$$corner psrr"; done; } | \
 	  xargs -P $(RECORD_JOBS) -L 1 sh -c 'echo "---- $$1 at $$0"; \
@@ -141,8 +141,7 @@ MODEL_CORNERS := tt ss_cold ss_hot ff_hot
 
 model-records: layout venv
 	@rm -rf $(MODEL_RUNS); mkdir -p $(MODEL_RUNS)
-	@echo "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells benches coamic signoff || echo ' with local changes')" \
-	  > $(MODEL_RUNS)/commit
+	@echo $(call commit_of,cells benches coamic signoff) > $(MODEL_RUNS)/commit
 	@for corner in $(MODEL_CORNERS); do \
 	  echo "---- model at $$corner"; \
 	  signoff sim $(CONFIG) model --corner $$corner --out $(MODEL_RUNS)/$$corner || \

@@ -254,7 +254,7 @@ def gain(blocks, setting):
 
 def at_1k(freq, values):
     """Log-log interpolation at 1 kHz, as the noise bench refers its output."""
-    return float(np.exp(np.interp(math.log(1e3), np.log(freq), np.log(values))))
+    return post._log_interp(freq, values, 1e3)
 
 
 def input_referred(freq, onoise, gain_1k):

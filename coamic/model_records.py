@@ -4,7 +4,7 @@
 import math
 import numpy as np
 
-from . import measure, model, spice
+from . import measure, model, post, spice
 
 FREQUENCIES = (20, 50, 100, 200, 500, 1e3, 2e3, 5e3, 10e3, 20e3)
 HIGHEST = (20, 7)
@@ -19,8 +19,7 @@ def run_folder(root, corner):
 def gain_table(blocks, setting):
     """Model gain (dB) at the record frequencies, log-log between the grid points."""
     gain = model.gain(blocks, setting)
-    return [20 * math.log10(np.exp(np.interp(math.log(f), np.log(blocks.freq), np.log(gain))))
-            for f in FREQUENCIES]
+    return [20 * math.log10(post._log_interp(blocks.freq, gain, f)) for f in FREQUENCIES]
 
 
 def table(header, rows, widths):
