@@ -1,7 +1,9 @@
 *-------------------------------------------------------------------------------
 * board.spice           supply, board parts and ADC load of one chain
 *-------------------------------------------------------------------------------
-* The gain pins PRE20 G0 G1 G2 are driven by the bench at logic levels.
+* The gain pins PRE20 G0 G1 G2 are driven by the bench at logic levels and hold
+* the applied code at the analog level's PRE20A and GA inputs, as if the logic's
+* registers held it, with no clock. ZC is left open.
 
 * A corner may set iref. Its .param follows the deck, so it overrides this one.
 .param iref = 10u
@@ -35,7 +37,7 @@ Rg1     G1      g1      1k
 Rg2     G2      g2      1k
 
 * ---- chain ------------------------------------------------------------------
-Xdut    vdd 0 iref in ret preout pgain outn outp vcmf pre20 g0 g1 g2  coamic
+Xdut    vdd 0 iref in ret preout pgain outn outp vcmf pre20 g0 g1 g2 zc  coamic_analog
 
 * ---- ADC load ---------------------------------------------------------------
 Radc    outp    outn    40k

@@ -5,7 +5,7 @@ coamic gain change during a 1 kHz tone
 .include ../cells/preamp.spice
 .include ../cells/pga.spice
 .include ../cells/outinv.spice
-.include ../cells/coamic.spice
+.include ../cells/coamic_analog.spice
 .include board.spice
 
 * ---- tone at 0.4 Vpp differential before the change -------------------------

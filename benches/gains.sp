@@ -5,7 +5,7 @@ coamic chain gain at all 16 settings
 .include ../cells/preamp.spice
 .include ../cells/pga.spice
 .include ../cells/outinv.spice
-.include ../cells/coamic.spice
+.include ../cells/coamic_analog.spice
 .include board.spice
 
 * ---- chain and gain pins ----------------------------------------------------

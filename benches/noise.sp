@@ -5,7 +5,7 @@ coamic input-referred noise at 20 dB + 21 dB
 .include ../cells/preamp.spice
 .include ../cells/pga.spice
 .include ../cells/outinv.spice
-.include ../cells/coamic.spice
+.include ../cells/coamic_analog.spice
 .include board.spice
 
 * ---- 20 dB + 21 dB ----------------------------------------------------------

@@ -5,7 +5,7 @@ coamic PGA gain at its 8 codes
 .include ../cells/preamp.spice
 .include ../cells/pga.spice
 .include ../cells/outinv.spice
-.include ../cells/coamic.spice
+.include ../cells/coamic_analog.spice
 .include board.spice
 
 * ---- chain at 20 dB and gain pins -------------------------------------------

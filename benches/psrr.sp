@@ -5,7 +5,7 @@ coamic supply rejection at 217 Hz and 1 kHz
 .include ../cells/preamp.spice
 .include ../cells/pga.spice
 .include ../cells/outinv.spice
-.include ../cells/coamic.spice
+.include ../cells/coamic_analog.spice
 .include board.spice
 
 * ---- chain and gain pins ----------------------------------------------------

@@ -53,6 +53,9 @@ Vpo     out_y   out_x   dc 0 ac 0
 Ipo     0       out_x   dc 0 ac 0
 Xofb    pga_y out_y out_inn 0                        out_fb
 
+* ---- zero-crossing comparator, its inputs on OUTN and VCM ------------------------
+Xzc     vdd 0 ib_zc pga_y vcm_y zc                   zc_cmp
+
 * ---- ADC load -----------------------------------------------------------------
 Radc    out_y   pga_y   40k
 Cadcp   out_y   0       10p
@@ -64,6 +67,7 @@ CWPRE   ib_pre  0       50f
 CWPGA   ib_pga  0       50f
 CWOUT   ib_out  0       50f
 CWVB    ib_vcm  0       50f
+CWZC    ib_zc   0       50f
 
 * ---- loops --------------------------------------------------------------------
 * Loop k runs at PRE20 pre[k] and PGA code code[k]: the preamp at 10 dB and 20 dB,

@@ -5,7 +5,7 @@ coamic start-up from power-up
 .include ../cells/preamp.spice
 .include ../cells/pga.spice
 .include ../cells/outinv.spice
-.include ../cells/coamic.spice
+.include ../cells/coamic_analog.spice
 .include board.spice
 
 * ---- supply ramp, 20 dB + 21 dB ----------------------------------------------

@@ -5,7 +5,7 @@ coamic THD at 1 kHz and 0.8 Vpp at the highest gain
 .include ../cells/preamp.spice
 .include ../cells/pga.spice
 .include ../cells/outinv.spice
-.include ../cells/coamic.spice
+.include ../cells/coamic_analog.spice
 .include board.spice
 
 * ---- 0.4 V peak differential at the nominal 47.02 dB ------------------------

@@ -5,7 +5,7 @@ coamic THD at 1 kHz against output level at the highest gain
 .include ../cells/preamp.spice
 .include ../cells/pga.spice
 .include ../cells/outinv.spice
-.include ../cells/coamic.spice
+.include ../cells/coamic_analog.spice
 .include board.spice
 
 * ---- 20 dB + 21 dB, source stepped by alter -----------------------------------

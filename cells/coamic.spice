@@ -1,24 +1,24 @@
 *-------------------------------------------------------------------------------
-* coamic.spice          whole preamplifier and PGA chain
+* coamic.spice          top cell: analog chain and gain-control logic
 *-------------------------------------------------------------------------------
+* The host requests a gain on PRE20 and G0 to G2. gain_ctl applies the request on
+* one CLK edge at the next zero crossing that ZC reports, or after 20 ms, and
+* resets to 10 dB + 0 dB while RST_N is low (doc/gain_control.rst).
 
-.subckt coamic VDD VSS IREF IN RET PREOUT PGAIN OUTN OUTP VCMF PRE20 G0 G1 G2
+.subckt coamic VDD VSS IREF IN RET PREOUT PGAIN OUTN OUTP VCMF
++ PRE20 G0 G1 G2 CLK RST_N
 
-* ---- references -------------------------------------------------------------
-Xbias  VDD VSS IREF IB_PRE IB_PGA IB_OUT IB_VCM IB_ZC  bias
-Xvcm   VDD VSS IB_VCM VCMF VCM VCM                     vcm_buf
-
-* ---- signal path ------------------------------------------------------------
-Xpre   VDD VSS IB_PRE IN RET VCM PRE20 PREOUT          preamp
-Xpga   VDD VSS IB_PGA PGAIN VCM G0 G1 G2 OUTN          pga
-Xout   VDD VSS IB_OUT OUTN VCM OUTP                    outinv
+Xa     VDD VSS IREF IN RET PREOUT PGAIN OUTN OUTP VCMF
++      PRE20A GA0 GA1 GA2 ZC                            coamic_analog
+Xctl   VDD VSS CLK RST_N ZC PRE20 G0 G1 G2
++      PRE20A GA0 GA1 GA2                               gain_ctl
 
 * ---- estimated wire loads ---------------------------------------------------
-* VCM and the bias lines run across the whole chain.
-CWVCM   VCM     VSS  200f
-CWPRE   IB_PRE  VSS  50f
-CWPGA   IB_PGA  VSS  50f
-CWOUT   IB_OUT  VSS  50f
-CWVB    IB_VCM  VSS  50f
+* The applied code runs about 300 um to the preamp's tap switches and to
+* pga_dec, ZC about 100 um from zc_cmp (counted in zc_cmp).
+CWPRE20A  PRE20A  VSS  40f
+CWGA0     GA0     VSS  40f
+CWGA1     GA1     VSS  40f
+CWGA2     GA2     VSS  40f
 
 .ends coamic

@@ -69,7 +69,7 @@ def _device_parts(plot, prefix):
 
 BLOCKS = {"xpre.xota": "pre_ota", "xpre.xfb": "pre_fb", "xpga.xota": "pga_ota",
           "xpga.xfb": "pga_fb", "xpga.xdec": "pga_dec", "xout.xota": "out_ota",
-          "xout.xfb": "out_fb", "xvcm": "vcm_buf", "xbias": "bias"}
+          "xout.xfb": "out_fb", "xvcm": "vcm_buf", "xbias": "bias", "xzc": "zc_cmp"}
 
 
 def block_densities(plot, prefix):
@@ -289,6 +289,44 @@ def chain(folder):
         figure("gain_error_db", abs(error))
 
 
+# ---- zero-crossing comparator alone --------------------------------------------------
+ZC_SLOPES = (0.005e-3 / 1e-6, 0.09e-3 / 1e-6)      # V/s of the two ramps of zc_cmp.sp
+
+
+def trip_points(plot):
+    """Input (INP - INN) at which OUT rises and falls, from the first crossing of half the supply."""
+    half = _supply() / 2
+    time = np.real(_vector(plot, "time"))
+    out = np.real(_vector(plot, "v(out)")) - half
+    inp = np.real(_vector(plot, "v(inp)") - _vector(plot, "v(inn)"))
+    trips = {}
+    for index in np.nonzero(np.signbit(out[1:]) != np.signbit(out[:-1]))[0]:
+        kind = "rise" if out[index + 1] > out[index] else "fall"
+        if kind not in trips:
+            fraction = out[index] / (out[index] - out[index + 1])
+            trips[kind] = inp[index] + fraction * (inp[index + 1] - inp[index])
+    if set(trips) != {"rise", "fall"}:
+        raise BenchError(f"{plot.name}: OUT does not switch both ways on the ramp")
+    return trips["rise"], trips["fall"]
+
+
+def zc_cmp(folder):
+    slow, fast = _plots(folder / "zc_cmp.raw", "transient", 2)
+    rise, fall = trip_points(slow)
+    fast_rise, fast_fall = trip_points(fast)
+    time = np.real(_vector(slow, "time"))
+    current = -np.real(_vector(slow, "i(vzc)"))
+    figure("trip_rise_mv", 1e3 * rise, 3)
+    figure("trip_fall_mv", 1e3 * fall, 3)
+    figure("hysteresis_mv", 1e3 * (rise - fall), 3)
+    if rise <= fall:
+        raise BenchError("OUT rises below the input at which it falls: no hysteresis")
+    # The input moves on by the slope times the delay before OUT switches.
+    figure("delay_rise_us", 1e6 * (fast_rise - rise) / ZC_SLOPES[1], 2)
+    figure("delay_fall_us", 1e6 * (fall - fast_fall) / ZC_SLOPES[1], 2)
+    figure("idd_ua", 1e6 * np.trapezoid(current, time) / (time[-1] - time[0]), 2)
+
+
 # ------------------------------------------------------------------------------
 # Stability
 # ------------------------------------------------------------------------------
@@ -371,6 +409,7 @@ def stability(folder):
 
 BENCHES = {"noise": noise, "preamp_noise": preamp_noise, "gains": gains,
            "pga_gain": pga_gain, "thd": thd, "supply": supply, "chain": chain,
+           "zc_cmp": zc_cmp,
            "stability": stability}
 
 

@@ -16,6 +16,7 @@ module gain_ctl (
     localparam int unsigned TIMEOUT = 1999;    // 20.0 ms at 100 kHz
 
     logic [1:0]  reset_sync;
+    logic        reset_release;
     logic        reset_n;
     logic [3:0]  request_meta;
     logic [3:0]  request_sync;
@@ -35,11 +36,19 @@ module gain_ctl (
     logic        apply;
 
     // ---- reset synchroniser -------------------------------------------------
+    // Two rising-edge stages, then a falling-edge stage, so the reset of every
+    // other register ends half a period away from the rising edges that clock
+    // them, and none can take data on the edge that ends its reset. RST_N
+    // itself asserts the reset at once, with or without a clock.
     always_ff @(posedge CLK or negedge RST_N)
         if (!RST_N) reset_sync <= 2'b00;
         else        reset_sync <= {reset_sync[0], 1'b1};
 
-    assign reset_n = reset_sync[1];
+    always_ff @(negedge CLK or negedge RST_N)
+        if (!RST_N) reset_release <= 1'b0;
+        else        reset_release <= reset_sync[1];
+
+    assign reset_n = reset_release & RST_N;
 
     // ---- request synchroniser -----------------------------------------------
     // request_sync resets to 1111 and its neighbours to 0000, so two reset

@@ -211,3 +211,43 @@ def test_preamp_noise_short_sweep_fails(tmp_path, monkeypatch):
     preamp_case(tmp_path / "noise.raw", stop=20e3)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post", "preamp_noise"]) == 1
+
+
+# ---- zero-crossing comparator ---------------------------------------------------------
+
+def zc_plot(rise_mv, fall_mv, slope, delay=0.0):
+    """A ramp of INP about INN up 8 mV and back, OUT switching at the given trips."""
+    vdd, vcm, ramp = 1.2, 0.45, 16e-3 / slope
+    time = np.linspace(0.0, 2 * ramp, 4001)
+    inp = np.where(time < ramp, -8e-3 + slope * time, 8e-3 - slope * (time - ramp))
+    # OUT follows the input seen delay earlier, with hysteresis.
+    seen = np.interp(time - delay, time, inp)
+    out, state = np.zeros_like(time), 0.0
+    for index, value in enumerate(seen):
+        if state == 0.0 and value > rise_mv * 1e-3:
+            state = vdd
+        elif state == vdd and value < fall_mv * 1e-3:
+            state = 0.0
+        out[index] = state
+    names = ["time", "v(inp)", "v(inn)", "v(out)", "i(vzc)"]
+    columns = [time, vcm + inp, np.full_like(time, vcm), out, np.full_like(time, -18e-6)]
+    return Plot("Transient Analysis", names, columns)
+
+
+def test_zc_cmp_trips_hysteresis_and_delay(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setattr(post, "_plots", lambda path, kind, count=None: [
+        zc_plot(0.9, 0.0, post.ZC_SLOPES[0]), zc_plot(0.9, 0.0, post.ZC_SLOPES[1], 2e-6)])
+    post.zc_cmp(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines()
+                   if " = " in line)
+    assert float(printed["hysteresis_mv"]) == pytest.approx(0.9, abs=0.01)
+    assert float(printed["delay_rise_us"]) == pytest.approx(2.0, abs=0.1)
+    assert float(printed["delay_fall_us"]) == pytest.approx(2.0, abs=0.1)
+    assert float(printed["idd_ua"]) == pytest.approx(18.0)
+
+
+def test_zc_cmp_that_never_falls_fails(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    with pytest.raises(post.BenchError, match="both ways"):
+        post.trip_points(zc_plot(0.9, -9.0, post.ZC_SLOPES[0]))

@@ -1,0 +1,32 @@
+*-------------------------------------------------------------------------------
+* coamic_analog.spice   preamplifier, PGA, output stage and zero-crossing comparator
+*-------------------------------------------------------------------------------
+* The analog level of coamic. PRE20A and GA0 to GA2 are the applied code from the
+* gain-control logic's registers. ZC reports the crossings of OUTN through VCM.
+
+.subckt coamic_analog VDD VSS IREF IN RET PREOUT PGAIN OUTN OUTP VCMF
++ PRE20A GA0 GA1 GA2 ZC
+
+* ---- references -------------------------------------------------------------
+Xbias  VDD VSS IREF IB_PRE IB_PGA IB_OUT IB_VCM IB_ZC  bias
+Xvcm   VDD VSS IB_VCM VCMF VCM VCM                     vcm_buf
+
+* ---- signal path ------------------------------------------------------------
+Xpre   VDD VSS IB_PRE IN RET VCM PRE20A PREOUT         preamp
+Xpga   VDD VSS IB_PGA PGAIN VCM GA0 GA1 GA2 OUTN       pga
+Xout   VDD VSS IB_OUT OUTN VCM OUTP                    outinv
+
+* ---- zero crossings -----------------------------------------------------------
+* OUTN crosses VCM with the PGAIN crossing, at up to 11 times its swing.
+Xzc    VDD VSS IB_ZC OUTN VCM ZC                       zc_cmp
+
+* ---- estimated wire loads ---------------------------------------------------
+* VCM and the bias lines run across the whole chain.
+CWVCM   VCM     VSS  200f
+CWPRE   IB_PRE  VSS  50f
+CWPGA   IB_PGA  VSS  50f
+CWOUT   IB_OUT  VSS  50f
+CWVB    IB_VCM  VSS  50f
+CWZC    IB_ZC   VSS  50f
+
+.ends coamic_analog

@@ -1,0 +1,51 @@
+*-------------------------------------------------------------------------------
+* zc_cmp.spice         zero-crossing comparator, OUTN against VCM
+*-------------------------------------------------------------------------------
+* A PMOS input pair on a mirror load, a common-source NMOS stage and two
+* inverters. OUT is high when INP is above INN. The inputs sit at 3/8 of the
+* supply, too low for an NMOS pair. IB sinks 10 uA from the bias tree; the cell
+* takes 20 uA in all. About 1 mV of hysteresis keeps OUT at a rail when the
+* inputs rest together, so the inverters draw no crossover current.
+
+.subckt zc_cmp VDD VSS IB INP INN OUT
+
+* ---- bias -----------------------------------------------------------------------
+XMB   IB    IB    VDD   VDD  sg13_lv_pmos  w=40u   l=1u   ng=8   $ 10 uA, 5 um unit fingers, weak inversion
+XMT   tail  IB    VDD   VDD  sg13_lv_pmos  w=20u   l=1u   ng=4   $ 5 uA tail, W/L 20: vdsat below 0.1 V, 0.17 V of VSD at ss_cold
+
+* ---- input pair -----------------------------------------------------------------
+* Bulk on the common source. INN drives the diode side, so the output side
+* rises when INN is above INP and the two inversions after it give OUT high
+* for INP above INN.
+XM1   d1    INN   tail  tail sg13_lv_pmos  w=32u   l=2u   ng=4   $ 64 um2: 0.39 mV of pair offset at one sigma
+XM2   a     INP   tail  tail sg13_lv_pmos  w=32u   l=2u   ng=4   $ 2.5 uA each near weak inversion, gm about 45 uS
+
+* ---- mirror load ----------------------------------------------------------------
+XM3   d1    d1    VSS   VSS  sg13_lv_nmos  w=4u    l=12u  ng=1   $ 48 um2 and gm/ID near 8: 0.25 mV input-referred at one sigma
+XM4   a     d1    VSS   VSS  sg13_lv_nmos  w=4u    l=12u  ng=1   $ long L gives the first stage about 40 dB
+
+* ---- second stage ---------------------------------------------------------------
+XM6   b     a     VSS   VSS  sg13_lv_nmos  w=8u    l=12u  ng=2   $ twice XM4 at twice its current: no systematic offset
+XM7   b     IB    VDD   VDD  sg13_lv_pmos  w=20u   l=1u   ng=4   $ 5 uA load, about 30 dB more gain
+
+* ---- hysteresis -----------------------------------------------------------------
+* While OUT is low, node a is high; 60 nA more into it needs about 1.3 mV more
+* of input, at the pair's 45 uS, before OUT can rise.
+XMH1  h     IB    VDD   VDD  sg13_lv_pmos  w=0.5u  l=4u   ng=1   $ W/L 1/320 of XMB's: 30 nA
+XMH2  a     OUT   h     VDD  sg13_lv_pmos  w=0.5u  l=0.13u ng=1  $ switch, on while OUT is low
+
+* ---- logic levels ---------------------------------------------------------------
+* Own devices rather than the kit's inverter cell: with sg13g2_inv_1 here the
+* ramp of the zc_cmp bench stopped on a time step too small at ss_hot, at the
+* falling trip (doc/design_failures.rst, 8.2).
+XI1P  c     b     VDD   VDD  sg13_lv_pmos  w=1u    l=0.13u ng=1  $ minimum length, about inv_1's strength
+XI1N  c     b     VSS   VSS  sg13_lv_nmos  w=0.5u  l=0.13u ng=1
+XI2P  OUT   c     VDD   VDD  sg13_lv_pmos  w=1u    l=0.13u ng=1  $ drives ZC's 100 um of wire
+XI2N  OUT   c     VSS   VSS  sg13_lv_nmos  w=0.5u  l=0.13u ng=1
+
+* ---- estimated wire loads ---------------------------------------------------
+* OUT runs about 100 um to the logic's ZC input.
+CWA   a     VSS   5f
+CWOUT OUT   VSS   15f
+
+.ends zc_cmp
