@@ -61,8 +61,10 @@ CLK         logic      100 kHz clock of the gain control
 RST_N       logic      asynchronous reset, active low, to 10 dB + 0 dB
 ==========  =========  ============================================  ==========================
 
-The netlist of the top cell in cells/coamic.spice does not yet hold zc_cmp and gain_ctl, so it has
-no CLK and RST_N, and PRE20 and G drive the preamp and pga_dec straight (signoff/pending).
+The top cell in cells/coamic.spice joins the analog level (cells/coamic_analog.spice, with zc_cmp)
+and gain_ctl's routed netlist, and has every pin above. The testbenches simulate the analog level,
+with PRE20 and G driving the preamp and pga_dec straight, because no transistor run of the routed
+logic has succeeded yet (signoff/pending, doc/design_failures.rst section 8).
 
 4. Gain
 =======
@@ -103,9 +105,10 @@ offset. A tone smaller than the offset at the gain in use (for example 2.5 mV at
 holds the design of the logic and the comparator.
 
 The logic is run in Icarus as RTL and as its routed netlist (logic bench), and timed after the
-OpenROAD flow (flow bench). The comparator and the logic have not yet acted in a transistor run of
-the whole chain. Until they do, the chain bench switches PRE20 and G straight from the testbench,
-and signoff/pending lists both parts.
+OpenROAD flow (flow bench). The comparator is run alone on the bias tree (zc_cmp bench) and sits
+in every chain bench on OUTN and VCM. The comparator and the logic have not yet acted together in
+a transistor run of the whole chain. Until they do, the chain bench switches PRE20 and G straight
+from the testbench, and signoff/pending lists both parts.
 
 6. Electrical characteristics
 =============================
@@ -159,6 +162,8 @@ source's own noise excluded.
 The figures below are not rows of the specification. They come from ``make records`` at
 commit 89597d8 (records/records.toml, coamic/records.py), on the chain with pre_ota and pre_fb
 extracted and every other cell from its schematic, and doc/records.rst holds the whole table.
+Those runs were made before zc_cmp joined the chain, so its input gates on OUTN and VCM and its
+18 uA are not in them; they were not run again.
 
 Supply rejection is the chain's signal gain less its gain from VDD to OUTP minus OUTN, at the same
 setting (psrr bench, .ac). VCM follows the supply through the VCMF divider, and OUTP minus OUTN

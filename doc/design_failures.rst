@@ -481,3 +481,69 @@ during dynamic gmin stepping of an operating point, which then completed. The ru
 the sweeps takes that warning as a failure, so the model bench stopped at those corners. The
 model bench accepts this one warning and still fails on a failed operating point, a transient
 operating point, a missing plot and any value that is zero or not finite.
+
+8. Chain with zc_cmp and the logic
+==================================
+
+The runs below were made while joining zc_cmp and the routed logic (build/flow/gain_ctl.spice,
+kit standard cells, 1880 transistors) to the chain, at tt with the extracted preamp, from decks
+that ``signoff sim`` assembled. None of them is a CI run. The three attempts at a chain
+transient with the logic acting did not succeed, so the chain and supply benches still hold the
+code at the analog level, and signoff/pending keeps the rows zc_cmp and flow.
+
+8.1 Time step at the clock edges
+--------------------------------
+Attempt 1. The supply bench on the top cell (clock running, RST_N released at 25 us) with the
+chain's settings (gear, reltol=1e-4, abstol=1e-9, the default sparse solver) spent 120 s of its
+160 s in 1292 factorisations, 93 ms each: with the logic, the sparse solver's ordering fills in.
+KLU factorises the same matrix in under 1 ms, and the matrix load, 18 ms an iteration for about
+3800 PSP and r3_cmc devices, then dominates. With KLU, gear and the default reltol of 1e-3, the
+run stopped on a time step too small 1.5 ns into a rising clock edge (40 us, 50 us or 60 us),
+at nodes far from the logic (the source resistor's node, a node of the preamp string, the PGA's
+inverting input). Trapezoidal steps, a 1 TOhm shunt on every node, gmin=1e-10, reltol=3e-4,
+vntol=1e-5 and a 20 ns clock edge did not help. reltol=1e-4 ran 100 us, but at about 2 s of CPU
+a microsecond of chain, 9 Newton iterations a time point: a 1.1 ms run would take about 40 min a
+corner.
+
+Attempt 2. The logic alone, without the chain, shows the same failure: every setting tried
+(gear or trapezoidal, sparse or KLU, reltol 1e-3 or 1e-4, shunts of 1 TOhm and 1 fF on every
+node, 1 pF on the clock pin) stopped at the same instant, 2.8 ns into the rising edge at 40 us,
+or applied a code that the Icarus runs of the same routed netlist do not: with all four request
+pins high, the supply run applied 10 dB + 21 dB (PRE20A low), and a trapezoidal run of the logic
+alone applied nothing by 140 us.
+A single kit flip-flop clocked through 1 kOhm switched at the right edge only with gear and a
+1 pF pin capacitance; with trapezoidal steps it changed state at a falling edge. The cause in
+the routed netlist was not found.
+
+Attempt 3. The reset race of 8.3 was fixed in the RTL, the flow rerun, and the logic-alone run
+repeated: it still stopped at 40.0028 us, and with RST_N released at 23 us it ran but applied
+only GA2 (10 dB + 12 dB) where all four pins asked for 20 dB + 21 dB. No transistor run of the routed logic is trusted, so none gates CI.
+
+8.2 Kit inverters in zc_cmp
+---------------------------
+zc_cmp's first cut gave its logic levels with two sg13g2_inv_1 cells. Its bench stopped on a time
+step too small at ss_hot at the falling trip of the slow ramp (4.80 ms), at the reference node,
+also with 1 pF on that node and IB_ZC's 50 fF wire load. Two inverters of the cell's own
+sg13_lv devices (1 um and 0.5 um wide, minimum length) run at all four corners with the same
+trip points.
+
+8.3 Registers released on the edge that clocks them
+---------------------------------------------------
+In the transistor runs of 8.1, the registers reset by the synchronised reset took data on the
+rising edge at which reset_sync[1] rose: its rise, a buffer delay after the edge, ended their
+reset inside their removal window. The Icarus models show no such race. gain_ctl now releases
+its reset from a third stage clocked on the falling edge, half a period away from every rising
+edge, and RST_N itself still asserts the reset at once. The applied codes keep their clock
+counts (the logic bench's cycle model is unchanged and passes on the RTL and the routed netlist).
+A first form of the change, without RST_N in the reset, left the outputs unknown in the RTL
+until the first falling edge, since a reset held from time zero gives no edge to the register's
+asynchronous reset; the logic bench reported it as one failure at 10 us.
+
+8.4 CPU time of the chain run with the logic
+--------------------------------------------
+The design of the chain testbench (doc/gain_control.rst, section 5) counted 0.4 s of CPU a clock
+edge from a run of the logic alone. With the extracted preamp the runs of 8.1 spent 2 s to 3 s a
+clock period at reltol=1e-3 before they stopped, and about 20 s at reltol=1e-4, against CI's
+aim of 30 minutes for the whole sign-off. Three runs of 1.6 ms, 0.7 ms and 0.7 ms (300 clock
+periods) are out of reach at those rates; a single run of 1.1 ms with both requests and a 3 mV
+offset (about 110 periods) was the next form tried, and stopped as in 8.1.

@@ -47,8 +47,9 @@ test or run that covers it now. Open findings name the later work that will cove
      - The chain bench with the gain-control logic acting cannot be built without a clock,
        a reset, a comparator cell and its bias.
      - CLK and RST_N pins, a zc_cmp leaf cell fed from IB_ZC, 20 uA in the budget.
-     - Open. The bias tree already has IB_ZC. zc_cmp, the logic and the chain bench with the
-       routed logic come with the logic and stand in the pending list.
+     - Partly closed. zc_cmp is built on IB_ZC and counted in the supply current, and the top
+       cell has CLK and RST_N. The chain bench with the routed logic acting is not built
+       (doc/design_failures.rst, section 8) and stands in the pending list.
    * - R5
      - medium
      - Noise-sized pga_ota inputs put about 2 pF on its inverting input behind 15 kOhm at
@@ -106,8 +107,9 @@ and are kept as rules of the parts that are not built yet.
        phase after the time-out.
      - zc_cmp compares OUTN with VCM, which crosses at the same instant with up to 11 times
        the signal.
-     - Not built. The rule stands in the zc_cmp row of the pending list. The chain bench will
-       repeat its gain change at -20 dBFS with 3 mV of offset inserted.
+     - zc_cmp compares OUTN with VCM in the analog level, and its own bench gives its trip
+       points and hysteresis at four corners. The chain bench's gain change at -20 dBFS with
+       3 mV of offset needs the logic acting and stands in the zc_cmp row of the pending list.
    * - S2
      - With PRE20 wired straight to the preamp, a change from 10 dB + 21 dB to 20 dB + 12 dB
        switches the preamp at once while the PGA waits for a crossing, so the chain clips at
@@ -190,7 +192,8 @@ datasheet or to later work are open.
 The design of zc_cmp, gain_ctl and the chain testbench (doc/gain_control.rst) was reviewed against
 the specification before they were built, by working concrete cases through it clock by clock. Some
 numbers came from short probe runs of kit devices and cells. The table below holds each finding and
-what became of it.
+what became of it. The chain testbench with the logic acting is not built (doc/gain_control.rst,
+section 5), so a finding whose test is that testbench stays open until it is.
 
 .. list-table::
    :header-rows: 1
@@ -241,7 +244,9 @@ what became of it.
        logic alone.
      - CLK of 100 kHz, runs that start in their first setting, 600 edges in all, and the
        time-out and request sequences covered in Icarus.
-     - The CPU time of the chain testbench in the CI log.
+     - The CPU time of the chain testbench in the CI log. The transistor runs of the routed
+       logic with the extracted preamp spent 2 s to 20 s a clock period before they stopped
+       (doc/design_failures.rst, 8.4), so this finding stands open with the chain testbench.
    * - Z6
      - medium
      - An ideal 3 mV source in series with zc_cmp's input, in a copy of the top cell, is an
@@ -262,7 +267,8 @@ what became of it.
        can rest near the inverter threshold and draw crossover current.
      - About 1 mV of hysteresis in zc_cmp. The time-out is covered in Icarus only, and the
        testbench list says so.
-     - The logic testbench's time-out cases. The supply testbench with the clock running.
+     - The logic testbench's time-out cases. The zc_cmp bench's hysteresis at four corners.
+       The supply testbench with the clock running is not built (pending row flow).
    * - Z9
      - low
      - The tail source has 0.16 V at ss, -20 C and 1.08 V, so a short device leaves its

@@ -78,12 +78,15 @@ asin(3/14.2) of a period, 34 us at 1 kHz, early on one slope and late on the oth
 =====================
 
 gain_ctl is synthesisable SystemVerilog. It runs from CLK and has the registers below. Every
-register is reset asynchronously by the synchronised reset, so no output is unknown after reset.
+register is reset asynchronously by RST_N or the synchronised reset, so no output is unknown after
+reset.
 
 =================  =====  ===================================================================
 Register           Bits   Function
 =================  =====  ===================================================================
-reset_sync         2      RST_N synchroniser, asynchronous assertion, synchronous release
+reset_sync         2      RST_N synchroniser on rising edges, asynchronous assertion
+reset_release      1      third stage, on falling edges: the reset of the other registers ends
+                          half a period away from the rising edges that clock them
 request_meta       4      first stage of the request pins' synchroniser
 request_sync       4      second stage, reset to 1111
 request_last       4      request_sync one clock earlier
@@ -117,7 +120,9 @@ While RST_N is low, ``applied`` and ``request`` are 0 (10 dB + 0 dB) and ``armed
 synchroniser's three stages hold 0000, 1111 and 0000, so no comparison of two reset values is
 taken for a request, and the first word taken is a sample of the pins. A single sample can be taken
 only on the third clock after release, when it equals the reset code, and it then applies nothing.
-The reset is released on the second clock after RST_N rises. The first request that is taken after
+The reset of the other registers, the AND of RST_N and ``reset_release``, ends at the falling edge
+after the second rising edge after RST_N rises, so the third rising edge is the first that clocks
+them (doc/design_failures.rst, 8.3). The first request that is taken after
 that is applied on the next clock without a crossing, and ``armed`` is set. A first word equal to
 the reset code makes nothing pending, so it sets ``armed`` on the clock that takes it. Every later
 request waits for a crossing or the time-out. With pins held through reset, the first setting is
@@ -212,8 +217,17 @@ The flow takes about 35 s on two cores, and the two benches about 6 s together.
 5. Chain testbench
 ==================
 
-The chain testbench is the only one in which the logic acts. Every other testbench holds the code
-at the decoder's and preamp's inputs, with no clock, as if the registers held it.
+This section holds the design of the chain testbench with the logic acting. It is not built: every
+transistor run of the routed logic tried so far stopped on a time step too small at a clock edge,
+ran too slowly for CI, or applied codes that the Icarus runs of the same netlist do not
+(doc/design_failures.rst, section 8). Until it is, the chain testbench holds the code at the
+analog level's PRE20A and GA inputs, changes PRE20 and G together on one edge at 1.5 ms, and
+measures the gain before and after the change; the supply testbench runs with no clock; and
+signoff/pending keeps the rows zc_cmp and flow.
+
+The design was this. The chain testbench is the only one in which the logic acts. Every other
+testbench holds the code at the decoder's and preamp's inputs, with no clock, as if the registers
+held it.
 
 The chain testbench drives CLK from a 100 kHz pulse source with 5 ns edges through 1 kOhm, and
 RST_N, PRE20 and G through 1 kOhm each. RST_N is held low through the operating point and released
@@ -234,6 +248,8 @@ Its three runs are these.
 The time-out, the request sequences and reset are covered by the logic's Icarus testbenches, not
 on transistors, because a 20 ms run with the clock running would take about an hour a corner.
 
-The CPU time of the chain run grows with the clock edges. The routed logic holds 37 registers
-among 150 cells, 1880 transistors in all, and a run of about 1500 transistors of kit cells took
-about 0.4 s of CPU a clock edge at tt. The three runs hold 600 edges, so with the chain about 8 minutes a corner are expected.
+The CPU time of the chain run grows with the clock edges. The routed logic now holds 38 registers
+among 152 cells, 1938 transistors in all. The design counted 0.4 s of CPU a clock edge from a run
+of the logic alone; with the extracted preamp the runs spent 2 s to 20 s a clock period, so the
+three runs (300 periods) are out of reach of CI's 30 minutes, and a single 1.1 ms run with both
+requests and the 3 mV offset, about 110 periods, is the form to try next once the logic runs.

@@ -48,10 +48,14 @@ values given.
 | VCMF | analog | filtered 3/8 divider | C_VCM = 1 uF to VSS |
 | PRE20 | logic | 0 gives 10 dB, 1 gives 20 dB | |
 | G0, G1, G2 | logic | PGA code, gain 3 dB times the code | |
+| CLK | logic | 100 kHz clock of the gain control | |
+| RST_N | logic | asynchronous reset, active low, to 10 dB + 0 dB | |
 
-The top subcircuit coamic has the ports VDD VSS IREF IN RET PREOUT PGAIN OUTN OUTP VCMF PRE20 G0
-G1 G2, in this order. The bias output IB_ZC, meant for the zero-crossing comparator, is left open
-until that cell exists.
+The top subcircuit coamic (cells/coamic.spice) has the ports VDD VSS IREF IN RET PREOUT PGAIN OUTN
+OUTP VCMF PRE20 G0 G1 G2 CLK RST_N, in this order. It joins the analog level coamic_analog, which
+holds zc_cmp on the bias output IB_ZC, to the routed netlist of the gain-control logic. The
+benches simulate coamic_analog with the code held at its PRE20A and GA inputs, because no
+transistor run of the routed logic has succeeded yet (signoff/pending).
 
 The gain from the source to OUTP minus OUTN is set by PRE20 and the code G2 G1 G0 as the table
 below shows. The 20 dB tap and every PGA tap are exact unit ratios to within 0.041 dB, and the
@@ -73,7 +77,8 @@ below shows. The 20 dB tap and every PGA tap are exact unit ratios to within 0.0
 Every leaf is a hand-written SPICE subcircuit in cells/, with the reason for each size beside
 the device. The leaves that are not drawn carry their estimated wire loads in a marked block.
 pre_ota and pre_fb are drawn (section 4) and are simulated from their extracted netlists, so
-they carry none. The levels preamp, pga, outinv and coamic only connect leaves.
+they carry none. The levels preamp, pga, outinv, coamic_analog and coamic only connect leaves
+(coamic also joins the routed logic, build/flow/gain_ctl.spice from `make flow`).
 
 | Cell | Function | Current at tt |
 |---|---|---|
@@ -86,6 +91,7 @@ they carry none. The levels preamp, pga, outinv and coamic only connect leaves.
 | pga_dec | 3-to-8 decoder of kit standard cells, S and SB from gates of equal depth | static 20 nA |
 | out_ota | PMOS-input two-stage Miller op-amp | 247 uA |
 | out_fb | two 100 kOhm rppd resistors | 0 |
+| zc_cmp | zero-crossing comparator, OUTN against VCM: PMOS pair, NMOS stage, about 1 mV of hysteresis | ZCCURRENT |
 
 pga_fb.spice is written by cells/pga_fb.py, and a test holds the two equal. Three cells differ
 from the plan. pre_ota buffers its second stage with an NMOS source follower, because the 2 kOhm
