@@ -113,12 +113,16 @@ from the testbench, and signoff/pending lists both parts.
 6. Electrical characteristics
 =============================
 
-The figures below come from the CI run of commit 5f7a661 (`.ci/run` on a fresh clone, which ran
+The figures below come from the CI run of commit 793d9ba (`.ci/run` on a fresh clone, which ran
 `signoff run` on each configuration in signoff/). In every chain bench pre_ota and pre_fb are
 simulated from their netlists extracted from the layout, and every other cell from its schematic
-with estimated wire loads. The model row compares the model with the transistors. The chain bench
-of that commit switched PRE20 and G straight from the testbench. Each figure is the worst of its
-bench at that corner.
+with estimated wire loads. The model row compares the model with the transistors. Every chain
+bench holds zc_cmp on OUTN and VCM; the chain bench switches PRE20 and G straight from the
+testbench, because the logic does not act in a transistor run yet. Each figure is the worst of its
+bench at that corner. With zc_cmp on OUTN the THD is higher: against the CI run of 5f7a661, before
+it joined the chain, THD rose from -94.11 dB to -91.82 dB at tt and from -89.65 dB to -89.33 dB at
+ff_hot. Whether from the comparator's switching at each crossing or from its input capacitance
+was not run apart.
 
 ==============================================  =================  =======  =======  =======  =======  ========================
 Figure                                          Limit              tt       ss_cold  ss_hot   ff_hot   Bench
@@ -126,16 +130,16 @@ Figure                                          Limit              tt       ss_c
 Input-referred noise, 20 dB + 21 dB            at most -116 dBV   -118.9   -119.5   -117.5   -118.0   noise, extracted preamp
 Noise of the preamp core alone, 20 dB           at most -116 dBV   -120.9   -121.7   -119.5   -119.9   preamp_noise, extracted
 A-weighted input-referred noise (stretch)       at most -124 dBA   -121.5   -122.2   -120.1   -120.6   noise, extracted preamp
-THD, 1 kHz, 0.8 Vpp, highest gain               at most -80 dB     -94.11   -92.33   -91.32   -89.65   thd, transistors
-THD over 5 mismatch samples                     at most -80 dB     -96.70                              thd, transistors
+THD, 1 kHz, 0.8 Vpp, highest gain               at most -80 dB     -91.82   -91.27   -91.41   -89.33   thd, transistors
+THD over 5 mismatch samples                     at most -80 dB     -94.80                              thd, transistors
 Loop gain at 20 kHz, least stage and setting    at least 20 dB     24.81    25.40    21.97    23.92    stability, transistors
-Phase margin, least stage and setting           at least 60 deg    66.21    67.07    67.71    66.02    stability, transistors
+Phase margin, least stage and setting           at least 60 deg    65.36    66.04    67.02    65.33    stability, transistors
 PGA step error                                  at most 0.2 dB     0.051    0.046    0.054    0.060    pga_gain, transistors
 PGA step error over 30 mismatch samples         at most 0.2 dB     0.065                               pga_gain, transistors
-Supply current, IREF included                   at most 1.3 mA     1.046                               supply, transistors
+Supply current, IREF included                   at most 1.3 mA     1.066                               supply, transistors
 Chain gain error, 16 settings                   at most 0.3 dB     0.122                               gains, transistors
-Gain error after a change during a 1 kHz tone   at most 0.5 dB     0.094    0.079    0.102    0.120    chain, transistors
-Model against transistors, 16 settings          at most 1.5 dB     0.008    0.043    0.026    0.072    model
+Gain error after a change during a 1 kHz tone   at most 0.5 dB     0.094    0.079    0.103    0.120    chain, transistors
+Model against transistors, 16 settings          at most 1.5 dB     0.008    0.043    0.026    0.073    model
 ==============================================  =================  =======  =======  =======  =======  ========================
 
 The logic's rows are judged once, on no transistor corner, as the table below shows.
@@ -145,8 +149,8 @@ Figure                                   Limit            Value                B
 =======================================  ===============  ===================  ======
 Failed checks of the logic testbench     at most 0        0, RTL and netlist   logic
 Unknown outputs after reset              at most 0        0                    logic
-Setup slack, slow and fast, 5 % derate   at least 0 ns    9.640, 9.853 ns      flow
-Hold slack, slow and fast, 5 % derate    at least 0 ns    0.365, 0.123 ns      flow
+Setup slack, slow and fast, 5 % derate   at least 0 ns    8.426, 9.335 ns      flow
+Hold slack, slow and fast, 5 % derate    at least 0 ns    0.377, 0.127 ns      flow
 Routing and antenna violations           at most 0        0                    flow
 =======================================  ===============  ===================  ======
 

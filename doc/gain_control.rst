@@ -50,7 +50,7 @@ The request pins are asynchronous to CLK. They may change in any order within 1 
 3. Zero-crossing comparator
 ===========================
 
-zc_cmp runs from IB_ZC, a 10 uA sink output of the bias tree that exists and is unloaded today.
+zc_cmp runs from IB_ZC, a 10 uA sink output of the bias tree.
 A PMOS diode in zc_cmp takes the 10 uA and mirrors 5 uA to the tail of a PMOS input pair, because
 OUTN and VCM sit at 3/8 of the supply (0.405 V at 1.08 V), too low for an NMOS pair. The pair's NMOS
 mirror load drives a common-source NMOS stage with a 5 uA PMOS load, and two inverters give full
@@ -73,6 +73,36 @@ The design values are the following.
 At the highest gain a tone 20 dB below full scale (80 mVpp at the differential output) swings OUTN
 20 mV peak about VCM, and 14.2 mV peak at 3 dB less. A 3 mV offset moves the detected crossing by
 asin(3/14.2) of a period, 34 us at 1 kHz, early on one slope and late on the other.
+
+3.1 As built
+------------
+
+cells/zc_cmp.spice follows the design above with a 32 um by 2 um PMOS pair, 4 um by 12 um NMOS
+mirror loads and an 8 um by 12 um second stage. The hysteresis is a 30 nA PMOS source, switched
+into the first stage's output while OUT is low, so OUT rises about 1 mV above the point at which
+it falls. Two inverters of the cell's own devices give the logic levels (doc/design_failures.rst,
+8.2). In the chain, the analog level coamic_analog puts INP on OUTN and INN on VCM.
+
+The zc_cmp bench (benches/zc_cmp.sp) runs the cell alone on the bias tree, with INN at VCM and INP
+ramped 8 mV either side of it, at 0.005 mV/us for the trip points and at 0.09 mV/us for the delay.
+The table below gives its results from ``signoff sim signoff/coamic.toml zc_cmp`` at the four
+corners, on the schematic, at commit 793d9ba. No row of the specification uses these figures, so
+``signoff run`` leaves the bench out, and CI does not run it.
+
+======================================  =======  =======  =======  =======
+Figure                                  tt       ss_cold  ss_hot   ff_hot
+======================================  =======  =======  =======  =======
+trip, OUT rising (INP - INN)            0.915 mV 0.725 mV 0.917 mV 1.171 mV
+trip, OUT falling                       0.015 mV -0.028 mV -0.012 mV 0.094 mV
+hysteresis                              0.901 mV 0.754 mV 0.930 mV 1.077 mV
+delay at 0.09 mV/us, OUT rising         2.09 us  1.94 us  2.35 us  2.23 us
+delay at 0.09 mV/us, OUT falling        1.44 us  1.33 us  1.54 us  1.54 us
+current, the 10 uA of IB_ZC included    18.29 uA 17.85 uA 18.28 uA 19.00 uA
+======================================  =======  =======  =======  =======
+
+The offset over mismatch was not run; the 0.46 mV at one sigma in the cell's comments comes from
+the kit's mismatch coefficients and the device areas. In the whole chain zc_cmp switches at every
+crossing of OUTN, and the THD rose with it on OUTN (datasheet, section 6).
 
 4. Gain-control logic
 =====================
@@ -199,16 +229,17 @@ their synchronisers and no hold check. The outputs have 1 us of the period, sinc
 the preamp are not clocked.
 
 The ``flow`` bench times the final database with its SPEF in one OpenSTA session a corner. The
-table below gives its results for the routed layout.
+table below gives its results for the routed layout, from the CI run of commit 793d9ba (the
+slacks) and ``make flow`` on the same commit (cells and area).
 
 =================================  ============  ============
 Figure                             slow          fast
 =================================  ============  ============
-worst setup slack                  9.640 ns      9.853 ns
-worst hold slack                   0.365 ns      0.123 ns
+worst setup slack                  8.426 ns      9.335 ns
+worst hold slack                   0.377 ns      0.127 ns
 detailed-route DRC violations      0
 antenna violations                 0
-standard cells                     150, 3032 um2
+standard cells                     152, 3108 um2
 die                                129.5 um by 129.5 um
 =================================  ============  ============
 

@@ -91,7 +91,7 @@ they carry none. The levels preamp, pga, outinv, coamic_analog and coamic only c
 | pga_dec | 3-to-8 decoder of kit standard cells, S and SB from gates of equal depth | static 20 nA |
 | out_ota | PMOS-input two-stage Miller op-amp | 247 uA |
 | out_fb | two 100 kOhm rppd resistors | 0 |
-| zc_cmp | zero-crossing comparator, OUTN against VCM: PMOS pair, NMOS stage, about 1 mV of hysteresis | ZCCURRENT |
+| zc_cmp | zero-crossing comparator, OUTN against VCM: PMOS pair, NMOS stage, about 1 mV of hysteresis | 18 uA, IB_ZC's 10 uA included |
 
 pga_fb.spice is written by cells/pga_fb.py, and a test holds the two equal. Three cells differ
 from the plan. pre_ota buffers its second stage with an NMOS source follower, because the 2 kOhm
@@ -148,31 +148,39 @@ differs from the table by more than 10 %, the comment beside its input pair give
 
 ## 6. Results
 
-The figures below come from the CI run of commit 5f7a661, `.ci/run` on a fresh clone with the
-shared folder beside it (14 minutes on 8 cores), which ran `signoff run` on each configuration in signoff/ and ended in
+The figures below come from the CI run of commit 793d9ba, `.ci/run` on a fresh clone with the
+shared folder beside it (30.4 minutes on 8 cores, over the 30 minutes that CI aims at; the CI run of 5f7a661 took 14.2 minutes, and a run of the stability deck at tt with and without zc_cmp, side by side, took 206 s and 246 s, so the comparator does not account for the rise), which ran `signoff run` on each configuration in signoff/ and ended in
 SIGNOFF PASS for each. In every chain bench pre_ota and pre_fb are simulated from their extracted
 netlists, and every other cell from its schematic with estimated wire loads. Only the model row
-comes from the model, held against the transistors. The chain bench of that commit switched PRE20
-and G straight from the testbench, because zc_cmp and the logic do not act in the chain yet.
+comes from the model, held against the transistors. Every chain bench holds zc_cmp on OUTN and
+VCM. The chain bench switches PRE20 and G straight from the testbench, because the logic does
+not act in a transistor run yet (signoff/pending).
+
+With zc_cmp on OUTN the THD is higher: against the CI run of 5f7a661, before zc_cmp joined the
+chain, THD at 0.8 Vpp rose from -94.11 dB to -91.82 dB
+at tt and from -89.65 dB to -89.33 dB at ff_hot, and the least phase margin fell from 66.02 to
+65.33 degrees. Whether the THD comes from the comparator's switching at each crossing or from its
+input capacitance on OUTN was not run apart. Its 18 uA raised the supply current from 1.046 mA to
+1.066 mA.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|
 | Input-referred noise, 20 dB + 21 dB | at most -116 dBV | -118.9 | -119.5 | -117.5 | -118.0 | noise |
 | Noise of the preamp core alone, 20 dB | at most -116 dBV | -120.9 | -121.7 | -119.5 | -119.9 | preamp_noise |
-| THD, 1 kHz, 0.8 Vpp, highest gain | at most -80 dB | -94.11 | -92.33 | -91.32 | -89.65 | thd |
-| THD over 5 mismatch samples | at most -80 dB | -96.70 | | | | thd |
+| THD, 1 kHz, 0.8 Vpp, highest gain | at most -80 dB | -91.82 | -91.27 | -91.41 | -89.33 | thd |
+| THD over 5 mismatch samples | at most -80 dB | -94.80 | | | | thd |
 | Loop gain at 20 kHz, least of every stage and setting | at least 20 dB | 24.81 | 25.40 | 21.97 | 23.92 | stability |
-| Phase margin, least of every stage and setting | at least 60 deg | 66.21 | 67.07 | 67.71 | 66.02 | stability |
+| Phase margin, least of every stage and setting | at least 60 deg | 65.36 | 66.04 | 67.02 | 65.33 | stability |
 | PGA step error | at most 0.2 dB | 0.051 | 0.046 | 0.054 | 0.060 | pga_gain |
 | PGA step error over 30 mismatch samples | at most 0.2 dB | 0.065 | | | | pga_gain |
-| Supply current, IREF included | at most 1.3 mA | 1.046 | | | | supply |
+| Supply current, IREF included | at most 1.3 mA | 1.066 | | | | supply |
 | Chain gain at all 16 settings | at most 0.3 dB | 0.122 | | | | gains |
-| Gain change during a 1 kHz tone | at most 0.5 dB | 0.094 | 0.079 | 0.102 | 0.120 | chain |
-| Model against transistors, 16 settings | at most 1.5 dB | 0.008 | 0.043 | 0.026 | 0.072 | model |
+| Gain change during a 1 kHz tone | at most 0.5 dB | 0.094 | 0.079 | 0.103 | 0.120 | chain |
+| Model against transistors, 16 settings | at most 1.5 dB | 0.008 | 0.043 | 0.026 | 0.073 | model |
 | Logic testbench, failed checks (RTL and routed netlist) | at most 0 | 0 | | | | logic |
 | Unknown outputs after reset | at most 0 | 0 | | | | logic |
-| Setup slack, slow and fast, 5 % derate | at least 0 ns | 9.640, 9.853 | | | | flow |
-| Hold slack, slow and fast, 5 % derate | at least 0 ns | 0.365, 0.123 | | | | flow |
+| Setup slack, slow and fast, 5 % derate | at least 0 ns | 8.426, 9.335 | | | | flow |
+| Hold slack, slow and fast, 5 % derate | at least 0 ns | 0.377, 0.127 | | | | flow |
 | Routing and antenna violations | at most 0 | 0 | | | | flow |
 | Input-referred noise (stretch) | at most -122 dBV | -118.9 | -119.5 | -117.5 | -118.0 | noise |
 | A-weighted input-referred noise (stretch) | at most -124 dBA | -121.5 | -122.2 | -120.1 | -120.6 | noise |
