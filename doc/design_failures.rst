@@ -517,7 +517,13 @@ the routed netlist was not found.
 
 Attempt 3. The reset race of 8.3 was fixed in the RTL, the flow rerun, and the logic-alone run
 repeated: it still stopped at 40.0028 us, and with RST_N released at 23 us it ran but applied
-only GA2 (10 dB + 12 dB) where all four pins asked for 20 dB + 21 dB. No transistor run of the routed logic is trusted, so none gates CI.
+only GA2 (10 dB + 12 dB) where all four pins asked for 20 dB + 21 dB. With the step limited to 10 ns
+(gear, KLU, shunts of 1 TOhm and 1 fF) the logic alone ran 110 us without a time-step failure, in
+343 s of CPU, and applied 20 dB + 21 dB whole, but at 60 us: the Icarus runs of the same netlist
+apply it at 90 us, the seventh rising edge after RST_N rises. Three clocks are lost between the
+two views, so data passes more than one register on some edge of the transistor run; whether that
+is a hold race of the netlist without its wire parasitics or an artefact of the run was not found.
+No transistor run of the routed logic is trusted, so none gates CI.
 
 8.2 Kit inverters in zc_cmp
 ---------------------------
@@ -529,14 +535,16 @@ trip points.
 
 8.3 Registers released on the edge that clocks them
 ---------------------------------------------------
-In the transistor runs of 8.1, the registers reset by the synchronised reset took data on the
-rising edge at which reset_sync[1] rose: its rise, a buffer delay after the edge, ended their
-reset inside their removal window. The Icarus models show no such race. gain_ctl now releases
-its reset from a third stage clocked on the falling edge, half a period away from every rising
-edge, and RST_N itself still asserts the reset at once. The applied codes keep their clock
-counts (the logic bench's cycle model is unchanged and passes on the RTL and the routed netlist).
-A first form of the change, without RST_N in the reset, left the outputs unknown in the RTL
-until the first falling edge, since a reset held from time zero gives no edge to the register's
+In the transistor runs of 8.1, registers reset by the synchronised reset held new data right after
+the rising edge at which reset_sync[1] rose (request_meta[3] and request_last[3] at 41 us), as if
+their reset had ended inside their removal window. The Icarus models show no such race. gain_ctl
+now releases its reset from a third stage clocked on the falling edge, half a period away from
+every rising edge, and RST_N itself still asserts the reset at once. The applied codes keep their
+clock counts (the logic bench's cycle model is unchanged and passes on the RTL and the routed
+netlist). The later runs of 8.1 still lose clocks, so this race was not the whole cause of the
+wrong codes; the change is kept because it takes the removal timing out of the reset's release.
+A first form of the change, without RST_N in the reset, left the outputs unknown in the RTL until
+the first falling edge, since a reset held from time zero gives no edge to the register's
 asynchronous reset; the logic bench reported it as one failure at 10 us.
 
 8.4 CPU time of the chain run with the logic
