@@ -290,11 +290,9 @@ def chain(folder):
 
 
 # ---- zero-crossing comparator alone --------------------------------------------------
-ZC_SLOPES = (0.005e-3 / 1e-6, 0.09e-3 / 1e-6)      # V/s of the two ramps of zc_cmp.sp
-
 
 def trip_points(plot):
-    """Input (INP - INN) at which OUT rises and falls, from the first crossing of half the supply."""
+    """Input (INP - INN) at which OUT rises and falls, at its first crossing of half the supply."""
     half = _supply() / 2
     time = np.real(_vector(plot, "time"))
     out = np.real(_vector(plot, "v(out)")) - half
@@ -310,6 +308,16 @@ def trip_points(plot):
     return trips["rise"], trips["fall"]
 
 
+def ramp_slope(plot):
+    """Slope (V/s) of the input ramp, from its start to its peak."""
+    time = np.real(_vector(plot, "time"))
+    inp = np.real(_vector(plot, "v(inp)") - _vector(plot, "v(inn)"))
+    peak = int(np.argmax(inp))
+    if peak == 0:
+        raise BenchError(f"{plot.name}: the input does not ramp up")
+    return (inp[peak] - inp[0]) / (time[peak] - time[0])
+
+
 def zc_cmp(folder):
     slow, fast = _plots(folder / "zc_cmp.raw", "transient", 2)
     rise, fall = trip_points(slow)
@@ -322,8 +330,9 @@ def zc_cmp(folder):
     if rise <= fall:
         raise BenchError("OUT rises below the input at which it falls: no hysteresis")
     # The input moves on by the slope times the delay before OUT switches.
-    figure("delay_rise_us", 1e6 * (fast_rise - rise) / ZC_SLOPES[1], 2)
-    figure("delay_fall_us", 1e6 * (fall - fast_fall) / ZC_SLOPES[1], 2)
+    slope = ramp_slope(fast)
+    figure("delay_rise_us", 1e6 * (fast_rise - rise) / slope, 2)
+    figure("delay_fall_us", 1e6 * (fall - fast_fall) / slope, 2)
     figure("idd_ua", 1e6 * np.trapezoid(current, time) / (time[-1] - time[0]), 2)
 
 

@@ -215,6 +215,8 @@ def test_preamp_noise_short_sweep_fails(tmp_path, monkeypatch):
 
 # ---- zero-crossing comparator ---------------------------------------------------------
 
+SLOW, FAST = 5.0, 90.0      # V/s, the ramps of zc_cmp.sp (0.005 mV/us and 0.09 mV/us)
+
 def zc_plot(rise_mv, fall_mv, slope, delay=0.0):
     """A ramp of INP about INN up 8 mV and back, OUT switching at the given trips."""
     vdd, vcm, ramp = 1.2, 0.45, 16e-3 / slope
@@ -237,7 +239,7 @@ def zc_plot(rise_mv, fall_mv, slope, delay=0.0):
 def test_zc_cmp_trips_hysteresis_and_delay(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     monkeypatch.setattr(post, "_plots", lambda path, kind, count=None: [
-        zc_plot(0.9, 0.0, post.ZC_SLOPES[0]), zc_plot(0.9, 0.0, post.ZC_SLOPES[1], 2e-6)])
+        zc_plot(0.9, 0.0, SLOW), zc_plot(0.9, 0.0, FAST, 2e-6)])
     post.zc_cmp(tmp_path)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines()
                    if " = " in line)
@@ -250,4 +252,4 @@ def test_zc_cmp_trips_hysteresis_and_delay(tmp_path, monkeypatch, capsys):
 def test_zc_cmp_that_never_falls_fails(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     with pytest.raises(post.BenchError, match="both ways"):
-        post.trip_points(zc_plot(0.9, -9.0, post.ZC_SLOPES[0]))
+        post.trip_points(zc_plot(0.9, -9.0, SLOW))
