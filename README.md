@@ -149,8 +149,10 @@ differs from the table by more than 10 %, the comment beside its input pair give
 ## 6. Results
 
 The figures below come from the CI run of commit 4485358, `.ci/run` on a fresh clone with the
-shared folder beside it (28.6 minutes on 8 cores; the CI run of 793d9ba, with the same figures, took 30.4 minutes, and the CI run of 5f7a661 took 14.2 minutes, and a run of the stability deck at tt with and without zc_cmp, side by side, took 206 s and 246 s, so the comparator does not account for the rise), which ran `signoff run` on each configuration in signoff/ and ended in
-SIGNOFF PASS for each. In every chain bench pre_ota and pre_fb are simulated from their extracted
+shared folder beside it (28.6 minutes on 8 cores), which ran `signoff run` on each configuration
+in signoff/ and ended in SIGNOFF PASS for each. The CI run of 793d9ba gave the same figures in
+30.4 minutes, and that of 5f7a661 took 14.2 minutes. The stability deck at tt, run side by side
+with and without zc_cmp, took 206 s and 246 s, so the comparator does not account for the rise. In every chain bench pre_ota and pre_fb are simulated from their extracted
 netlists, and every other cell from its schematic with estimated wire loads. Only the model row
 comes from the model, held against the transistors. Every chain bench holds zc_cmp on OUTN and
 VCM. The chain bench switches PRE20 and G straight from the testbench, because the logic does
