@@ -57,8 +57,7 @@ results: tt
 FLOW_WORK    := build/flow
 FLOW_RESULTS := $(FLOW_WORK)/results/ihp-sg13g2/gain_ctl/base
 FLOW_CORES   ?= 2
-KIT_SPICE    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-GAIN_CTL_PORTS := VDD VSS CLK RST_N ZC PRE20 G0 G1 G2 PRE20A GA0 GA1 GA2
+KIT_VERILOG  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
 flow: venv
 	@rm -rf $(FLOW_WORK); mkdir -p $(FLOW_WORK)
@@ -69,8 +68,11 @@ flow: venv
 	  NUM_CORES=$(FLOW_CORES) > $(FLOW_WORK)/flow.log 2>&1 || \
 	  { tail -40 $(FLOW_WORK)/flow.log; exit 1; }; \
 	echo "flow took $$(( $$(date +%s) - start )) s"
-	$(PYTHON) -m coamic.gates $(FLOW_RESULTS)/6_final.v $(KIT_SPICE) $(FLOW_WORK)/gain_ctl.spice \
-	  --ports "$(GAIN_CTL_PORTS)"
+	@# Icarus image of the routed netlist for the chain's d_cosim. The kit's
+	@# specify blocks draw "sorry: ifnone" lines, which leave the image whole.
+	iverilog -g2012 -o $(FLOW_WORK)/gain_ctl_cosim.vvp rtl/gain_ctl_cosim.sv $(FLOW_RESULTS)/6_final.v \
+	  $(KIT_VERILOG)/sg13g2_stdcell.v $(KIT_VERILOG)/sg13g2_udp.v 2> $(FLOW_WORK)/cosim.log || \
+	  { cat $(FLOW_WORK)/cosim.log; exit 1; }
 
 # Icarus testbenches on the RTL and on the routed netlist of the last flow.
 logic: venv

@@ -1,36 +1,65 @@
-coamic gain change during a 1 kHz tone
+coamic gain changes with the logic acting
 *-------------------------------------------------------------------------------
-* chain.sp              10 dB + 21 dB to 20 dB + 12 dB at 1.5 ms
+* chain.sp              reset, a full-scale and a -20 dBFS change at 1 kHz
 *-------------------------------------------------------------------------------
 .include ../cells/preamp.spice
 .include ../cells/pga.spice
 .include ../cells/outinv.spice
 .include ../cells/coamic_analog.spice
+.include ../cells/coamic.spice
 .include board.spice
 
-* ---- tone at 0.4 Vpp differential before the change -------------------------
-.param amplitude = {0.2 / pwr(10, 37.0206 / 20)}
-Vsrc    src     0       dc 0 sin(0 {amplitude} 1k)
+.model gain_ctl_logic d_cosim(simulation="ivlng" sim_args=["$ROOT/build/flow/gain_ctl_cosim.vvp"])
 
-* ---- gain pins --------------------------------------------------------------
-* PRE20 rises as G falls from 7 to 4 on the same edge, a 1 dB step up in all.
-.param edge = 1.5m
-Vpre20  pre20   0       pwl(0 0 {edge} 0 {edge + 10n} {vdd})
-Vg0     g0      0       pwl(0 {vdd} {edge} {vdd} {edge + 10n} 0)
-Vg1     g1      0       pwl(0 {vdd} {edge} {vdd} {edge + 10n} 0)
+* ---- tone -------------------------------------------------------------------
+* Full scale (0.8 Vpp differential) at 20 dB + 18 dB until 1 ms, then 20 dB
+* below full scale at 20 dB + 21 dB. The level steps at a zero of the tone.
+* The records run the bench again with tone at 5 kHz.
+.param tone = 1k
+.param full = {0.4 / pwr(10, 44.0206 / 20)}
+.param small = {0.04 / pwr(10, 47.0206 / 20)}
+.param level_step = 1m
+Bsrc    src     0       v = (time < {level_step} ? {full} : {small}) * sin(2 * pi * {tone} * time)
+
+* ---- clock and reset ----------------------------------------------------------
+* RST_N rises midway between two rising clock edges.
+Vclk    clk     0       pulse(0 {vdd} 10u 5n 5n 5u 10u)
+Vrst_n  rst_n   0       pwl(0 0 25u 0 25.01u {vdd})
+
+* ---- requests -----------------------------------------------------------------
+* 10 dB + 21 dB through reset, 20 dB + 18 dB at 0.25 ms (PRE20 and G in one
+* write), 20 dB + 21 dB at 1.25 ms, each midway between two crossings.
+Vpre20  pre20   0       pwl(0 0 0.25m 0 0.25001m {vdd})
+Vg0     g0      0       pwl(0 {vdd} 0.25m {vdd} 0.25001m 0 1.25m 0 1.25001m {vdd})
+Vg1     g1      0       {vdd}
 Vg2     g2      0       {vdd}
-Xboard  src pre20 g0 g1 g2  board
+Xboard  src pre20 g0 g1 g2 clk rst_n  board_clocked
 
 * The extracted preamp's supply branch fails to converge at the first steps
 * under the default 1 pA current tolerance, so currents converge to 1 nA.
 .options method=gear reltol=1e-4 abstol=1e-9
 
+* ---- comparator offset ---------------------------------------------------------
+* 3 mV of threshold shift on zc_cmp's INP device, of one sign at the low supply
+* and the other at the typical and high supplies, so both signs run across the
+* corners and the product's netlist stays unchanged.
 .control
 set filetype=ascii
 let reference = @i.xboard.iref[dc]
 echo reference current $&reference A
-save v(xboard.outp) v(xboard.outn) v(xboard.ret) v(xboard.preout) v(xboard.xdut.vcm)
-tran 1u 3m 0 1u
+let supply = @v.xboard.vdd[dc]
+if supply < 1.14
+  alter @n.xboard.xdut.xa.xzc.xm2.nsg13_lv_pmos[delvto] = -3m
+else
+  alter @n.xboard.xdut.xa.xzc.xm2.nsg13_lv_pmos[delvto] = 3m
+end
+let shift = @n.xboard.xdut.xa.xzc.xm2.nsg13_lv_pmos[delvto]
+echo zc_cmp INP threshold shift $&shift V
+save v(src) v(clk) v(rst_n) v(pre20) v(g0) v(g1) v(g2)
++    v(xboard.outp) v(xboard.outn) v(xboard.ret) v(xboard.preout) v(xboard.xdut.xa.vcm)
++    v(xboard.xdut.zc) v(xboard.xdut.pre20a) v(xboard.xdut.ga0) v(xboard.xdut.ga1)
++    v(xboard.xdut.ga2)
+tran 1u 2m 0 1u
 write chain.raw all
 rusage time
 .endc

@@ -1,29 +1,38 @@
-coamic idle supply current
+coamic idle supply current with the clock running
 *-------------------------------------------------------------------------------
-* supply.sp             idle current with the reference
+* supply.sp             idle current with the reference and the logic
 *-------------------------------------------------------------------------------
 .include ../cells/preamp.spice
 .include ../cells/pga.spice
 .include ../cells/outinv.spice
 .include ../cells/coamic_analog.spice
+.include ../cells/coamic.spice
 .include board.spice
 
+.model gain_ctl_logic d_cosim(simulation="ivlng" sim_args=["$ROOT/build/flow/gain_ctl_cosim.vvp"])
+
 * ---- idle at 20 dB + 21 dB ---------------------------------------------------
+* The logic applies the request on the seventh clock after RST_N rises (90 us),
+* and the post averages the last five clock periods.
 Vhigh   high    0       {vdd}
 Vsrc    src     0       dc 0
-Xboard  src high high high high  board
+Vclk    clk     0       pulse(0 {vdd} 10u 5n 5n 5u 10u)
+Vrst_n  rst_n   0       pwl(0 0 25u 0 25.01u {vdd})
+Xboard  src high high high high clk rst_n  board_clocked
 
 * The extracted preamp's supply branch fails to converge at the first steps
 * under the default 1 pA current tolerance, so currents converge to 1 nA.
 .options method=gear reltol=1e-4 abstol=1e-9
 
-* A short transient, because a failed operating point would pass unseen in op.
+* A transient, because a failed operating point would pass unseen in op.
 .control
 set filetype=ascii
 let reference = @i.xboard.iref[dc]
 echo reference current $&reference A
-save v(xboard.outp) v(xboard.outn) v(xboard.ret) v(xboard.preout) v(xboard.xdut.vcm) i(v.xboard.vdd)
-tran 0.1u 50u 0 0.1u
+save v(xboard.outp) v(xboard.outn) v(xboard.ret) v(xboard.preout) v(xboard.xdut.xa.vcm)
++    v(xboard.xdut.pre20a) v(xboard.xdut.ga0) v(xboard.xdut.ga1) v(xboard.xdut.ga2)
++    i(v.xboard.vdd)
+tran 0.1u 150u 0 0.1u
 write supply.raw all
 rusage time
 .endc

@@ -99,6 +99,15 @@ def a_weighting_power(f):
 # Harmonic distortion
 # ------------------------------------------------------------------------------
 
+def _root_weights(time):
+    """Square roots of trapezoidal sample weights, so uneven time steps count by their span."""
+    span = np.diff(time)
+    weights = np.zeros_like(time)
+    weights[:-1] += span / 2
+    weights[1:] += span / 2
+    return np.sqrt(weights)
+
+
 def harmonics(time, signal, fundamental, count=9):
     """Amplitudes of harmonics 1..count over the whole periods at the end of the record.
 
@@ -119,12 +128,7 @@ def harmonics(time, signal, fundamental, count=9):
     if len(t) < 4 * count + 4:
         raise MeasureError("too few samples in the whole periods")
 
-    # Trapezoidal sample weights, so that uneven time steps count by their span.
-    span = np.diff(t)
-    weights = np.zeros_like(t)
-    weights[:-1] += span / 2
-    weights[1:] += span / 2
-    root = np.sqrt(weights)
+    root = _root_weights(t)
 
     phase = 2 * math.pi * fundamental * (t - t[0])
     centre = (t - t.mean()) / (t[-1] - t[0])
@@ -149,6 +153,27 @@ def distortion_db(amplitude):
     distortion = math.sqrt(float(np.sum(amplitude[1:] ** 2)))
     level = lambda a: 20.0 * math.log10(max(a, 1e-30) / amplitude[0])
     return level(distortion), level(amplitude[1]), level(amplitude[2])
+
+
+def tone_amplitude(time, signal, frequency):
+    """Amplitude of a tone of known frequency over a window that may be shorter than a period.
+
+    A least-squares fit with an offset and a linear drift, so a window of a third of a period
+    or more still separates the tone from the settling of the coupling capacitors."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.shape != signal.shape or len(time) < 8:
+        raise MeasureError("too few samples for a tone fit")
+    if not np.all(np.isfinite(signal)):
+        raise MeasureError("signal holds a value that is not finite")
+    if (time[-1] - time[0]) * frequency < 1 / 3:
+        raise MeasureError("window is shorter than a third of a period")
+    root = _root_weights(time)
+    phase = 2 * math.pi * frequency * time
+    centre = (time - time.mean()) / (time[-1] - time[0])
+    design = np.column_stack([np.ones_like(time), centre, np.cos(phase), np.sin(phase)])
+    solution, *_ = np.linalg.lstsq(design * root[:, None], signal * root, rcond=None)
+    return float(math.hypot(solution[2], solution[3]))
 
 
 # ------------------------------------------------------------------------------

@@ -222,11 +222,11 @@ DC_NODES = ("ret", "preout", "outn", "outp")
 DC_TOLERANCE = 5e-3
 
 
-def dc_check(plot, prefix="xboard."):
+def dc_check(plot, prefix="xboard.", vcm_node="xdut.vcm"):
     """Print the DC that the transient starts from and fail on a node more than 5 mV off.
 
     VCM is held to 3/8 of the supply, and the other signal nodes to VCM."""
-    vcm = float(_vector(plot, f"v({prefix}xdut.vcm)")[0])
+    vcm = float(_vector(plot, f"v({prefix}{vcm_node})")[0])
     expected = {"vcm": 0.375 * _supply()}
     values = {"vcm": vcm}
     for node in DC_NODES:
@@ -261,32 +261,166 @@ def thd(folder):
     figure("hd3_db", third, 2)
 
 
-def supply(folder):
-    plot = _plot(folder / "supply.raw", "transient")
-    dc_check(plot)
-    time = np.real(_vector(plot, "time"))
-    current = -np.real(_vector(plot, "i(v.xboard.vdd)"))
-    keep = time >= 20e-6
-    if np.count_nonzero(keep) < 10:
-        raise BenchError("supply record is too short")
-    average = np.trapezoid(current[keep], time[keep]) / (time[keep][-1] - time[keep][0])
-    figure("idd_ma", 1e3 * average)
+# ---- chain with the logic acting -----------------------------------------------------
+
+APPLIED_PINS = ("pre20a", "ga2", "ga1", "ga0")
+REQUEST_PINS = ("pre20", "g2", "g1", "g0")
+RAIL_SHARE = 0.1
+SETTLE_S = 50e-6
+LEVEL_CHANGE = 0.01
+SUPPLY_WINDOW_S = 50e-6
+
+
+def edges(time, wave, level, rising=None):
+    """Times at which a waveform crosses a level, interpolated, optionally one direction only."""
+    above = wave > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    if rising is not None:
+        index = index[above[index + 1] == rising]
+    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def words(time, pins, supply):
+    """The 4-bit word of PRE20 and G at each sample, and the times at which it changes."""
+    bits = [(wave > supply / 2).astype(int) for wave in pins]
+    word = bits[0] * 8 + bits[1] * 4 + bits[2] * 2 + bits[3]
+    changes = np.nonzero(word[1:] != word[:-1])[0] + 1
+    return word, changes
+
+
+def setting(word):
+    preamp_db = 20.0 if word & 8 else 10.0
+    return preamp_db, 3 * (word & 7)
+
+
+def label(word):
+    preamp_db, pga_db = setting(word)
+    return f"{preamp_db:.0f} dB + {pga_db:d} dB"
+
+
+def level_steps(time, source):
+    """Zero crossings of the source at which its peak changes by more than 1 %, and its frequency."""
+    zeros = edges(time, source, 0.0)
+    if len(zeros) < 3:
+        raise BenchError("the source has fewer than three zero crossings")
+    frequency = 1 / (2 * float(np.mean(np.diff(zeros))))
+    peaks = np.array([np.max(np.abs(source[(time >= a) & (time <= b)]))
+                      for a, b in zip(zeros[:-1], zeros[1:])])
+    ratio = peaks[1:] / peaks[:-1]
+    steps = zeros[1:-1][np.abs(ratio - 1) > LEVEL_CHANGE]
+    return list(steps), frequency
+
+
+def rail_check(time, applied, clock, supply):
+    """Every applied-code pin at every falling clock edge must be within 10 % of a rail."""
+    samples = edges(time, clock, supply / 2, rising=False)
+    if len(samples) == 0:
+        raise BenchError("the clock never falls")
+    off = []
+    for name, wave in zip(APPLIED_PINS, applied):
+        values = np.interp(samples, time, wave)
+        bad = (values > RAIL_SHARE * supply) & (values < (1 - RAIL_SHARE) * supply)
+        off += [f"{name} at {1e6 * t:.1f} us ({v:.3f} V)" for t, v in zip(samples[bad], values[bad])]
+    if off:
+        raise BenchError("applied-code pin off a rail: " + ", ".join(off[:8]))
+    note(f"applied-code pins at a rail at all {len(samples)} falling clock edges")
 
 
 def chain(folder):
     plot = _plot(folder / "chain.raw", "transient")
-    dc_check(plot)
-    time, signal = _differential(plot)
-    source = 0.2 / 10 ** (37.0206 / 20)
-    windows = (("10 dB + 21 dB", 0.3e-3, 1.45e-3, 10 + 21),
-               ("20 dB + 12 dB", 1.9e-3, 3.0e-3, 20 + 12))
-    for label, start, stop, nominal in windows:
-        keep = (time >= start - 1e-9) & (time <= stop + 1e-9)
-        amplitude = measure.harmonics(time[keep], signal[keep], 1e3)[0]
-        gain_db = 20 * math.log10(amplitude / source)
-        error = gain_db - nominal - DIFFERENTIAL_DB
-        note(f"{label}: gain {gain_db:.3f} dB, error {error:+.3f} dB")
+    dc_check(plot, vcm_node="xdut.xa.vcm")
+    supply = _supply()
+    time = np.real(_vector(plot, "time"))
+    wave = lambda name: np.real(_vector(plot, f"v({name})"))
+    _, output = _differential(plot)
+    source = wave("src")
+    outn = wave("xboard.outn") - wave("xboard.xdut.xa.vcm")
+    applied = [wave(f"xboard.xdut.{pin}") for pin in APPLIED_PINS]
+
+    rail_check(time, applied, wave("clk"), supply)
+    released = edges(time, wave("rst_n"), supply / 2, rising=True)
+    if len(released) != 1:
+        raise BenchError(f"RST_N rises {len(released)} times, once expected")
+    released = released[0]
+
+    # Requests: the pins' word at the release of reset, then each change after it.
+    requested, request_changes = words(time, [wave(pin) for pin in REQUEST_PINS], supply)
+    requests = [(released, int(requested[np.searchsorted(time, released)]))]
+    requests += [(time[k], int(requested[k])) for k in request_changes if time[k] > released]
+
+    code, code_changes = words(time, applied, supply)
+    changes = [(time[k], int(code[k])) for k in code_changes]
+    steps, frequency = level_steps(time, source)
+    crossings = edges(time, outn, 0.0)
+    note(f"tone {frequency:.1f} Hz, level steps at "
+         + (", ".join(f"{1e3 * t:.3f} ms" for t in steps) or "none"))
+
+    # Each request must be applied whole before the next one.
+    applied_at = []
+    for index, (asked, word) in enumerate(requests):
+        until = requests[index + 1][0] if index + 1 < len(requests) else time[-1]
+        hits = [t for t, value in changes if asked <= t < until and value == word]
+        if not hits:
+            raise BenchError(f"request {label(word)} at {1e3 * asked:.3f} ms is not applied")
+        applied_at.append((hits[0], word))
+        if index == 0:
+            first = hits[0]
+            early = crossings[(crossings > released) & (crossings < first)]
+            note(f"first request {label(word)} applied {1e6 * (first - released):.1f} us after "
+                 f"RST_N rises, {len(early)} output crossings between")
+            if len(early):
+                raise BenchError("the first request after reset waited for a crossing")
+            figure("first_change_us", 1e6 * (first - released), 1)
+            continue
+        nearest = crossings[np.argmin(np.abs(crossings - hits[0]))]
+        delay = hits[0] - nearest
+        residue = float(np.interp(hits[0], time, outn))
+        note(f"request {label(word)} at {1e3 * asked:.3f} ms applied at {1e3 * hits[0]:.4f} ms, "
+             f"{1e6 * delay:+.1f} us from the output's crossing ({360 * frequency * delay:+.1f} deg), "
+             f"OUTN {1e3 * residue:+.2f} mV from VCM")
+        figure("change_us", 1e6 * delay, 1)
+        figure("change_deg", 360 * frequency * delay, 1)
+
+    # Gain of each applied setting until the next change, level step or the end.
+    ends = sorted([t for t, _ in applied_at[1:]] + steps + [time[-1]])
+    for start, word in applied_at:
+        stop = next(t for t in ends if t > start + SETTLE_S)
+        keep = (time >= start + SETTLE_S) & (time < stop)
+        gain_db = 20 * math.log10(measure.tone_amplitude(time[keep], output[keep], frequency)
+                                  / measure.tone_amplitude(time[keep], source[keep], frequency))
+        error = gain_db - sum(setting(word)) - DIFFERENTIAL_DB
+        note(f"{label(word)} from {1e3 * (start + SETTLE_S):.3f} ms to {1e3 * stop:.3f} ms: "
+             f"gain {gain_db:.3f} dB, error {error:+.3f} dB")
         figure("gain_error_db", abs(error))
+
+    # The comparator's trip points in the last level, where OUTN is smallest.
+    zc = wave("xboard.xdut.zc")
+    last = steps[-1] if steps else time[0]
+    for kind, rising in (("rising", True), ("falling", False)):
+        trips = edges(time, zc, supply / 2, rising=rising)
+        trips = trips[trips > last]
+        if len(trips):
+            level = np.interp(trips, time, outn)
+            note(f"ZC {kind} at OUTN - VCM {1e3 * np.mean(level):+.2f} mV "
+                 f"(mean of {len(trips)}, delay included)")
+
+
+def supply(folder):
+    """Average supply current over the last five clock periods, at the applied code 1111."""
+    plot = _plot(folder / "supply.raw", "transient")
+    dc_check(plot, vcm_node="xdut.xa.vcm")
+    time = np.real(_vector(plot, "time"))
+    current = -np.real(_vector(plot, "i(v.xboard.vdd)"))
+    code, _ = words(time, [np.real(_vector(plot, f"v(xboard.xdut.{pin})")) for pin in APPLIED_PINS],
+                    _supply())
+    keep = time >= time[-1] - SUPPLY_WINDOW_S - 1e-12
+    if np.count_nonzero(keep) < 10:
+        raise BenchError("supply record is too short")
+    if np.any(code[keep] != 15):
+        raise BenchError("the logic has not applied 20 dB + 21 dB by the supply window")
+    average = np.trapezoid(current[keep], time[keep]) / (time[keep][-1] - time[keep][0])
+    figure("idd_ma", 1e3 * average)
 
 
 # ---- zero-crossing comparator alone --------------------------------------------------

@@ -6,6 +6,7 @@ import math
 import numpy as np
 import pytest
 
+from coamic import measure
 from coamic.measure import (MeasureError, a_weighting_db, a_weighting_power, band_power, dbv,
                             harmonics, thd_db, worst)
 
@@ -115,3 +116,28 @@ def test_worst_refuses_missing_values():
         worst({"tt": float("nan"), "ss_hot": 1.0}, "max")
     with pytest.raises(MeasureError):
         worst({}, "max")
+
+
+# ---- tone fit over part of a period --------------------------------------------------
+
+def test_tone_amplitude_over_part_of_a_period_ignores_offset_and_drift():
+    time = np.linspace(0.13e-3, 0.52e-3, 400)
+    signal = 0.3 + 40.0 * time + 0.05 * np.sin(2 * np.pi * 1e3 * time + 0.7)
+    assert measure.tone_amplitude(time, signal, 1e3) == pytest.approx(0.05, rel=1e-6)
+
+
+def test_tone_amplitude_on_uneven_steps():
+    time = np.sort(np.concatenate([np.linspace(0.0, 0.2e-3, 50), np.linspace(0.2e-3, 0.45e-3, 900)]))
+    signal = 2e-3 * np.cos(2 * np.pi * 1e3 * time)
+    assert measure.tone_amplitude(time, signal, 1e3) == pytest.approx(2e-3, rel=1e-6)
+
+
+def test_tone_amplitude_refuses_a_short_window_or_bad_samples():
+    time = np.linspace(0.0, 0.3e-3, 100)
+    with pytest.raises(measure.MeasureError, match="third"):
+        measure.tone_amplitude(time, np.sin(2 * np.pi * 1e3 * time), 1e3)
+    time = np.linspace(0.0, 0.5e-3, 100)
+    signal = np.sin(2 * np.pi * 1e3 * time)
+    signal[40] = np.nan
+    with pytest.raises(measure.MeasureError, match="finite"):
+        measure.tone_amplitude(time, signal, 1e3)

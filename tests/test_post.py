@@ -253,3 +253,100 @@ def test_zc_cmp_that_never_falls_fails(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     with pytest.raises(post.BenchError, match="both ways"):
         post.trip_points(zc_plot(0.9, -9.0, SLOW))
+
+
+# ---- chain with the logic acting ----------------------------------------------------
+
+VDD, VCM = 1.2, 0.45
+
+
+def chain_plot(first_apply=90e-6, latency=23e-6, lost=None, stuck_at=None, gain_error_db=0.0,
+               asked=(0.25e-3, 1.25e-3)):
+    """The chain bench's record from a model: reset until 25 us, two requests, each applied
+    at the first output crossing after it is taken, plus a latency."""
+    time = np.arange(0.0, 2e-3 + 0.5e-6, 0.5e-6)
+    source = np.where(time < 1e-3, 2.5e-3, 0.178e-3) * np.sin(2 * np.pi * 1e3 * time)
+    clock = np.where(((time - 10e-6) % 10e-6 < 5e-6) & (time >= 10e-6), VDD, 0.0)
+    reset = np.where(time > 25e-6, VDD, 0.0)
+    requested = np.where(time < asked[0], 0b0111, np.where(time < asked[1], 0b1110, 0b1111))
+    # Applied code: reset word, the first request at once, then at crossings, each
+    # just after a rising clock edge.
+    code = np.where(time < first_apply, 0, 0b0111)
+    for request, word in zip(asked, (0b1110, 0b1111)):
+        if word == lost:
+            continue
+        crossing = (math.floor((request + 40e-6) / 0.5e-3) + 1) * 0.5e-3
+        code = np.where(time >= crossing + latency, word, code)
+    preamp_db = np.where(code & 8, 20.0, 10.0)
+    gain = 10 ** ((preamp_db + 3 * (code & 7) + post.DIFFERENTIAL_DB + gain_error_db) / 20)
+    output = gain * source
+    pins = [np.where(code & bit, VDD, 0.0) for bit in (8, 4, 2, 1)]
+    if stuck_at is not None:
+        pins[1] = np.where(np.abs(time - stuck_at) < 3e-6, VDD / 2, pins[1])
+    requests = [np.where(requested & bit, VDD, 0.0) for bit in (8, 4, 2, 1)]
+    zc = np.where(-output / 2 > 0, VDD, 0.0)
+    vectors = {
+        "v(src)": source, "v(clk)": clock, "v(rst_n)": reset,
+        "v(pre20)": requests[0], "v(g2)": requests[1], "v(g1)": requests[2],
+        "v(g0)": requests[3],
+        "v(xboard.outp)": VCM + output / 2, "v(xboard.outn)": VCM - output / 2,
+        "v(xboard.ret)": np.full_like(time, VCM), "v(xboard.preout)": np.full_like(time, VCM),
+        "v(xboard.xdut.xa.vcm)": np.full_like(time, VCM), "v(xboard.xdut.zc)": zc,
+        "v(xboard.xdut.pre20a)": pins[0], "v(xboard.xdut.ga2)": pins[1],
+        "v(xboard.xdut.ga1)": pins[2], "v(xboard.xdut.ga0)": pins[3],
+    }
+    return Plot("Transient Analysis", ["time", *vectors], [time, *vectors.values()])
+
+
+def run_chain(monkeypatch, tmp_path, plot, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setattr(post, "_plot", lambda path, kind: plot)
+    post.chain(tmp_path)
+    printed = {}
+    for line in capsys.readouterr().out.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            printed.setdefault(name, []).append(float(value))
+    return printed
+
+
+def test_chain_reads_gains_and_change_times(tmp_path, monkeypatch, capsys):
+    printed = run_chain(monkeypatch, tmp_path, chain_plot(gain_error_db=0.2), capsys)
+    assert printed["first_change_us"] == [pytest.approx(65.0, abs=0.6)]
+    assert printed["change_us"] == [pytest.approx(23.0, abs=0.6)] * 2
+    assert printed["change_deg"] == [pytest.approx(8.28, abs=0.3)] * 2
+    assert printed["gain_error_db"] == [pytest.approx(0.2, abs=0.005)] * 3
+
+
+def test_chain_gain_error_keeps_its_size_either_way(tmp_path, monkeypatch, capsys):
+    printed = run_chain(monkeypatch, tmp_path, chain_plot(gain_error_db=-0.4), capsys)
+    assert printed["gain_error_db"] == [pytest.approx(0.4, abs=0.005)] * 3
+
+
+def test_chain_fails_on_a_request_not_applied(tmp_path, monkeypatch, capsys):
+    with pytest.raises(post.BenchError, match="20 dB \\+ 21 dB at 1.250 ms is not applied"):
+        run_chain(monkeypatch, tmp_path, chain_plot(lost=0b1111), capsys)
+    with pytest.raises(post.BenchError, match="20 dB \\+ 18 dB at 0.250 ms is not applied"):
+        run_chain(monkeypatch, tmp_path, chain_plot(lost=0b1110), capsys)
+
+
+def test_chain_fails_on_a_pin_off_a_rail(tmp_path, monkeypatch, capsys):
+    # 745 us is a falling clock edge.
+    with pytest.raises(post.BenchError, match="ga2 at 745"):
+        run_chain(monkeypatch, tmp_path, chain_plot(stuck_at=745e-6), capsys)
+    run_chain(monkeypatch, tmp_path, chain_plot(stuck_at=741e-6), capsys)
+
+
+def test_chain_fails_when_the_first_request_waits_for_a_crossing(tmp_path, monkeypatch, capsys):
+    with pytest.raises(post.BenchError, match="waited for a crossing"):
+        run_chain(monkeypatch, tmp_path,
+                  chain_plot(first_apply=0.6e-3, asked=(0.75e-3, 1.25e-3)), capsys)
+
+
+def test_chain_needs_its_vectors(tmp_path, monkeypatch, capsys):
+    plot = chain_plot()
+    index = plot.names.index("v(xboard.xdut.zc)")
+    broken = Plot(plot.name, plot.names[:index] + plot.names[index + 1:],
+                  plot.columns[:index] + plot.columns[index + 1:])
+    with pytest.raises(post.BenchError, match="no vector"):
+        run_chain(monkeypatch, tmp_path, broken, capsys)
