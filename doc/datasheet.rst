@@ -62,9 +62,9 @@ RST_N       logic      asynchronous reset, active low, to 10 dB + 0 dB
 ==========  =========  ============================================  ==========================
 
 The top cell in cells/coamic.spice joins the analog level (cells/coamic_analog.spice, with zc_cmp)
-and gain_ctl's routed netlist, and has every pin above. The testbenches simulate the analog level,
-with PRE20 and G driving the preamp and pga_dec straight, because no transistor run of the routed
-logic has succeeded yet (signoff/pending, doc/design_failures.rst section 8).
+and the gain-control logic gain_ctl, and has every pin above. The chain and supply testbenches
+simulate the top cell with the clock running. The other testbenches simulate the analog level
+with the code held at its applied-code inputs, as the logic's registers hold it between changes.
 
 4. Gain
 =======
@@ -105,10 +105,10 @@ offset. A tone smaller than the offset at the gain in use (for example 2.5 mV at
 holds the design of the logic and the comparator.
 
 The logic is run in Icarus as RTL and as its routed netlist (logic bench), and timed after the
-OpenROAD flow (flow bench). The comparator is run alone on the bias tree (zc_cmp bench) and sits
-in every chain bench on OUTN and VCM. The comparator and the logic have not yet acted together in
-a transistor run of the whole chain. Until they do, the chain bench switches PRE20 and G straight
-from the testbench, and signoff/pending lists both parts.
+OpenROAD flow (flow bench). In the chain bench the routed netlist acts through co-simulation
+while every analog block is transistors, at every corner: the first request after reset, a change
+at full scale and a change 20 dB below full scale with 3 mV of comparator offset planted
+(doc/gain_control.rst, section 5).
 
 6. Electrical characteristics
 =============================

@@ -169,8 +169,8 @@ at the time-out, at any phase, with a step of up to the offset times the gain ra
 specification asks for the whole change on one edge, so the change is not broken into 3 dB steps.
 
 The logic's outputs drive the existing decoder, pga_dec, and the preamp's PRE20 input. The logic is
-taken through the PDK's OpenROAD flow (slow and fast corners, 5 % derate), and its routed netlist is
-written as a SPICE netlist of the PDK's standard cells for the chain testbench.
+taken through the PDK's OpenROAD flow (slow and fast corners, 5 % derate), and its routed netlist
+acts in the chain testbench through co-simulation (section 5).
 
 4.1 Logic testbenches
 ---------------------
@@ -222,9 +222,10 @@ routed netlist (6_final.v)  336585           0                     0
 
 ``make flow`` takes gain_ctl through the PDK's stock OpenROAD flow into build/flow, with the slow
 (1.08 V, 125 C) and fast (1.32 V, -40 C) standard-cell corners, a 10 us clock, a 5 % derate, and
-the flow settings of flow/config.mk. It then writes build/flow/gain_ctl.spice, a subcircuit of kit
-standard cells with the ports VDD VSS CLK RST_N ZC PRE20 G0 G1 G2 PRE20A GA0 GA1 GA2, which
-signoff/coamic.toml names as the cell gain_ctl. The asynchronous inputs carry a 10 ns bound into
+the flow settings of flow/config.mk. It then compiles the routed netlist (6_final.v) with the
+PDK's cell models and the wrapper rtl/gain_ctl_cosim.sv into an Icarus image,
+build/flow/gain_ctl_cosim.vvp, which the chain and supply testbenches load through d_cosim
+(section 5). The asynchronous inputs carry a 10 ns bound into
 their synchronisers and no hold check. The outputs have 1 us of the period, since the decoder and
 the preamp are not clocked.
 
@@ -248,39 +249,79 @@ The flow takes about 35 s on two cores, and the two benches about 6 s together.
 5. Chain testbench
 ==================
 
-This section holds the design of the chain testbench with the logic acting. It is not built: every
-transistor run of the routed logic tried so far stopped on a time step too small at a clock edge,
-ran too slowly for CI, or applied codes that the Icarus runs of the same netlist do not
-(doc/design_failures.rst, section 8). Until it is, the chain testbench holds the code at the
-analog level's PRE20A and GA inputs, changes PRE20 and G together on one edge at 1.5 ms, and
-measures the gain before and after the change; the supply testbench runs with no clock; and
-signoff/pending keeps the rows zc_cmp and flow.
+5.1 Co-simulated logic
+----------------------
 
-The design was this. The chain testbench is the only one in which the logic acts. Every other
-testbench holds the code at the decoder's and preamp's inputs, with no clock, as if the registers
-held it.
+In the chain and supply testbenches the routed netlist acts as logic. The cell gain_ctl
+(cells/gain_ctl.spice) runs the Icarus image of section 4.2 in ngspice's d_cosim, and every analog
+block stays transistors. The wrapper packs the pins into one input and one output vector, because
+d_cosim maps its lists onto the top module's vectors, most significant bit first. The model line
+that names the image, ``gain_ctl_logic``, is in each testbench deck, since only a deck can name a
+file under the project's root. A transistor run of the routed netlist as 1938 transistors did not
+succeed (doc/design_failures.rst, section 8).
 
-The chain testbench drives CLK from a 100 kHz pulse source with 5 ns edges through 1 kOhm, and
-RST_N, PRE20 and G through 1 kOhm each. RST_N is held low through the operating point and released
-at 25 us, half a clock period from a rising edge. Every run starts at its first setting, which the
-logic applies just after reset, and every request falls midway between two crossings of the tone.
-Its three runs are these.
+The boundary between the analog and the logic views is drawn as the table below shows. The kit
+cells are the routed netlist's own input and output buffers, repeated as transistors, so every
+analog node sees a real gate and a real driver.
 
-1. Full-scale change. A 1 kHz tone that gives 0.4 Vpp differential at the output at 10 dB + 21 dB.
-   At 0.25 ms the pins change to 20 dB + 12 dB in one write (PRE20 and G together), a 1 dB step up.
-   The run lasts 1.6 ms. The figure is the output gain over the last full period against its
-   nominal value.
-2. Offset, both signs. The tone is 20 dB below full scale at 20 dB + 21 dB, and the pins step from
-   20 dB + 18 dB to 20 dB + 21 dB at 0.25 ms. A 3 mV threshold shift is put on one device of zc_cmp's
-   input pair with ``alter`` (the PSP instance parameter delvto), once with each sign, so the
-   product's netlist is simulated unchanged. Each run lasts 0.7 ms, and fails unless the change
-   lands within 608 us of the request and OUTN is within 7 mV (half its peak) of VCM at the step.
+==================  ====================================================  ==============================
+Signal              Analog side                                           Bridge
+==================  ====================================================  ==============================
+CLK                 testbench source through 1 kOhm, 5 ns edges, loaded   adc_bridge, both thresholds
+                    by 3.7 fF, the A pin of the clock tree's root buffer  at vdd/2
+                    sg13g2_buf_4 in the typical Liberty
+RST_N, PRE20, G     testbench sources through 1 kOhm, each into an        adc_bridge, both thresholds
+                    sg13g2_buf_1 as transistors                           at vdd/2
+ZC                  zc_cmp's output and its wire load, into an            adc_bridge, both thresholds
+                    sg13g2_buf_1 as transistors                           at vdd/2
+PRE20A, GA[2:0]     an sg13g2_buf_1 as transistors, with 40 fF of wire,   dac_bridge into that buffer,
+                    driving the preamp's tap switches and pga_dec         1 ns edges, unknown at vdd/2
+==================  ====================================================  ==============================
 
-The time-out, the request sequences and reset are covered by the logic's Icarus testbenches, not
-on transistors, because a 20 ms run with the clock running would take about an hour a corner.
+An adc_bridge whose two thresholds differ reports an unknown state while an edge passes between
+them, and an unknown clock or data edge leaves the kit's flip-flop models unknown until the next
+reset, so both thresholds are equal. A dac_bridge drives an unknown output to half the supply,
+where the buffer passes it on and the testbench's check finds it. A kit buffer as transistors on
+the clock made every clock edge a burst of short time steps and cost four times the analysis time,
+so the clock pin carries only its gate capacitance. The logic core's own supply current is not
+simulated (datasheet, section 6).
 
-The CPU time of the chain run grows with the clock edges. The routed logic now holds 38 registers
-among 152 cells, 1938 transistors in all. The design counted 0.4 s of CPU a clock edge from a run
-of the logic alone; with the extracted preamp the runs spent 2 s to 20 s a clock period, so the
-three runs (300 periods) are out of reach of CI's 30 minutes, and a single 1.1 ms run with both
-requests and the 3 mV offset, about 110 periods, is the form to try next once the logic runs.
+5.2 Sequence
+------------
+
+One transient of 2 ms a corner runs the sequence in the table below. The clock runs at 100 kHz
+from 10 us, and RST_N rises at 25 us, midway between two rising edges. The tone is 1 kHz, at full
+scale for 20 dB + 18 dB (0.8 Vpp differential) until 1 ms, then 20 dB below full scale for
+20 dB + 21 dB. It changes level at one of its zeros, and each request falls midway between two
+crossings.
+
+==========  ==========================  ==============================================================
+Time        Pins                        Expected
+==========  ==========================  ==============================================================
+0 to 25 us  10 dB + 21 dB, RST_N low    reset code, 10 dB + 0 dB
+25 us       RST_N rises                 10 dB + 21 dB at once, on the seventh clock (90 us)
+0.25 ms     20 dB + 18 dB, one write    applied at the next crossing of OUTN, a full-scale change
+1.0 ms      tone 20 dB lower            OUTN 14 mV peak about VCM
+1.25 ms     20 dB + 21 dB               applied at the next crossing, with 3 mV of comparator offset
+==========  ==========================  ==============================================================
+
+The offset is planted as a 3 mV threshold shift (the PSP instance parameter delvto, set with
+``alter``) of zc_cmp's INP device, so the product's netlist is simulated unchanged. The shift is
+-3 mV at the low supply (ss_cold, ss_hot) and +3 mV at the others (tt, ff_hot), so both signs run.
+Before each change OUTN swings more than the offset plus the hysteresis (review finding M3). The
+time-out is shown by the logic testbench only, because a 20 ms run with the clock running would
+take about an hour a corner.
+
+The post (``python3 -m coamic.post chain``) reads the requests from the pins and the applied code
+from PRE20A and GA. It fails when a request is not applied before the next one, when the first
+request after reset waits for a crossing, or when an applied-code pin is more than 10 % of the
+supply from both rails at a falling clock edge. It prints the time from RST_N to the first change,
+the time and phase of each later change from the nearest crossing of OUTN through VCM, the level of
+OUTN at the change, and the gain error of each setting, from 50 us after its change to the next
+change or level step, against its nominal value. The gain error is the figure of the row function.
+It also prints the level of OUTN at zc_cmp's switching in the small tone, which shows the planted
+offset (the comparator's delay included).
+
+The supply testbench runs the top cell with the clock running and the pins at 20 dB + 21 dB, and
+averages the supply current over the last five clock periods of 150 us, after the logic has
+applied the code.

@@ -53,9 +53,9 @@ values given.
 
 The top subcircuit coamic (cells/coamic.spice) has the ports VDD VSS IREF IN RET PREOUT PGAIN OUTN
 OUTP VCMF PRE20 G0 G1 G2 CLK RST_N, in this order. It joins the analog level coamic_analog, which
-holds zc_cmp on the bias output IB_ZC, to the routed netlist of the gain-control logic. The
-benches simulate coamic_analog with the code held at its PRE20A and GA inputs, because no
-transistor run of the routed logic has succeeded yet (signoff/pending).
+holds zc_cmp on the bias output IB_ZC, to the gain-control logic gain_ctl. The chain and supply
+benches simulate the top cell with the clock running, and the other benches simulate
+coamic_analog with the code held at its PRE20A and GA inputs.
 
 The gain from the source to OUTP minus OUTN is set by PRE20 and the code G2 G1 G0 as the table
 below shows. The 20 dB tap and every PGA tap are exact unit ratios to within 0.041 dB, and the
@@ -77,8 +77,7 @@ below shows. The 20 dB tap and every PGA tap are exact unit ratios to within 0.0
 Every leaf is a hand-written SPICE subcircuit in cells/, with the reason for each size beside
 the device. The leaves that are not drawn carry their estimated wire loads in a marked block.
 pre_ota and pre_fb are drawn (section 4) and are simulated from their extracted netlists, so
-they carry none. The levels preamp, pga, outinv, coamic_analog and coamic only connect leaves
-(coamic also joins the routed logic, build/flow/gain_ctl.spice from `make flow`).
+they carry none. The levels preamp, pga, outinv, coamic_analog and coamic only connect leaves.
 
 | Cell | Function | Current at tt |
 |---|---|---|
@@ -92,8 +91,13 @@ they carry none. The levels preamp, pga, outinv, coamic_analog and coamic only c
 | out_ota | PMOS-input two-stage Miller op-amp | 247 uA |
 | out_fb | two 100 kOhm rppd resistors | 0 |
 | zc_cmp | zero-crossing comparator, OUTN against VCM: PMOS pair, NMOS stage, about 1 mV of hysteresis | 18 uA, IB_ZC's 10 uA included |
+| gain_ctl | the routed gain-control logic, co-simulated in Icarus behind kit buffer cells as transistors | 0.4 uA, estimated by the flow |
 
-pga_fb.spice is written by cells/pga_fb.py, and a test holds the two equal. Three cells differ
+pga_fb.spice is written by cells/pga_fb.py, and a test holds the two equal. gain_ctl runs the
+routed netlist of the logic (`make flow` compiles it with the kit's cell models into an Icarus
+image) through ngspice's d_cosim, while every analog block stays transistors. Its pins pass the
+routed netlist's own input and output buffers, simulated as transistors, and the clock pin carries
+the gate capacitance of the clock tree's root buffer (doc/gain_control.rst, section 5). Three cells differ
 from the plan. pre_ota buffers its second stage with an NMOS source follower, because the 2 kOhm
 signal load would otherwise leave it 52 dB of open-loop gain. pga_ota bleeds 7.2 uA of each
 10 uA input current to VSS at the input devices' drains and passes the remaining 2.7 uA through
