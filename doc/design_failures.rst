@@ -488,8 +488,8 @@ operating point, a missing plot and any value that is zero or not finite.
 The runs below were made while joining zc_cmp and the routed logic (build/flow/gain_ctl.spice,
 kit standard cells, 1880 transistors) to the chain, at tt with the extracted preamp, from decks
 that ``signoff sim`` assembled. None of them is a CI run. The three attempts at a chain
-transient with the logic acting did not succeed, so the chain and supply benches still hold the
-code at the analog level, and signoff/pending keeps the rows zc_cmp and flow.
+transient with the routed logic as transistors did not succeed. The logic now acts through
+co-simulation (8.5).
 
 8.1 Time step at the clock edges
 --------------------------------
@@ -555,3 +555,16 @@ clock period at reltol=1e-3 before they stopped, and about 20 s at reltol=1e-4, 
 aim of 30 minutes for the whole sign-off. Three runs of 1.6 ms, 0.7 ms and 0.7 ms (300 clock
 periods) are out of reach at those rates; a single run of 1.1 ms with both requests and a 3 mV
 offset (about 110 periods) was the next form tried, and stopped as in 8.1.
+
+8.5 Co-simulated logic (kept)
+-----------------------------
+The routed netlist now runs in Icarus inside the ngspice transient through d_cosim, behind the
+routed netlist's own input and output buffers simulated as transistors, with the clock pin loaded
+by its gate capacitance alone (doc/gain_control.rst, section 5). The chain bench's 2 ms at tt took
+255 s of analysis in ``signoff sim`` at commit 683f75d, with 200 clock periods, and the four
+corners ran 256 s to 267 s while other runs shared the machine. The first request after reset was
+applied on the seventh clock after RST_N rose at every corner, the clock count of the Icarus runs.
+The kit's cell models carry no delays in this view, so it cannot show a hold race. Whether the
+transistor runs of 8.1 lost clocks to a hold race of the netlist without wire parasitics or to the
+runs themselves was not looked into further; the flow bench, which times the routed netlist with
+its parasitics, finds positive hold slack at both corners.
