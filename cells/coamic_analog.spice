@@ -18,7 +18,11 @@ Xout   VDD VSS IB_OUT OUTN VCM OUTP                    outinv
 
 * ---- zero crossings -----------------------------------------------------------
 * OUTN crosses VCM with the PGAIN crossing, at up to 11 times its swing.
-Xzc    VDD VSS IB_ZC OUTN VCM ZC                       zc_cmp
+* INN is on VCMF, which C_VCM holds, rather than on VCM. The gate charge of the
+* pair's INN side changes with OUTN as the pair steers, and on VCM, a follower
+* output of about 2 kOhm, it made harmonics that reach the output at twice the
+* PGA gain (doc/design_failures.rst).
+Xzc    VDD VSS IB_ZC OUTN VCMF ZC                      zc_cmp
 
 * ---- estimated wire loads ---------------------------------------------------
 * VCM and the bias lines run across the whole chain.
@@ -28,5 +32,6 @@ CWPGA   IB_PGA  VSS  50f
 CWOUT   IB_OUT  VSS  50f
 CWVB    IB_VCM  VSS  50f
 CWZC    IB_ZC   VSS  50f
+CWZCN   VCMF    VSS  50f
 
 .ends coamic_analog
