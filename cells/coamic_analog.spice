@@ -21,7 +21,8 @@ Xout   VDD VSS IB_OUT OUTN VCM OUTP                    outinv
 * INN is on VCMF, which C_VCM holds, rather than on VCM. The gate charge of the
 * pair's INN side changes with OUTN as the pair steers, and on VCM, a follower
 * output of about 2 kOhm, it made harmonics that reach the output at twice the
-* PGA gain (doc/design_failures.rst).
+* PGA gain (doc/design_failures.rst). The follower's offset, -0.4 mV to +1.0 mV
+* over the corners, now adds to the comparator's trip points.
 Xzc    VDD VSS IB_ZC OUTN VCMF ZC                      zc_cmp
 
 * ---- estimated wire loads ---------------------------------------------------
