@@ -568,3 +568,42 @@ The kit's cell models carry no delays in this view, so it cannot show a hold rac
 transistor runs of 8.1 lost clocks to a hold race of the netlist without wire parasitics or to the
 runs themselves was not looked into further; the flow bench, which times the routed netlist with
 its parasitics, finds positive hold slack at both corners.
+
+8.6 zc_cmp's INN on VCM
+-----------------------
+With zc_cmp on OUTN the THD at 0.8 Vpp and the highest gain read -91.82 dB at tt in the CI run of
+4485358, against -94.11 dB in that of 5f7a661, before the comparator joined the chain. The first suspect was kickback of the
+comparator's edges through IB_ZC into the shared bias tree. It was not the cause. A probe run
+at tt (reltol=1e-5, 0.1 us step) saw 0.6 uV on IREF and 0.3 uV or less on IB_PRE, IB_PGA and
+IB_OUT at each ZC edge. Tying the second stage's output to VSS, so that neither the second
+stage nor OUT nor the hysteresis switch moves, changed the THD by 0.04 dB. Feeding INP from an
+ideal copy of OUTN changed the output harmonics by 0.1 uV at most.
+
+The cause was INN on VCM. As OUTN swings 0.2 V peak, the pair steers and its tail follows the
+lower gate, so the gate charge of the INN device changes with OUTN in a half-wave shape. VCM is
+the output of a one-stage follower, about 2 kOhm, and carried 0.06 uV to 0.07 uV at each of
+the 2nd to 4th harmonics. VCM reaches the differential output at twice the PGA gain (22.4), so
+this adds 1.3 uV, 1.7 uV, 1.5 uV and 0.8 uV at the 2nd to 5th harmonics, about -103 dB
+together. The harmonic phasors of the output moved by these amounts, in magnitude and phase,
+when INN was fed from an ideal copy of VCM, at every tolerance tried.
+
+The size of the rise was mostly the solver's. At reltol=1e-4 and a 1 us step the bench resolves
+a THD near -92 dB only to a few dB. The chain without zc_cmp read -94.16 dB, -95.51 dB and
+-97.92 dB at reltol 1e-4, 1e-5 and 1e-6 (steps 1 us, 0.5 us, 0.25 us), and the chain as built
+-91.82 dB, -95.80 dB and -94.30 dB. Runs that differ by one cell's connection can only be
+compared by their harmonic phasors, because each change of the netlist moves the solver's error.
+
+INN is now on VCMF, which C_VCM holds at 53 Ohm at 3 kHz, and zc_cmp itself is unchanged. The
+harmonics on VCM fell to 0.002 uV. The table below gives the thd bench (reltol=1e-4, 1 us step), with the extracted preamp, from
+``signoff sim`` at commits ad3ff1f (INN on VCM, without zc_cmp) and 606d33a (INN on VCMF).
+
+=========================  =========  =========  =========  =========
+THD (dB)                   tt         ss_cold    ss_hot     ff_hot
+=========================  =========  =========  =========  =========
+INN on VCM                 -91.82     -91.27     -91.41     -89.33
+INN on VCMF                -92.22     -91.62     -91.71     -89.67
+without zc_cmp             -94.16     -92.36     -91.33     -89.67
+=========================  =========  =========  =========  =========
+
+The follower's offset now adds to the trip points of zc_cmp. VCMF less VCM is 0.32 mV at tt,
+-0.28 mV at ss_cold, -0.37 mV at ss_hot and 0.97 mV at ff_hot.

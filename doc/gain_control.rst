@@ -14,7 +14,8 @@ the input is silent or below the comparator's offset, the request is applied aft
 applied at once, because the chain is still starting then and a crossing may never come at the
 lowest gain (a small tone at 10 dB + 0 dB can stay below the comparator's offset).
 
-The zero-crossing comparator, zc_cmp, is a transistor leaf cell. It compares OUTN with VCM. OUTN
+The zero-crossing comparator, zc_cmp, is a transistor leaf cell. It compares OUTN with VCMF, the
+filtered divider that VCM follows. OUTN
 crosses VCM at the same instant as PGAIN, the PGA's input, but with up to 11 times the signal
 (the PGA's 21 dB), so the comparator's offset costs less there.
 
@@ -27,7 +28,7 @@ The block diagram below shows the signals between the cells.
                          ^
                          ZC
                          |
-               OUTN --> zc_cmp <-- VCM
+               OUTN --> zc_cmp <-- VCMF
                          ^
                          IB_ZC (bias)
 
@@ -81,7 +82,11 @@ cells/zc_cmp.spice follows the design above with a 32 um by 2 um PMOS pair, 4 um
 mirror loads and an 8 um by 12 um second stage. The hysteresis is a 30 nA PMOS source, switched
 into the first stage's output while OUT is low, so OUT rises about 1 mV above the point at which
 it falls. Two inverters of the cell's own devices give the logic levels (doc/design_failures.rst,
-8.2). In the chain, the analog level coamic_analog puts INP on OUTN and INN on VCM.
+8.2). In the chain, the analog level coamic_analog puts INP on OUTN and INN on VCMF, the filtered
+divider that vcm_buf follows. On VCM, the gate charge of the INN device, which changes as the pair
+steers, put harmonics on the output (doc/design_failures.rst, 8.6). The follower's offset, VCMF less
+VCM, then adds to the trip points: 0.32 mV at tt, -0.28 mV at ss_cold, -0.37 mV at ss_hot and
+0.97 mV at ff_hot.
 
 The zc_cmp bench (benches/zc_cmp.sp) runs the cell alone on the bias tree, with INN at VCM and INP
 ramped 8 mV either side of it, at 0.005 mV/us for the trip points and at 0.09 mV/us for the delay.
@@ -101,8 +106,7 @@ current, the 10 uA of IB_ZC included    18.29 uA 17.85 uA 18.28 uA 19.00 uA
 ======================================  =======  =======  =======  =======
 
 The offset over mismatch was not run; the 0.46 mV at one sigma in the cell's comments comes from
-the kit's mismatch coefficients and the device areas. In the whole chain zc_cmp switches at every
-crossing of OUTN, and the THD rose with it on OUTN (datasheet, section 6).
+the kit's mismatch coefficients and the device areas.
 
 4. Gain-control logic
 =====================

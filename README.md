@@ -90,7 +90,7 @@ they carry none. The levels preamp, pga, outinv, coamic_analog and coamic only c
 | pga_dec | 3-to-8 decoder of kit standard cells, S and SB from gates of equal depth | static 20 nA |
 | out_ota | PMOS-input two-stage Miller op-amp | 247 uA |
 | out_fb | two 100 kOhm rppd resistors | 0 |
-| zc_cmp | zero-crossing comparator, OUTN against VCM: PMOS pair, NMOS stage, about 1 mV of hysteresis | 18 uA, IB_ZC's 10 uA included |
+| zc_cmp | zero-crossing comparator, OUTN against VCMF: PMOS pair, NMOS stage, about 1 mV of hysteresis | 18 uA, IB_ZC's 10 uA included |
 | gain_ctl | the routed gain-control logic, co-simulated in Icarus behind kit buffer cells as transistors | 0.4 uA, estimated by the flow |
 
 pga_fb.spice is written by cells/pga_fb.py, and a test holds the two equal. gain_ctl runs the
