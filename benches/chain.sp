@@ -36,8 +36,10 @@ Vg2     g2      0       {vdd}
 Xboard  src pre20 g0 g1 g2 clk rst_n  board_clocked
 
 * The extracted preamp's supply branch fails to converge at the first steps
-* under the default 1 pA current tolerance, so currents converge to 1 nA.
-.options method=gear reltol=1e-4 abstol=1e-9
+* under the default 1 pA current tolerance, so currents converge to 1 nA. A
+* larger pivrel keeps the sparse solver off tiny pivots: without it the run at
+* ss_cold stopped on a time step too small as zc_cmp neared its trip point.
+.options method=gear reltol=1e-4 pivrel=1e-2 abstol=1e-9
 
 * ---- comparator offset ---------------------------------------------------------
 * 3 mV of threshold shift on zc_cmp's INP device, of one sign at the low supply

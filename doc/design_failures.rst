@@ -607,3 +607,14 @@ without zc_cmp             -94.16     -92.36     -91.33     -89.67
 
 The follower's offset now adds to the trip points of zc_cmp. VCMF less VCM is 0.32 mV at tt,
 -0.28 mV at ss_cold, -0.37 mV at ss_hot and 0.97 mV at ff_hot.
+
+8.7 Time step at zc_cmp's trip point
+------------------------------------
+With zc_cmp's INN on VCMF (8.6), the chain bench at ss_cold stopped on a time step too small at
+1.5654 ms, 0.4 us after a falling clock edge, while OUTN was 0.3 mV short of the comparator's
+rising trip point in the small tone (``signoff sim`` at commit 59a6eb2). The same run with
+trtol=1 stopped at the same instant. With pivrel=1e-2, the setting that the thd bench already
+carries against tiny pivots (4.4), it ran through in 292 s of analysis against 256 s before, and
+so did a run with 10 ns of adc_bridge delay instead of 1 ns and one with a 0.5 us step limit
+(327 s). The chain deck takes pivrel=1e-2, which changes only the solver, and the bridges keep
+1 ns.
