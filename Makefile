@@ -116,8 +116,8 @@ crossing-again: layout
 	$(PYTHON) -m coamic.crossings report $(CROSSED) doc/crossings.rst
 
 # ---- datasheet records, outside CI ---------------------------------------------
-# Supply rejection and start-up at the four corners and THD against level at tt,
-# on one ngspice thread a run.
+# Supply rejection, start-up and THD at 1 kHz and 10 kHz at the four corners, and
+# THD against level at tt, on one ngspice thread a run.
 RECORDS     := records/records.toml
 RECORDED    := build/records
 RECORD_JOBS ?= 2
@@ -126,7 +126,7 @@ records: layout
 	@rm -rf $(RECORDED); mkdir -p $(RECORDED)
 	@echo $(call commit_of,cells benches coamic records signoff) > $(RECORDED)/commit
 	@{ echo "tt thd_level"; for corner in tt ss_cold ss_hot ff_hot; do echo "$$corner startup"; \
-	   echo "$$corner psrr"; done; } | \
+	   echo "$$corner psrr"; echo "$$corner thd_1khz"; echo "$$corner thd_10khz"; done; } | \
 	  xargs -P $(RECORD_JOBS) -L 1 sh -c 'echo "---- $$1 at $$0"; \
 	  signoff sim $(RECORDS) $$1 --corner $$0 -j 1 --out $(RECORDED)/$$0.$$1 > $(RECORDED)/$$0.$$1.log 2>&1 || \
 	  echo "$$1 at $$0 failed, see $(RECORDED)/$$0.$$1.log"'

@@ -1,9 +1,10 @@
 #-------------------------------------------------------------------------------
-# records.py            supply rejection and start-up figures
+# records.py            supply rejection, start-up and distortion figures
 #-------------------------------------------------------------------------------
 """Figures of the datasheet that are not rows of the specification.
 
-`python3 -m coamic.records psrr|startup|thd_level` runs in a bench's folder and prints its figures.
+`python3 -m coamic.records psrr|startup|thd_level|thd_1khz|thd_10khz` runs in a bench's folder
+and prints its figures.
 `python3 -m coamic.records report FOLDER OUTPUT` writes the table of `make records`."""
 
 import math
@@ -14,7 +15,8 @@ from pathlib import Path
 import numpy as np
 
 from . import measure
-from .post import BenchError, _folder, _plots, _vector, _supply, figure, note
+from .post import (BenchError, _differential, _folder, _plots, _vector, _supply, dc_check,
+                   figure, note)
 
 SETTINGS = (("20 dB + 21 dB", 41.0), ("10 dB + 0 dB", 10.0))
 RIPPLE_HZ = (217.0, 1e3)
@@ -98,6 +100,43 @@ def thd_level(folder):
 
 
 # ------------------------------------------------------------------------------
+# Distortion at the lowest and highest gain
+# ------------------------------------------------------------------------------
+
+def distortion(time, signal, fundamental, kept=4, length=5):
+    """Harmonic amplitudes, THD, HD2 and HD3 of the last kept periods of a record.
+
+    A transient that stops early still writes what it ran, so a record shorter than length
+    periods fails."""
+    if time[-1] < length / fundamental * (1 - 1e-6):
+        raise BenchError(f"the record stops at {time[-1]:.4g} s, before {length} periods")
+    keep = time >= time[-1] - kept / fundamental * (1 + 1e-6)
+    amplitude = measure.harmonics(time[keep], signal[keep], fundamental)
+    return (amplitude, *measure.distortion_db(amplitude))
+
+
+def thd_settings(folder, name, fundamental):
+    """THD at 0.8 Vpp differential, one plot a setting, highest gain first."""
+    plots = _plots(folder / f"{name}.raw", "transient", len(SETTINGS))
+    khz = round(fundamental / 1e3)
+    for index, ((label, _), plot) in enumerate(zip(SETTINGS, plots)):
+        tag = "high" if index == 0 else "low"
+        dc_check(plot)
+        amplitude, total, second, third = distortion(*_differential(plot), fundamental)
+        note(f"{label} at {khz} kHz: fundamental {2 * amplitude[0]:.4f} Vpp, THD {total:.2f} dB, "
+             f"HD2 {second:.2f} dB, HD3 {third:.2f} dB")
+        figure(f"thd_{tag}_{khz}khz_db", total, 2)
+
+
+def thd_1khz(folder):
+    thd_settings(folder, "thd_1khz", 1e3)
+
+
+def thd_10khz(folder):
+    thd_settings(folder, "thd_10khz", 10e3)
+
+
+# ------------------------------------------------------------------------------
 # Report
 # ------------------------------------------------------------------------------
 
@@ -132,7 +171,8 @@ def report(folder, output):
         "",
         f"The figures below come from `make records` at commit {commit}, on the schematic chain",
         "with the extracted preamp core. Supply gain is from VDD to OUTP minus OUTN, and supply",
-        "rejection is the signal gain less the supply gain, at the same setting.",
+        "rejection is the signal gain less the supply gain, at the same setting. THD is taken at",
+        "0.8 Vpp differential output, at 10 dB + 0 dB (low) and 20 dB + 21 dB (high).",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -183,7 +223,7 @@ def plot_thd(figures, path, commit):
 
 
 def main(argv):
-    if len(argv) == 2 and argv[1] in ("psrr", "startup", "thd_level"):
+    if len(argv) == 2 and argv[1] in ("psrr", "startup", "thd_level", "thd_1khz", "thd_10khz"):
         globals()[argv[1]](_folder())
         return 0
     if len(argv) == 4 and argv[1] == "report":

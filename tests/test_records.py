@@ -1,11 +1,15 @@
 #-------------------------------------------------------------------------------
-# test_records.py       start-up time and record summaries
+# test_records.py       start-up time, distortion and record summaries
 #-------------------------------------------------------------------------------
+import math
+
 import numpy as np
 import pytest
 
+from coamic import records
+from coamic.noisefile import RawFileError
 from coamic.post import BenchError
-from coamic.records import read_figures, settle_time
+from coamic.records import distortion, read_figures, settle_time
 
 
 def test_settle_time_of_a_decay():
@@ -41,3 +45,86 @@ def test_log_without_summary_fails(tmp_path, text):
     log.write_text(text)
     with pytest.raises(BenchError):
         read_figures(log)
+
+
+# ---- distortion at the lowest and highest gain -------------------------------
+
+def tone(time, fundamental, peak, level_h2=0.0, level_h3=0.0):
+    phase = 2 * math.pi * fundamental * time
+    return (peak * np.sin(phase) + peak * level_h2 * np.sin(2 * phase + 0.3)
+            + peak * level_h3 * np.sin(3 * phase + 1.1))
+
+
+def test_distortion_of_planted_harmonics():
+    time = np.linspace(0, 0.5e-3, 5001)
+    # -80 dB of HD2 and -86 dB of HD3 sum to -79.03 dB
+    signal = tone(time, 10e3, 0.4, 1e-4, 0.5e-4) + 0.02 * (1 - np.exp(-time / 0.1))
+    amplitude, total, second, third = distortion(time, signal, 10e3)
+    assert amplitude[0] == pytest.approx(0.4, rel=1e-4)
+    assert second == pytest.approx(-80.0, abs=0.1)
+    assert third == pytest.approx(-86.02, abs=0.1)
+    assert total == pytest.approx(-79.03, abs=0.1)
+
+
+def test_distortion_of_a_record_that_stopped_early_fails():
+    time = np.linspace(0, 4.2e-3, 4201)
+    with pytest.raises(BenchError):
+        distortion(time, tone(time, 1e3, 0.4), 1e3)
+
+
+def write_transient_raw(path, plots):
+    lines = []
+    for vectors in plots:
+        names = list(vectors)
+        lines += ["Title: thd case", "Date: -", "Plotname: Transient Analysis", "Flags: real",
+                  f"No. Variables: {len(names)}", f"No. Points: {len(vectors['time'])}",
+                  "Variables:"]
+        lines += [f"\t{k}\t{name}\tvoltage" for k, name in enumerate(names)]
+        lines.append("Values:")
+        for point in range(len(vectors["time"])):
+            lines.append(f" {point}\t{vectors[names[0]][point]:.15e}")
+            lines += [f"\t{vectors[name][point]:.15e}" for name in names[1:]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def chain_plot(fundamental, level_h3):
+    time = np.linspace(0, 5 / fundamental, 5001)
+    half = 0.5 * tone(time, fundamental, 0.4, level_h3=level_h3)
+    flat = np.full_like(time, 0.45)
+    return {"time": time, "v(xboard.outp)": 0.45 + half, "v(xboard.outn)": 0.45 - half,
+            "v(xboard.ret)": flat, "v(xboard.preout)": flat, "v(xboard.xdut.vcm)": flat}
+
+
+def run_post(folder, monkeypatch, bench):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    return records.main(["records", bench])
+
+
+def test_thd_settings_known_figures(tmp_path, monkeypatch, capsys):
+    write_transient_raw(tmp_path / "thd_10khz.raw", [chain_plot(10e3, 10 ** (-90 / 20)),
+                                                     chain_plot(10e3, 10 ** (-70 / 20))])
+    assert run_post(tmp_path, monkeypatch, "thd_10khz") == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines()
+                   if " = " in line)
+    assert float(printed["thd_high_10khz_db"]) == pytest.approx(-90.0, abs=0.1)
+    assert float(printed["thd_low_10khz_db"]) == pytest.approx(-70.0, abs=0.1)
+
+
+def test_thd_settings_needs_both_settings(tmp_path, monkeypatch):
+    write_transient_raw(tmp_path / "thd_1khz.raw", [chain_plot(1e3, 1e-4)])
+    with pytest.raises(BenchError):
+        run_post(tmp_path, monkeypatch, "thd_1khz")
+
+
+def test_thd_settings_without_its_raw_file_fails(tmp_path, monkeypatch):
+    with pytest.raises(RawFileError):
+        run_post(tmp_path, monkeypatch, "thd_1khz")
+
+
+def test_thd_settings_of_a_garbled_raw_file_fails(tmp_path, monkeypatch):
+    write_transient_raw(tmp_path / "thd_1khz.raw", [chain_plot(1e3, 1e-4)] * 2)
+    path = tmp_path / "thd_1khz.raw"
+    path.write_text(path.read_text()[:-20000])
+    with pytest.raises((BenchError, RawFileError)):
+        run_post(tmp_path, monkeypatch, "thd_1khz")
