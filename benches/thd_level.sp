@@ -14,9 +14,12 @@ Vhigh   high    0       {vdd}
 Vsrc    src     0       dc 0 sin(0 {0.05 / gain} 1k)
 Xboard  src high high high high  board
 
-* The default tolerances leave an error of about 45 uV on the 0.45 V common
-* mode, which reads as distortion at the lower levels, so they are tightened.
-.options method=gear reltol=1e-6 vntol=1e-8 pivrel=1e-2 abstol=1e-9
+* Options as in the thd bench, for the reasons given there. Tighter tolerances
+* (reltol=1e-6, vntol=1e-8) gave the same figures at 0.1 Vpp.
+* zc_cmp's switching stopped the 1.2 Vpp run on a time step too small at the
+* reference node 0.5 us before a falling crossing, at either tolerance and with
+* gear or trap. The 1 TOhm shunt on every node lets it run through.
+.options method=gear reltol=1e-4 pivrel=1e-2 abstol=1e-9 rshunt=1e12
 
 * One transient a level, 0.1 Vpp to 1.2 Vpp differential; the raw file holds
 * one plot a level in this order, and the post keeps the last four periods.

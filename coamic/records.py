@@ -85,24 +85,6 @@ def startup(folder):
 PEAKS_V = (0.05, 0.1, 0.2, 0.4, 0.5, 0.6)
 
 
-def thd_level(folder):
-    """THD of the last four periods at each differential output peak of the sweep."""
-    plots = _plots(folder / "thd_level.raw", "transient", len(PEAKS_V))
-    for peak, plot in zip(PEAKS_V, plots):
-        time = np.real(_vector(plot, "time"))
-        signal = np.real(_vector(plot, "v(xboard.outp)") - _vector(plot, "v(xboard.outn)"))
-        keep = time >= time[-1] - 4e-3 - 1e-9
-        amplitude = measure.harmonics(time[keep], signal[keep], 1e3)
-        total, second, third = measure.distortion_db(amplitude)
-        note(f"{2 * peak:.1f} Vpp: fundamental {2 * amplitude[0]:.4f} Vpp, THD {total:.2f} dB, "
-             f"HD2 {second:.2f} dB, HD3 {third:.2f} dB")
-        figure(f"thd_{round(2000 * peak)}mvpp_db", total, 2)
-
-
-# ------------------------------------------------------------------------------
-# Distortion at the lowest and highest gain
-# ------------------------------------------------------------------------------
-
 def distortion(time, signal, fundamental, kept=4, length=5):
     """Harmonic amplitudes, THD, HD2 and HD3 of the last kept periods of a record.
 
@@ -114,6 +96,20 @@ def distortion(time, signal, fundamental, kept=4, length=5):
     amplitude = measure.harmonics(time[keep], signal[keep], fundamental)
     return (amplitude, *measure.distortion_db(amplitude))
 
+
+def thd_level(folder):
+    """THD of the last four periods at each differential output peak of the sweep."""
+    plots = _plots(folder / "thd_level.raw", "transient", len(PEAKS_V))
+    for peak, plot in zip(PEAKS_V, plots):
+        amplitude, total, second, third = distortion(*_differential(plot), 1e3)
+        note(f"{2 * peak:.1f} Vpp: fundamental {2 * amplitude[0]:.4f} Vpp, THD {total:.2f} dB, "
+             f"HD2 {second:.2f} dB, HD3 {third:.2f} dB")
+        figure(f"thd_{round(2000 * peak)}mvpp_db", total, 2)
+
+
+# ------------------------------------------------------------------------------
+# Distortion at the lowest and highest gain
+# ------------------------------------------------------------------------------
 
 def thd_settings(folder, name, fundamental):
     """THD at 0.8 Vpp differential, one plot a setting, highest gain first."""

@@ -128,3 +128,12 @@ def test_thd_settings_of_a_garbled_raw_file_fails(tmp_path, monkeypatch):
     path.write_text(path.read_text()[:-20000])
     with pytest.raises((BenchError, RawFileError)):
         run_post(tmp_path, monkeypatch, "thd_1khz")
+
+
+def test_thd_level_with_a_level_that_stopped_fails(tmp_path, monkeypatch):
+    levels = [chain_plot(1e3, 1e-4) for _ in records.PEAKS_V]
+    stopped = levels[-1]
+    levels[-1] = {name: column[:1500] for name, column in stopped.items()}
+    write_transient_raw(tmp_path / "thd_level.raw", levels)
+    with pytest.raises(BenchError):
+        run_post(tmp_path, monkeypatch, "thd_level")
