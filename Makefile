@@ -118,20 +118,23 @@ crossing-again: layout
 	$(PYTHON) -m coamic.crossings report $(CROSSED) doc/crossings.rst
 
 # ---- datasheet records, outside CI ---------------------------------------------
-# Supply rejection, start-up and THD at 1 kHz and 10 kHz at the four corners, and
-# THD against level at tt, on one ngspice thread a run.
-RECORDS     := records/records.toml
-RECORDED    := build/records
-RECORD_JOBS ?= 2
+# Supply rejection, start-up, THD at 1 kHz and 10 kHz and the phase of the chain
+# bench's gain changes with 1 kHz and 5 kHz tones at the four corners, and THD
+# against level at tt, on one ngspice thread a run.
+RECORDS      := records/records.toml
+RECORDED     := build/records
+RECORD_JOBS  ?= 2
+CHANGE_TONES := 1000 5000
 
 records: layout
 	@rm -rf $(RECORDED); mkdir -p $(RECORDED)
 	@echo $(call commit_of,cells benches coamic records signoff) > $(RECORDED)/commit
 	@{ echo "tt thd_level"; for corner in tt ss_cold ss_hot ff_hot; do echo "$$corner startup"; \
-	   echo "$$corner psrr"; echo "$$corner thd_1khz"; echo "$$corner thd_10khz"; done; } | \
-	  xargs -P $(RECORD_JOBS) -L 1 sh -c 'echo "---- $$1 at $$0"; \
-	  signoff sim $(RECORDS) $$1 --corner $$0 -j 1 --out $(RECORDED)/$$0.$$1 > $(RECORDED)/$$0.$$1.log 2>&1 || \
-	  echo "$$1 at $$0 failed, see $(RECORDED)/$$0.$$1.log"'
+	   echo "$$corner psrr"; echo "$$corner thd_1khz"; echo "$$corner thd_10khz"; \
+	   for tone in $(CHANGE_TONES); do echo "$$corner chain $$tone"; done; done; } | \
+	  xargs -P $(RECORD_JOBS) -L 1 sh -c 'run=$$0.$$1$${2:+_$$2}; echo "---- $$1 at $$0 $${2:+with a $$2 Hz tone}"; \
+	  signoff sim $(RECORDS) $$1 --corner $$0 $${2:+--at tone=$$2} -j 1 --out $(RECORDED)/$$run \
+	    > $(RECORDED)/$$run.log 2>&1 || echo "$$1 at $$0 failed, see $(RECORDED)/$$run.log"'
 	$(PYTHON) -m coamic.records report $(RECORDED) doc/records.rst
 
 # ---- model records, outside CI --------------------------------------------------

@@ -16,9 +16,9 @@ Xboard  src high high high high  board
 
 * Options as in the thd bench, for the reasons given there. Tighter tolerances
 * (reltol=1e-6, vntol=1e-8) gave the same figures at 0.1 Vpp.
-* zc_cmp's switching stopped the 1.2 Vpp run on a time step too small at the
-* reference node 0.5 us before a falling crossing, at either tolerance and with
-* gear or trap. The 1 TOhm shunt on every node lets it run through.
+* With zc_cmp in the chain the 1.2 Vpp run stopped on a time step too small at
+* the reference node 0.5 us before a falling crossing, at either tolerance and
+* with gear or trap. The 1 TOhm shunt on every node lets it run through.
 .options method=gear reltol=1e-4 pivrel=1e-2 abstol=1e-9 rshunt=1e12
 
 * One transient a level, 0.1 Vpp to 1.2 Vpp differential; the raw file holds

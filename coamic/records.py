@@ -155,6 +155,40 @@ def read_figures(path):
     return figures
 
 
+CHANGES = ("fullscale", "small")
+UNITS = {"s": "s", "db": "dB", "us": "us", "deg": "deg"}
+
+
+def read_post(folder):
+    """Figures that the post of a run printed, each name with its values in order."""
+    logs = sorted(Path(folder).glob("spec/*/*/post.log"))
+    if len(logs) != 1:
+        raise BenchError(f"{folder}: {len(logs)} post logs, one expected")
+    figures = {}
+    for line in logs[0].read_text().splitlines():
+        name, sep, value = line.partition(" = ")
+        if sep:
+            try:
+                figures.setdefault(name, []).append(float(value))
+            except ValueError:
+                raise BenchError(f"{logs[0]}: {line!r} is not a figure") from None
+    return figures
+
+
+def change_figures(folder, tone):
+    """Time and phase of the chain bench's two gain changes after the output's crossing."""
+    figures = read_post(folder)
+    delays, phases = figures.get("change_us", []), figures.get("change_deg", [])
+    if len(delays) != len(CHANGES) or len(phases) != len(CHANGES):
+        raise BenchError(f"{folder}: {len(delays)} changes, {len(CHANGES)} expected")
+    khz = round(float(tone) / 1e3)
+    named = {}
+    for change, delay, phase in zip(CHANGES, delays, phases):
+        named[f"change_{change}_{khz}khz_us"] = delay
+        named[f"change_{change}_{khz}khz_deg"] = phase
+    return named
+
+
 def report(folder, output):
     folder = Path(folder)
     commit = (folder / "commit").read_text().strip()
@@ -168,7 +202,10 @@ def report(folder, output):
         f"The figures below come from `make records` at commit {commit}, on the schematic chain",
         "with the extracted preamp core. Supply gain is from VDD to OUTP minus OUTN, and supply",
         "rejection is the signal gain less the supply gain, at the same setting. THD is taken at",
-        "0.8 Vpp differential output, at 10 dB + 0 dB (low) and 20 dB + 21 dB (high).",
+        "0.8 Vpp differential output, at 10 dB + 0 dB (low) and 20 dB + 21 dB (high). The",
+        "chain bench, with the logic acting, gives the time and phase of its full-scale change",
+        "and of its change 20 dB below full scale (3 mV of comparator offset) after the nearest",
+        "crossing of OUTN, with 1 kHz and 5 kHz tones.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -180,12 +217,15 @@ def report(folder, output):
     for path in runs:
         corner, bench = path.stem.split(".")
         try:
-            figures = read_figures(path)
+            if bench.startswith("chain_"):
+                figures = change_figures(folder / path.stem, bench.partition("_")[2])
+            else:
+                figures = read_figures(path)
         except BenchError:
             lines += [f"   * - {corner}", f"     - {bench}", "     - not measured, the run failed"]
             continue
         for name, value in figures.items():
-            unit = "s" if name.endswith("_s") else "dB"
+            unit = UNITS[name.rpartition("_")[2]]
             lines += [f"   * - {corner}", f"     - {name}", f"     - {value:.3g} {unit}"]
     thd_log = folder / "tt.thd_level.log"
     if thd_log.is_file():

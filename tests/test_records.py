@@ -137,3 +137,34 @@ def test_thd_level_with_a_level_that_stopped_fails(tmp_path, monkeypatch):
     write_transient_raw(tmp_path / "thd_level.raw", levels)
     with pytest.raises(BenchError):
         run_post(tmp_path, monkeypatch, "thd_level")
+
+
+# ---- gain changes of the chain bench ---------------------------------------------------
+
+def chain_run(folder, text):
+    run = folder / "tt.chain_5000" / "spec" / "chain" / "tt_tone_5000.0"
+    run.mkdir(parents=True)
+    (run / "post.log").write_text(text)
+    return folder / "tt.chain_5000"
+
+
+def test_change_figures_keep_their_order(tmp_path):
+    folder = chain_run(tmp_path, "first_change_us = 65.0\nchange_us = 29.5\nchange_deg = 53.0\n"
+                                 "change_us = 18.3\nchange_deg = 32.9\ngain_error_db = 0.0949\n")
+    assert records.change_figures(folder, "5000") == {
+        "change_fullscale_5khz_us": 29.5, "change_fullscale_5khz_deg": 53.0,
+        "change_small_5khz_us": 18.3, "change_small_5khz_deg": 32.9}
+
+
+def test_change_figures_need_both_changes(tmp_path):
+    folder = chain_run(tmp_path, "change_us = 29.5\nchange_deg = 53.0\n")
+    with pytest.raises(BenchError, match="1 changes"):
+        records.change_figures(folder, "5000")
+
+
+def test_change_figures_refuse_a_garbled_or_missing_log(tmp_path):
+    folder = chain_run(tmp_path, "change_us = 29.5\nchange_deg = fast\n")
+    with pytest.raises(BenchError, match="not a figure"):
+        records.change_figures(folder, "5000")
+    with pytest.raises(BenchError, match="0 post logs"):
+        records.change_figures(tmp_path / "ss_cold.chain_1000", "1000")
