@@ -618,3 +618,52 @@ carries against tiny pivots (4.4), it ran through in 292 s of analysis against 2
 so did a run with 10 ns of adc_bridge delay instead of 1 ns and one with a 0.5 us step limit
 (327 s). The chain deck takes pivrel=1e-2, which changes only the solver, and the bridges keep
 1 ns.
+
+9. Records
+==========
+
+9.1 Residual of the extracted input pair
+----------------------------------------
+The THD against level at tt read -94.0 dB at 0.8 Vpp but -71.2 dB at 0.1 Vpp, as if 6 uV to 14 uV
+of harmonics sat on the output at every level. The runs below were made at tt and 0.1 Vpp on the
+thd_level deck without zc_cmp (the chain of that record) from ``signoff sim`` at commit ad3ff1f.
+The residual, the rms sum of harmonics 2 to 9 on OUTN, was 6.87 uV. It is already at PREOUT
+(0.61 uV) and not at IN, and after the fundamental is removed PREOUT shows a staircase of 1 uV to
+1.5 uV steps, about ten a period, the same in every period.
+
+The table below gives the residual on OUTN for each change from that run.
+
+=======================================================  ==============
+Change                                                   OUTN residual
+=======================================================  ==============
+none                                                     6.87 uV
+source at zero                                           0.01 uV
+fit over two periods in place of four                    6.66 uV
+abstol=1e-11, pivrel=1e-3 or bypass=0                    6.84 uV to 6.87 uV
+0.25 us step, or trapezoidal integration                 6.38 uV, 6.20 uV
+pre_ota and pre_fb from their schematics                 0.08 uV
+extracted pre_fb, schematic pre_ota                      0.08 uV
+extracted pre_ota without its wire capacitors            6.89 uV
+extracted pre_ota without junction areas                 6.88 uV
+extracted pre_ota, its input pair as 2 devices of 500    0.08 uV
+extracted pre_ota, its input pair as 20 devices of 50    0.09 uV
+=======================================================  ==============
+
+The residual therefore comes from the simulation of the extracted pre_ota, whose input pair the
+extraction writes as 1000 one-finger devices, and not from the circuit or the measurement. How the
+1000 instances make the steps inside ngspice and the transistor model was not found. At 0.8 Vpp,
+20 dB + 21 dB and tt, with the pair merged into two devices, the THD read -95.23 dB with zc_cmp
+and -97.21 dB without it, against -91.81 dB and -94.11 dB as extracted, so the THD row on the
+extracted netlist is a few dB pessimistic. The sign-off still simulates Magic's extraction as it
+is. The datasheet quotes no THD below 0.8 Vpp on its strength.
+
+9.2 THD against level at 1.2 Vpp
+--------------------------------
+With zc_cmp in the chain, the thd_level deck (then gear, reltol=1e-6, vntol=1e-8) stopped at
+1.2 Vpp and tt on a time step too small at the reference node, 0.5 us before a falling crossing,
+with gear or trapezoidal integration and at reltol 1e-4 or 1e-6. A copy that saved four more nodes
+stopped the same way at 0.1 Vpp, so the stop moves with small changes. It ran through with a 1 TOhm
+shunt on every node (rshunt=1e12) and with a 0.5 us step. The deck now takes the thd bench's
+options with rshunt=1e12 (commit 7ee10a2), and its post fails on a level that stops early. The
+tight tolerances had given the same figure at 0.1 Vpp (-75.31 dB against -75.35 dB). The cause of
+the stop was not found.

@@ -47,9 +47,9 @@ test or run that covers it now. Open findings name the later work that will cove
      - The chain bench with the gain-control logic acting cannot be built without a clock,
        a reset, a comparator cell and its bias.
      - CLK and RST_N pins, a zc_cmp leaf cell fed from IB_ZC, 20 uA in the budget.
-     - Partly closed. zc_cmp is built on IB_ZC and counted in the supply current, and the top
-       cell has CLK and RST_N. The chain bench with the routed logic acting is not built
-       (doc/design_failures.rst, section 8) and stands in the pending list.
+     - zc_cmp is built on IB_ZC and counted in the supply current, and the top cell has CLK
+       and RST_N. The chain bench runs the top cell with the routed logic co-simulated at every
+       corner (CI run of CICOMMIT).
    * - R5
      - medium
      - Noise-sized pga_ota inputs put about 2 pF on its inverting input behind 15 kOhm at
@@ -107,16 +107,16 @@ and are kept as rules of the parts that are not built yet.
        phase after the time-out.
      - zc_cmp compares OUTN with VCM, which crosses at the same instant with up to 11 times
        the signal.
-     - zc_cmp compares OUTN with VCM in the analog level, and its own bench gives its trip
+     - zc_cmp compares OUTN with VCMF in the analog level, and its own bench gives its trip
        points and hysteresis at four corners. The chain bench's gain change at -20 dBFS with
-       3 mV of offset needs the logic acting and stands in the zc_cmp row of the pending list.
+       3 mV of offset, at every corner (CI run of CICOMMIT).
    * - S2
      - With PRE20 wired straight to the preamp, a change from 10 dB + 21 dB to 20 dB + 12 dB
        switches the preamp at once while the PGA waits for a crossing, so the chain clips at
        41 dB for up to 20 ms, and reset cannot force the lowest gain.
      - The gain control registers PRE20 and updates it on the same clock edge as the PGA code.
-     - The chain bench now changes PRE20 and G together (10 dB + 21 dB to 20 dB + 12 dB on one
-       edge). The registered PRE20 output is a rule of the logic row of the pending list.
+     - The chain bench's full-scale change, 10 dB + 21 dB to 20 dB + 18 dB in one write,
+       applied on one clock edge by the routed logic at every corner (CI run of CICOMMIT).
 
 3. Findings of the first-cut chain
 ==================================
@@ -192,8 +192,8 @@ datasheet or to later work are open.
 The design of zc_cmp, gain_ctl and the chain testbench (doc/gain_control.rst) was reviewed against
 the specification before they were built, by working concrete cases through it clock by clock. Some
 numbers came from short probe runs of kit devices and cells. The table below holds each finding and
-what became of it. The chain testbench with the logic acting is not built (doc/gain_control.rst,
-section 5), so a finding whose test is that testbench stays open until it is.
+what became of it. The chain testbench with the logic acting is built as doc/gain_control.rst,
+section 5, describes it.
 
 .. list-table::
    :header-rows: 1
@@ -268,7 +268,7 @@ section 5), so a finding whose test is that testbench stays open until it is.
      - About 1 mV of hysteresis in zc_cmp. The time-out is covered in Icarus only, and the
        testbench list says so.
      - The logic testbench's time-out cases. The zc_cmp bench's hysteresis at four corners.
-       The supply testbench with the clock running is not built (pending row flow).
+       The supply testbench with the clock running (CI run of CICOMMIT).
    * - Z9
      - low
      - The tail source has 0.16 V at ss, -20 C and 1.08 V, so a short device leaves its
@@ -284,3 +284,80 @@ section 5), so a finding whose test is that testbench stays open until it is.
      - Every request falls midway between two crossings, and the level is 0.4 Vpp
        differential.
      - The chain testbench.
+
+5. Findings of the drawn core, model and logic
+==============================================
+
+The drawn preamp core, the noise model, the gain-control logic with its flow and the datasheet
+records were reviewed against the specification once they were built, by working the chain's
+runs through case by case. The table below holds each finding and what became of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - M1
+     - high
+     - The logic acted in no chain run. Three runs of the routed netlist as 1880 transistors
+       stopped on a time step too small at clock edges, lost three clocks against Icarus, or
+       cost about 2 s of CPU a microsecond.
+     - The routed netlist runs in Icarus through d_cosim inside the chain's transient, behind
+       its own input and output buffers as transistors, and every analog block stays
+       transistors (doc/gain_control.rst, section 5).
+     - The chain bench at every corner, the row function (CI run of CICOMMIT).
+   * - M2
+     - medium
+     - An unknown state of the logic becomes dac_bridge's unknown level, which the kit buffer
+       can read as a plausible 0 or a half-selected tap, so a logic slip shows as a gain error
+       at one corner only.
+     - Both adc_bridge thresholds at vdd/2, the unknown level at vdd/2, and a chain post that
+       fails when an applied-code pin is more than 10 % of the supply from both rails at a
+       falling clock edge.
+     - The chain post at every corner (199 samples a run), its pytest case of a pin off a
+       rail, and the reset test on the routed netlist in the logic bench.
+   * - M3
+     - medium
+     - At -20 dBFS OUTN is 20 mV peak, so 3 mV of offset moves the detected crossing by tens of
+       microseconds, and a 3 mV source in series with OUTN would put an ideal source between
+       blocks.
+     - A 3 mV threshold shift of zc_cmp's INP device (delvto, set with alter), -3 mV at the low
+       supply and +3 mV at the others, with OUTN above the offset plus the hysteresis before
+       each change. The time-out stays with the logic bench.
+     - The chain bench at every corner. Its post prints OUTN at zc_cmp's switching, which
+       shows the planted offset with the cell's own and the follower's.
+   * - M4
+     - medium
+     - The update lands 20 us to 43 us after the crossing, 12 degrees at 1 kHz and far more
+       at a few kilohertz, which a 1 kHz bench alone does not show.
+     - The records run the chain bench with 1 kHz and 5 kHz tones at every corner, and the
+       datasheet states the phase of each change. A shorter latency is margin work.
+     - ``make records`` at commit RECCOMMIT, datasheet section 5.
+   * - M5
+     - low
+     - With the logic in Icarus the supply row does not count the logic core, its clock tree
+       or its input stages.
+     - The input and output buffers are transistors in the supply bench, which runs the top
+       cell with the clock running, and the datasheet states the core's current from the
+       flow's power report as an estimate.
+     - The supply bench (CI run of CICOMMIT), datasheet section 6.
+   * - M6
+     - low
+     - The supply rejection, start-up and THD-against-level records predated zc_cmp, and the
+       THD at low levels rested on a constant residual of unknown source.
+     - The records were run again on the chain as built, with THD at the lowest and highest
+       gain at 1 kHz and 10 kHz at every corner. The residual comes from the extracted
+       pre_ota's input pair, written as 1000 one-finger devices (doc/design_failures.rst, 9.1),
+       and the datasheet quotes no THD below 0.8 Vpp.
+     - ``make records`` at commit RECCOMMIT.
+   * - M7
+     - medium
+     - THD at the highest gain rose from -94.1 dB to -91.8 dB at tt when zc_cmp joined OUTN,
+       and kickback of its edges into the shared bias tree was suspected.
+     - Kickback was ruled out (0.6 uV on IREF at each edge). The gate charge of zc_cmp's INN
+       device on VCM was the cause, so INN is on VCMF (doc/design_failures.rst, 8.6).
+     - The thd bench at every corner (CI run of CICOMMIT).
