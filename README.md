@@ -227,15 +227,18 @@ More targets are run by hand and their results committed, because they take too 
 `make crossings` runs the benches at the crossings of the specification's ranges and rewrites
 doc/crossings.rst. `make model-records` runs the model bench at the four corners and rewrites
 doc/model_records.rst with the noise of every setting and the gain against frequency.
-`make records` runs the supply-rejection and start-up benches at the four corners and THD
+`make records` runs the supply-rejection, start-up and THD benches (1 kHz and 10 kHz, lowest
+and highest gain) and the chain bench with 1 kHz and 5 kHz tones at the four corners, and THD
 against output level at tt, and rewrites doc/records.rst. `make plots` redraws the curves of
 section 6 from the typical run, and `make layout-plots` redraws the layout views of section 4.
-`make flow` takes the gain-control logic through the OpenROAD flow (CI runs it too), and
+`make flow` takes the gain-control logic through the OpenROAD flow and compiles the routed
+netlist into the Icarus image that the chain and supply benches co-simulate (CI runs it too), and
 `make logic` runs its Icarus testbenches.
 
-The project needs `signoff`, the sign-off command, besides ngspice with the IHP SG13G2 kit under
-$PDK_ROOT, Magic, netgen and KLayout for the drawn core, Icarus Verilog, Yosys and
-OpenROAD-flow-scripts under $FLOW_HOME for the logic, and Python 3.11.
+The project needs `signoff`, the sign-off command, besides ngspice (with XSPICE's d_cosim and its
+Icarus library ivlng) and the IHP SG13G2 kit under $PDK_ROOT, Magic, netgen and KLayout for the
+drawn core, Icarus Verilog, Yosys and OpenROAD-flow-scripts under $FLOW_HOME for the logic, and
+Python 3.11.
 The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
 signoff/pending lists every row that is not met yet and every part that is not built, each with
 its reason, and CI prints it at the end.
