@@ -16,13 +16,14 @@ Vsrc    src     0       dc 0
 Xboard  src high high high high  board
 
 * Gear stopped at ff_hot with a time step too small on the reference node near
-* 0.4 s, where the preamp leaves its rail. Trapezoidal integration runs through.
+* 0.4 s, where the preamp leaves its rail. Trapezoidal integration runs through,
+* with steps of at most 1 ms: at 5 ms it stopped the same way at 0.52 s.
 .options method=trap reltol=1e-4 abstol=1e-9 rshunt=1e12
 
 .control
 set filetype=ascii
 save v(xboard.outp) v(xboard.outn) v(xboard.ret) v(xboard.preout) v(xboard.xdut.vcm) v(xboard.vdd)
-tran 100u 4 0 5m
+tran 100u 4 0 1m
 write startup.raw all
 rusage time
 .endc
