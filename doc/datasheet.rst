@@ -110,6 +110,30 @@ while every analog block is transistors, at every corner: the first request afte
 at full scale and a change 20 dB below full scale with 3 mV of comparator offset planted
 (doc/gain_control.rst, section 5).
 
+The table below gives the time and phase of each change after the nearest crossing of OUTN through
+VCM, from the chain bench with 1 kHz and 5 kHz tones in ``make records`` at commit RECCOMMIT
+(extracted preamp, every other cell from its schematic, logic co-simulated). The full-scale change
+goes from 10 dB + 21 dB to 20 dB + 18 dB, and the small one from 20 dB + 18 dB to 20 dB + 21 dB with
+the tone 20 dB below full scale and 3 mV of comparator offset planted (-3 mV at ss_cold and ss_hot,
++3 mV at tt and ff_hot). In every run the first request after reset was applied 65 us after RST_N
+rose, on the seventh clock.
+
+============================  =================  =================  =================  =================
+Change                        tt                 ss_cold            ss_hot             ff_hot
+============================  =================  =================  =================  =================
+full scale, 1 kHz             21.4 us, 7.7 deg   31.3 us, 11.3 deg  31.0 us, 11.2 deg  21.4 us, 7.7 deg
+-20 dBFS, 3 mV offset, 1 kHz  4.8 us, 1.7 deg    67.0 us, 24.1 deg  66.0 us, 23.8 deg  12.3 us, 4.4 deg
+full scale, 5 kHz             29.5 us, 53.0 deg  29.5 us, 53.1 deg  29.2 us, 52.6 deg  29.4 us, 52.9 deg
+-20 dBFS, 3 mV offset, 5 kHz  18.3 us, 32.9 deg  38.4 us, 69.2 deg  38.0 us, 68.4 deg  28.1 us, 50.5 deg
+============================  =================  =================  =================  =================
+
+The change lands two to three clocks after the comparator switches, so its phase grows with the
+tone's frequency. At 5 kHz and full scale OUTN has reached 0.8 of its peak (71 mV of 89 mV) when
+the gain steps, so above a few kilohertz a change is little better than one at a random phase. A shorter
+latency (a faster clock, or applying the change on the ZC edge) is not built. With the offset of
+the low-supply corners the comparator switches late, and the change lands up to 24 deg after the
+crossing at 1 kHz.
+
 6. Electrical characteristics
 =============================
 

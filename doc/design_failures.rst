@@ -667,3 +667,15 @@ shunt on every node (rshunt=1e12) and with a 0.5 us step. The deck now takes the
 options with rshunt=1e12 (commit 7ee10a2), and its post fails on a level that stops early. The
 tight tolerances had given the same figure at 0.1 Vpp (-75.31 dB against -75.35 dB). The cause of
 the stop was not found.
+
+9.3 Time steps of the records on the chain as built
+---------------------------------------------------
+``make records`` at commit 9bfe4b4, with zc_cmp's INN on VCMF, stopped twice on a time step too
+small at the reference node: thd_level at 0.1 Vpp and tt at 1.9995 ms, 0.5 us before a crossing,
+with the 1 TOhm shunt of 9.2, and the start-up bench at ff_hot at 0.518 s (trapezoidal steps of up
+to 5 ms). Every other run of that records run went through. An RC filter between zc_cmp's diode and
+the gates of its current sources (55 kOhm of rppd and 0.6 pF of MIM to VDD), which slows the
+edges that reach IB_ZC, did not move the start-up stop and made the zc_cmp bench stop at ss_cold on
+its reference node, so it was not kept. Steps of at most 1 ms let the start-up run through at
+ff_hot (2.357 s, against 2.36 s before zc_cmp joined), and steps of 0.5 us let thd_level run
+through every level at tt. Both decks keep those step limits.

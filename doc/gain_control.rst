@@ -94,16 +94,16 @@ The table below gives its results from ``signoff sim signoff/coamic.toml zc_cmp`
 corners, on the schematic, at commit 793d9ba. No row of the specification uses these figures, so
 ``signoff run`` leaves the bench out, and CI does not run it.
 
-======================================  =======  =======  =======  =======
-Figure                                  tt       ss_cold  ss_hot   ff_hot
-======================================  =======  =======  =======  =======
-trip, OUT rising (INP - INN)            0.915 mV 0.725 mV 0.917 mV 1.171 mV
-trip, OUT falling                       0.015 mV -0.028 mV -0.012 mV 0.094 mV
-hysteresis                              0.901 mV 0.754 mV 0.930 mV 1.077 mV
-delay at 0.09 mV/us, OUT rising         2.09 us  1.94 us  2.35 us  2.23 us
-delay at 0.09 mV/us, OUT falling        1.44 us  1.33 us  1.54 us  1.54 us
-current, the 10 uA of IB_ZC included    18.29 uA 17.85 uA 18.28 uA 19.00 uA
-======================================  =======  =======  =======  =======
+======================================  =========  =========  =========  =========
+Figure                                  tt         ss_cold    ss_hot     ff_hot
+======================================  =========  =========  =========  =========
+trip, OUT rising (INP - INN)            0.915 mV   0.725 mV   0.917 mV   1.171 mV
+trip, OUT falling                       0.015 mV   -0.028 mV  -0.012 mV  0.094 mV
+hysteresis                              0.901 mV   0.754 mV   0.930 mV   1.077 mV
+delay at 0.09 mV/us, OUT rising         2.09 us    1.94 us    2.35 us    2.23 us
+delay at 0.09 mV/us, OUT falling        1.44 us    1.33 us    1.54 us    1.54 us
+current, the 10 uA of IB_ZC included    18.29 uA   17.85 uA   18.28 uA   19.00 uA
+======================================  =========  =========  =========  =========
 
 The offset over mismatch was not run; the 0.46 mV at one sigma in the cell's comments comes from
 the kit's mismatch coefficients and the device areas.
