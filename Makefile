@@ -160,18 +160,29 @@ test: pytest signoff
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, each into its own log, printed in turn.
+# signoff gives each planted fault an equal share of -j, and the logic fault ends
+# in seconds, so half again the machine's cores keeps every core busy while the
+# two circuit faults rerun their rows at every corner.
+SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
+
 signoff: layout
 	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); rm -f build/signoff-$$name.status; \
+	  { signoff run $$config -j $(SIGNOFF_JOBS) > build/signoff-$$name.log 2>&1; \
+	    echo $$? > build/signoff-$$name.status; } & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  echo "---- signoff run $$config"; \
-	  signoff run $$config; status=$$?; \
+	  echo "---- signoff run $$config"; cat build/signoff-$$name.log; \
 	  echo "---- analysis CPU time of each run (bench/corner)"; \
 	  grep -sH "Total analysis time" build/signoff/$$name/spec/*/*/run.log \
 	    build/signoff/$$name/spec/*/*/command.log | \
 	    sed -e "s|^build/signoff/$$name/spec/||" \
 	        -e 's#/\(run\|command\).log:Total analysis time (seconds) =# #' -e 's|$$| s|'; \
-	  [ $$status -eq 0 ] || exit $$status; \
-	done
+	  result=$$(cat build/signoff-$$name.status 2>/dev/null || echo 1); \
+	  [ "$$result" -eq 0 ] || status=$$result; \
+	done; exit $$status
 
 clean:
 	rm -rf build
