@@ -234,21 +234,21 @@ their synchronisers and no hold check. The outputs have 1 us of the period, sinc
 the preamp are not clocked.
 
 The ``flow`` bench times the final database with its SPEF in one OpenSTA session a corner. The
-table below gives its results for the routed layout, from the CI run of commit 793d9ba (the
-slacks) and ``make flow`` on the same commit (cells and area).
+table below gives its results for the routed layout, from the CI run of commit CIFINAL (the
+slacks) and ``make flow`` in the same run (cells and area).
 
-=================================  ============  ============
-Figure                             slow          fast
-=================================  ============  ============
-worst setup slack                  8.426 ns      9.335 ns
-worst hold slack                   0.377 ns      0.127 ns
+=================================  ====================  ============
+Figure                             slow                  fast
+=================================  ====================  ============
+worst setup slack                  8.426 ns              9.335 ns
+worst hold slack                   0.377 ns              0.127 ns
 detailed-route DRC violations      0
 antenna violations                 0
 standard cells                     152, 3108 um2
-die                                129.5 um by 129.5 um
-=================================  ============  ============
+die                                130.9 um by 130.9 um
+=================================  ====================  ============
 
-The flow takes about 35 s on two cores, and the two benches about 6 s together.
+The flow took 57 s on two cores in that run, and the two benches take about 6 s together.
 
 5. Chain testbench
 ==================

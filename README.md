@@ -152,29 +152,31 @@ differs from the table by more than 10 %, the comment beside its input pair give
 
 ## 6. Results
 
-The figures below come from the CI run of commit 4485358, `.ci/run` on a fresh clone with the
-shared folder beside it (28.6 minutes on 8 cores), which ran `signoff run` on each configuration
-in signoff/ and ended in SIGNOFF PASS for each. The CI run of 793d9ba gave the same figures in
-30.4 minutes, and that of 5f7a661 took 14.2 minutes. The stability deck at tt, run side by side
-with and without zc_cmp, took 206 s and 246 s, so the comparator does not account for the rise. In every chain bench pre_ota and pre_fb are simulated from their extracted
-netlists, and every other cell from its schematic with estimated wire loads. Only the model row
-comes from the model, held against the transistors. Every chain bench holds zc_cmp on OUTN and
-VCM. The chain bench switches PRE20 and G straight from the testbench, because the logic does
-not act in a transistor run yet (signoff/pending).
+The figures below come from the CI run of commit CIFINAL, `.ci/run` on a fresh clone with the
+shared folder beside it (CIMIN minutes on 8 cores), which ran `signoff run` on each configuration
+in signoff/ and ended in SIGNOFF PASS for each. In every chain bench pre_ota and pre_fb are
+simulated from their extracted netlists, and every other cell from its schematic with estimated
+wire loads. Only the model row comes from the model, held against the transistors. Every chain
+bench holds zc_cmp on OUTN and VCMF. In the chain and supply benches the routed logic acts,
+co-simulated in Icarus behind kit cells as transistors, with the clock running.
 
-With zc_cmp on OUTN the THD is higher: against the CI run of 5f7a661, before zc_cmp joined the
-chain, THD at 0.8 Vpp rose from -94.11 dB to -91.82 dB
-at tt and from -89.65 dB to -89.33 dB at ff_hot, and the least phase margin fell from 66.02 to
-65.33 degrees. Whether the THD comes from the comparator's switching at each crossing or from its
-input capacitance on OUTN was not run apart. Its 18 uA raised the supply current from 1.046 mA to
-1.066 mA.
+The chain bench applies the first request after reset at once, a change at full scale and a
+change 20 dB below full scale with 3 mV of comparator offset planted, at every corner. Its row is
+the gain error of each setting after its change. The time and phase of each change after the
+output's crossing are in the datasheet (section 5). zc_cmp's INN moved from VCM to VCMF, which
+removed a distortion term of about -103 dB that the gate charge of its input device put on VCM
+(doc/design_failures.rst, 8.6), so the THD at 0.8 Vpp moved from -91.82 dB to -92.24 dB at tt and
+from -89.33 dB to -89.67 dB at ff_hot against the CI run of 4485358. At reltol=1e-4 the thd bench
+resolves a THD near -92 dB to a few dB only, and the extracted input pair of pre_ota adds a
+simulation residual of about 7 uV (doc/design_failures.rst, 9.1), so the THD row is pessimistic.
+The supply current does not count the logic core, which the flow estimates at 0.4 uA.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|
 | Input-referred noise, 20 dB + 21 dB | at most -116 dBV | -118.9 | -119.5 | -117.5 | -118.0 | noise |
 | Noise of the preamp core alone, 20 dB | at most -116 dBV | -120.9 | -121.7 | -119.5 | -119.9 | preamp_noise |
-| THD, 1 kHz, 0.8 Vpp, highest gain | at most -80 dB | -91.82 | -91.27 | -91.41 | -89.33 | thd |
-| THD over 5 mismatch samples | at most -80 dB | -94.80 | | | | thd |
+| THD, 1 kHz, 0.8 Vpp, highest gain | at most -80 dB | -92.24 | -91.74 | -91.75 | -89.67 | thd |
+| THD over 5 mismatch samples | at most -80 dB | -96.39 | | | | thd |
 | Loop gain at 20 kHz, least of every stage and setting | at least 20 dB | 24.81 | 25.40 | 21.97 | 23.92 | stability |
 | Phase margin, least of every stage and setting | at least 60 deg | 65.36 | 66.04 | 67.02 | 65.33 | stability |
 | PGA step error | at most 0.2 dB | 0.051 | 0.046 | 0.054 | 0.060 | pga_gain |
@@ -213,7 +215,8 @@ Rows that are not met or parts not built yet stand in signoff/pending, each with
 Two commands cover the work. The first builds the device tables from kit sweeps, runs the
 allocation, draws the preamp core and runs every bench at the typical corner, and prints the
 results table. The second is the test command that CI runs: the pytest suite, then `signoff run`
-on each configuration in signoff/, with the analysis CPU time of every bench run.
+on each configuration in signoff/, the configurations side by side, with the analysis CPU time of
+every bench run.
 
 ```
 make          # tables, allocation, layout, whole chain at tt, results table
