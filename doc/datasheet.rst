@@ -42,24 +42,24 @@ reports.
 The IP has the pins below. The board parts are off chip, and the testbenches model them with the
 values given.
 
-==========  =========  ============================================  ==========================
-Pin         Direction  Function                                      Board part
-==========  =========  ============================================  ==========================
+==========  =========  ===============================================  ==========================
+Pin         Direction  Function                                         Board part
+==========  =========  ===============================================  ==========================
 VDD, VSS    supply     1.08 V to 1.32 V
 IREF        input      10 uA reference current into the bias tree
-IN          input      microphone input, biased to VCM by R_BIAS     C_IN = 4.7 uF from the
-                       (100 kOhm on chip)                            200 Ohm source
-RET         analog     bottom of the preamp string                   C_RET = 47 uF to VSS
-PREOUT      output     preamp output                                 C_PGA = 10 uF to PGAIN
+IN          input      microphone input, biased to VCM by R_BIAS        C_IN = 4.7 uF from the
+                       (100 kOhm on chip)                               200 Ohm source
+RET         analog     bottom of the preamp string                      C_RET = 47 uF to VSS
+PREOUT      output     preamp output                                    C_PGA = 10 uF to PGAIN
 PGAIN       input      PGA input
-OUTN, OUTP  output     differential output at VCM, 0.4 Vpp each      ADC: 40 kOhm between them,
-                                                                     10 pF from each to VSS
-VCMF        analog     filtered 3/8 divider                          C_VCM = 1 uF to VSS
-PRE20       logic      requested preamp gain, 0 for 10 dB, 1 for 20
+OUTN, OUTP  output     differential output at VCM, 0.4 Vpp each         ADC: 40 kOhm between them,
+                                                                        10 pF from each to VSS
+VCMF        analog     filtered 3/8 divider                             C_VCM = 1 uF to VSS
+PRE20       logic      requested preamp gain, 0 for 10 dB, 1 for 20 dB
 G0 to G2    logic      requested PGA code, 3 dB times the code
 CLK         logic      100 kHz clock of the gain control
 RST_N       logic      asynchronous reset, active low, to 10 dB + 0 dB
-==========  =========  ============================================  ==========================
+==========  =========  ===============================================  ==========================
 
 The top cell in cells/coamic.spice joins the analog level (cells/coamic_analog.spice, with zc_cmp)
 and the gain-control logic gain_ctl, and has every pin above. The chain and supply testbenches
@@ -111,7 +111,7 @@ at full scale and a change 20 dB below full scale with 3 mV of comparator offset
 (doc/gain_control.rst, section 5).
 
 The table below gives the time and phase of each change after the nearest crossing of OUTN through
-VCM, from the chain bench with 1 kHz and 5 kHz tones in ``make records`` at commit RECCOMMIT
+VCM, from the chain bench with 1 kHz and 5 kHz tones in ``make records`` at commit a4f1444
 (extracted preamp, every other cell from its schematic, logic co-simulated). The full-scale change
 goes from 10 dB + 21 dB to 20 dB + 18 dB, and the small one from 20 dB + 18 dB to 20 dB + 21 dB with
 the tone 20 dB below full scale and 3 mV of comparator offset planted (-3 mV at ss_cold and ss_hot,
@@ -197,10 +197,9 @@ source's own noise excluded.
 ============================
 
 The figures below are not rows of the specification. They come from ``make records`` at
-commit 89597d8 (records/records.toml, coamic/records.py), on the chain with pre_ota and pre_fb
-extracted and every other cell from its schematic, and doc/records.rst holds the whole table.
-Those runs were made before zc_cmp joined the chain, so its input gates on OUTN and VCM and its
-18 uA are not in them; they were not run again.
+commit a4f1444 (records/records.toml, coamic/records.py), on the chain with pre_ota and pre_fb
+extracted, zc_cmp on OUTN and VCMF, and every other cell from its schematic, and doc/records.rst
+holds the whole table. The gain changes of section 5 come from the same run.
 
 Supply rejection is the chain's signal gain less its gain from VDD to OUTP minus OUTN, at the same
 setting (psrr bench, .ac). VCM follows the supply through the VCMF divider, and OUTP minus OUTN
@@ -214,27 +213,44 @@ Supply rejection, 47 dB, 1 kHz      89.4 dB   85.3 dB   86.6 dB   90.2 dB
 Supply rejection, 16 dB, 217 Hz     70.1 dB   70.4 dB   70.6 dB   69.3 dB
 Supply rejection, 16 dB, 1 kHz      80.9 dB   77.9 dB   78.4 dB   80.6 dB
 Supply to output, 47 dB, 217 Hz     -33.1 dB  -32.9 dB  -33.4 dB  -32.5 dB
-Start-up time                       2.56 s    2.74 s    2.87 s    2.36 s
+Start-up time                       2.55 s    2.74 s    2.80 s    2.36 s
 ==================================  ========  ========  ========  ========
 
 The start-up time runs from a 10 us ramp of the supply and the reference current until VCM is within
 5 mV of 3/8 of the supply and RET, PREOUT, OUTN and OUTP are within 5 mV of VCM (startup bench, 4 s
 transient). It is set by C_IN through R_BIAS (0.47 s) and C_RET through the preamp string.
 
+THD at 0.8 Vpp differential output at the lowest and the highest gain is given below (thd_1khz and
+thd_10khz benches, transient, last four of five periods, 1 us and 0.1 us steps). No row of the
+specification covers the lowest gain or 10 kHz. At 10 dB + 0 dB the preamp's output swings
+0.2 V peak, and its second harmonic sets the figure. That figure at 10 kHz and tt is the circuit's
+own distortion: with the extracted input pair merged, and with half the time step, it moved by
+less than 0.1 dB (runs made with zc_cmp's INN still on VCM).
+
+=================================  ========  ========  ========  ========
+THD at 0.8 Vpp                     tt        ss_cold   ss_hot    ff_hot
+=================================  ========  ========  ========  ========
+20 dB + 21 dB, 1 kHz               -92.24    -91.61    -91.75    -89.68
+10 dB + 0 dB, 1 kHz                -92.02    -83.89    -86.44    -92.25
+20 dB + 21 dB, 10 kHz              -86.43    -84.24    -79.31    -86.11
+10 dB + 0 dB, 10 kHz               -77.32    -76.90    -72.85    -74.46
+=================================  ========  ========  ========  ========
+
 THD at 1 kHz against the differential output level at the highest gain and tt is shown below
-(thd_level bench, transient, last four of five periods).
+(thd_level bench, transient, 0.5 us steps, last four of five periods).
 
 ========  ======  ======  ======  ======  ======  ======
 Vpp       0.1     0.2     0.4     0.8     1.0     1.2
 ========  ======  ======  ======  ======  ======  ======
-THD (dB)  -71.2   -78.7   -86.9   -94.0   -90.9   -89.5
+THD (dB)  -70.8   -79.8   -89.5   -94.8   -92.7   -89.3
 ========  ======  ======  ======  ======  ======  ======
 
-Below 0.8 Vpp the THD rises as the level falls, because a residual of about 14 uV at the output
-stays the same at every level, mostly in harmonics above the third. Tightening the transient's
-tolerances from reltol=1e-4 to 1e-6 did not move it. Its source, whether the slow settling of the
-board capacitors within the record or the circuit, has not been found. The specification's row
-holds at 0.8 Vpp.
+Below 0.8 Vpp these figures show a simulation residual, not the chain. The extracted pre_ota, whose
+input pair is written as 1000 one-finger devices, puts about 7 uV of harmonics on the output at
+every level, and with the pair merged into two devices it falls to 0.08 uV (doc/design_failures.rst,
+9.1). THD below 0.8 Vpp is therefore not specified from these runs. At 0.8 Vpp this bench, with
+0.5 us steps, reads -94.8 dB where the thd bench, with 1 us steps, reads -92.24 dB, which shows the
+numerical spread of a figure near -92 dB.
 
 .. image:: thd_level_tt.png
 

@@ -336,7 +336,7 @@ runs through case by case. The table below holds each finding and what became of
        at a few kilohertz, which a 1 kHz bench alone does not show.
      - The records run the chain bench with 1 kHz and 5 kHz tones at every corner, and the
        datasheet states the phase of each change. A shorter latency is margin work.
-     - ``make records`` at commit RECCOMMIT, datasheet section 5.
+     - ``make records`` at commit a4f1444, datasheet section 5.
    * - M5
      - low
      - With the logic in Icarus the supply row does not count the logic core, its clock tree
@@ -353,7 +353,7 @@ runs through case by case. The table below holds each finding and what became of
        gain at 1 kHz and 10 kHz at every corner. The residual comes from the extracted
        pre_ota's input pair, written as 1000 one-finger devices (doc/design_failures.rst, 9.1),
        and the datasheet quotes no THD below 0.8 Vpp.
-     - ``make records`` at commit RECCOMMIT.
+     - ``make records`` at commit a4f1444.
    * - M7
      - medium
      - THD at the highest gain rose from -94.1 dB to -91.8 dB at tt when zc_cmp joined OUTN,
