@@ -123,7 +123,9 @@ while k lt 12
     alter vpv acmag = $&value
     let value = on_vcm * (1 - on_v)
     alter ipv acmag = $&value
-    ac dec 20 10 1g
+    * The post reads nothing below 1 kHz, its phase reference, so the sweep
+    * starts at 100 Hz on the same grid of 20 points a decade.
+    ac dec 20 100 1g
     write stability.raw
     setplot const
   end
