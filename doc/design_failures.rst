@@ -679,3 +679,20 @@ edges that reach IB_ZC, did not move the start-up stop and made the zc_cmp bench
 its reference node, so it was not kept. Steps of at most 1 ms let the start-up run through at
 ff_hot (2.357 s, against 2.36 s before zc_cmp joined), and steps of 0.5 us let thd_level run
 through every level at tt. Both decks keep those step limits.
+
+10. Sign-off run
+================
+
+10.1 CI time and the model's time-out
+-------------------------------------
+With the logic co-simulated, the CI run of commit 84da6f0 passed but took 33.6 minutes, against an
+aim of 30. Its coamic spec took 1158 s, CPU-bound, and its faults 483 s, because signoff gives each
+planted fault an equal share of the cores and each circuit fault then ran two corners at a time. The
+Makefile now runs the three configurations side by side with half again the machine's cores, so
+each circuit fault runs its four corners at once. The CI run of 5586bf4 with that change took
+28.6 minutes, faults 358 s, but failed: the model bench at ss_cold did not finish within its
+6 minutes, which had been set from runs alone on a core (65 s to 110 s) and which its 318 s in the
+run of 84da6f0 already came close to. Its time-out is now 16 minutes, three times that figure, as
+for the other benches. The stability sweep starts at 100 Hz instead of 10 Hz, on the same grid of
+points, since its post reads nothing below 1 kHz. The CI run of ee74e8b passed in 27.9 minutes,
+its coamic spec in 1234 s and its faults in 317 s, with every figure equal to that of 84da6f0.
