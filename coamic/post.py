@@ -248,14 +248,23 @@ def _differential(plot, prefix="xboard."):
     return time, signal
 
 
+def distortion(time, signal, fundamental, kept=4, length=5):
+    """Harmonic amplitudes, THD, HD2 and HD3 of the last kept periods of a record.
+
+    A transient that stops early still writes what it ran, so a record shorter than length
+    periods fails."""
+    if time[-1] < length / fundamental * (1 - 1e-6):
+        raise BenchError(f"the record stops at {time[-1]:.4g} s, before {length} periods")
+    keep = time >= time[-1] - kept / fundamental * (1 + 1e-6)
+    amplitude = measure.harmonics(time[keep], signal[keep], fundamental)
+    return (amplitude, *measure.distortion_db(amplitude))
+
+
 def thd(folder):
     plot = _plot(folder / "thd.raw", "transient")
     dc_check(plot)
-    time, signal = _differential(plot)
-    keep = time >= time[-1] - 4e-3 - 1e-9
-    amplitude = measure.harmonics(time[keep], signal[keep], 1e3)
+    amplitude, total, second, third = distortion(*_differential(plot), 1e3)
     note(f"fundamental {2 * amplitude[0]:.4f} Vpp differential")
-    total, second, third = measure.distortion_db(amplitude)
     figure("thd_db", total, 2)
     figure("hd2_db", second, 2)
     figure("hd3_db", third, 2)
@@ -427,19 +436,14 @@ def supply(folder):
 
 def trip_points(plot):
     """Input (INP - INN) at which OUT rises and falls, at its first crossing of half the supply."""
-    half = _supply() / 2
     time = np.real(_vector(plot, "time"))
-    out = np.real(_vector(plot, "v(out)")) - half
+    out = np.real(_vector(plot, "v(out)"))
     inp = np.real(_vector(plot, "v(inp)") - _vector(plot, "v(inn)"))
-    trips = {}
-    for index in np.nonzero(np.signbit(out[1:]) != np.signbit(out[:-1]))[0]:
-        kind = "rise" if out[index + 1] > out[index] else "fall"
-        if kind not in trips:
-            fraction = out[index] / (out[index] - out[index + 1])
-            trips[kind] = inp[index] + fraction * (inp[index + 1] - inp[index])
-    if set(trips) != {"rise", "fall"}:
+    rises = edges(time, out, _supply() / 2, rising=True)
+    falls = edges(time, out, _supply() / 2, rising=False)
+    if not len(rises) or not len(falls):
         raise BenchError(f"{plot.name}: OUT does not switch both ways on the ramp")
-    return trips["rise"], trips["fall"]
+    return float(np.interp(rises[0], time, inp)), float(np.interp(falls[0], time, inp))
 
 
 def ramp_slope(plot):

@@ -16,7 +16,7 @@ import numpy as np
 
 from . import measure
 from .post import (BenchError, _differential, _folder, _plots, _vector, _supply, dc_check,
-                   figure, note)
+                   distortion, figure, note)
 
 SETTINGS = (("20 dB + 21 dB", 41.0), ("10 dB + 0 dB", 10.0))
 RIPPLE_HZ = (217.0, 1e3)
@@ -83,18 +83,6 @@ def startup(folder):
 # ------------------------------------------------------------------------------
 
 PEAKS_V = (0.05, 0.1, 0.2, 0.4, 0.5, 0.6)
-
-
-def distortion(time, signal, fundamental, kept=4, length=5):
-    """Harmonic amplitudes, THD, HD2 and HD3 of the last kept periods of a record.
-
-    A transient that stops early still writes what it ran, so a record shorter than length
-    periods fails."""
-    if time[-1] < length / fundamental * (1 - 1e-6):
-        raise BenchError(f"the record stops at {time[-1]:.4g} s, before {length} periods")
-    keep = time >= time[-1] - kept / fundamental * (1 + 1e-6)
-    amplitude = measure.harmonics(time[keep], signal[keep], fundamental)
-    return (amplitude, *measure.distortion_db(amplitude))
 
 
 def thd_level(folder):
