@@ -137,7 +137,7 @@ crossing at 1 kHz.
 6. Electrical characteristics
 =============================
 
-The figures below come from the CI run of commit ee74e8b (`.ci/run` on a fresh clone, which ran
+The figures below come from the CI run of commit cdd7cfb (`.ci/run` on a fresh clone, which ran
 `signoff run` on each configuration in signoff/). In every chain bench pre_ota and pre_fb are
 simulated from their netlists extracted from the layout, and every other cell from its schematic
 with estimated wire loads. The model row compares the model with the transistors. Every chain

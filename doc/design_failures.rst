@@ -696,3 +696,5 @@ run of 84da6f0 already came close to. Its time-out is now 16 minutes, three time
 for the other benches. The stability sweep starts at 100 Hz instead of 10 Hz, on the same grid of
 points, since its post reads nothing below 1 kHz. The CI run of ee74e8b passed in 27.9 minutes,
 its coamic spec in 1234 s and its faults in 317 s, with every figure equal to that of 84da6f0.
+The CI run of cdd7cfb, whose only change of code moves two posts onto shared helpers, passed in
+27.9 minutes with the same figures.

@@ -49,7 +49,7 @@ test or run that covers it now. Open findings name the later work that will cove
      - CLK and RST_N pins, a zc_cmp leaf cell fed from IB_ZC, 20 uA in the budget.
      - zc_cmp is built on IB_ZC and counted in the supply current, and the top cell has CLK
        and RST_N. The chain bench runs the top cell with the routed logic co-simulated at every
-       corner (CI run of ee74e8b).
+       corner (CI run of cdd7cfb).
    * - R5
      - medium
      - Noise-sized pga_ota inputs put about 2 pF on its inverting input behind 15 kOhm at
@@ -109,14 +109,14 @@ and are kept as rules of the parts that are not built yet.
        the signal.
      - zc_cmp compares OUTN with VCMF in the analog level, and its own bench gives its trip
        points and hysteresis at four corners. The chain bench's gain change at -20 dBFS with
-       3 mV of offset, at every corner (CI run of ee74e8b).
+       3 mV of offset, at every corner (CI run of cdd7cfb).
    * - S2
      - With PRE20 wired straight to the preamp, a change from 10 dB + 21 dB to 20 dB + 12 dB
        switches the preamp at once while the PGA waits for a crossing, so the chain clips at
        41 dB for up to 20 ms, and reset cannot force the lowest gain.
      - The gain control registers PRE20 and updates it on the same clock edge as the PGA code.
      - The chain bench's full-scale change, 10 dB + 21 dB to 20 dB + 18 dB in one write,
-       applied on one clock edge by the routed logic at every corner (CI run of ee74e8b).
+       applied on one clock edge by the routed logic at every corner (CI run of cdd7cfb).
 
 3. Findings of the first-cut chain
 ==================================
@@ -268,7 +268,7 @@ section 5, describes it.
      - About 1 mV of hysteresis in zc_cmp. The time-out is covered in Icarus only, and the
        testbench list says so.
      - The logic testbench's time-out cases. The zc_cmp bench's hysteresis at four corners.
-       The supply testbench with the clock running (CI run of ee74e8b).
+       The supply testbench with the clock running (CI run of cdd7cfb).
    * - Z9
      - low
      - The tail source has 0.16 V at ss, -20 C and 1.08 V, so a short device leaves its
@@ -309,7 +309,7 @@ runs through case by case. The table below holds each finding and what became of
      - The routed netlist runs in Icarus through d_cosim inside the chain's transient, behind
        its own input and output buffers as transistors, and every analog block stays
        transistors (doc/gain_control.rst, section 5).
-     - The chain bench at every corner, the row function (CI run of ee74e8b).
+     - The chain bench at every corner, the row function (CI run of cdd7cfb).
    * - M2
      - medium
      - An unknown state of the logic becomes dac_bridge's unknown level, which the kit buffer
@@ -344,7 +344,7 @@ runs through case by case. The table below holds each finding and what became of
      - The input and output buffers are transistors in the supply bench, which runs the top
        cell with the clock running, and the datasheet states the core's current from the
        flow's power report as an estimate.
-     - The supply bench (CI run of ee74e8b), datasheet section 6.
+     - The supply bench (CI run of cdd7cfb), datasheet section 6.
    * - M6
      - low
      - The supply rejection, start-up and THD-against-level records predated zc_cmp, and the
@@ -360,4 +360,4 @@ runs through case by case. The table below holds each finding and what became of
        and kickback of its edges into the shared bias tree was suspected.
      - Kickback was ruled out (0.6 uV on IREF at each edge). The gate charge of zc_cmp's INN
        device on VCM was the cause, so INN is on VCMF (doc/design_failures.rst, 8.6).
-     - The thd bench at every corner (CI run of ee74e8b).
+     - The thd bench at every corner (CI run of cdd7cfb).

@@ -234,7 +234,7 @@ their synchronisers and no hold check. The outputs have 1 us of the period, sinc
 the preamp are not clocked.
 
 The ``flow`` bench times the final database with its SPEF in one OpenSTA session a corner. The
-table below gives its results for the routed layout, from the CI run of commit ee74e8b (the
+table below gives its results for the routed layout, from the CI run of commit cdd7cfb (the
 slacks) and ``make flow`` in the same run (cells and area).
 
 =================================  ====================  ============
@@ -248,7 +248,7 @@ standard cells                     152, 3108 um2
 die                                130.9 um by 130.9 um
 =================================  ====================  ============
 
-The flow took 73 s on two cores in that run, and the two benches take about 6 s together.
+The flow took 64 s on two cores in that run, and the two benches take about 6 s together.
 
 5. Chain testbench
 ==================

@@ -152,7 +152,7 @@ differs from the table by more than 10 %, the comment beside its input pair give
 
 ## 6. Results
 
-The figures below come from the CI run of commit ee74e8b, `.ci/run` on a fresh clone with the
+The figures below come from the CI run of commit cdd7cfb, `.ci/run` on a fresh clone with the
 shared folder beside it (27.9 minutes on 8 cores), which ran `signoff run` on each configuration
 in signoff/ and ended in SIGNOFF PASS for each. In every chain bench pre_ota and pre_fb are
 simulated from their extracted netlists, and every other cell from its schematic with estimated
