@@ -8,7 +8,7 @@ CONFIG  := signoff/coamic.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := noise thd stability pga_gain supply gains chain
 
-.PHONY: all venv tables allocation layout layout-plots flow logic tt results plots crossings crossing-again records model-records test pytest signoff clean
+.PHONY: all venv tables allocation layout extraction layout-plots flow logic tt results plots crossings crossing-again records model-records test pytest signoff clean
 
 # The pinned packages live in build/venv, and every recipe and bench post finds
 # them first on PATH, so a fresh machine needs no Python packages of its own.
@@ -37,8 +37,15 @@ allocation: tables
 layout: venv
 	$(PYTHON) layout/preamp_core.py
 
+# The drawn core's netlist that every bench simulates: Magic's extraction, matched
+# by signoff, with the parallel fingers of each device joined into one device.
+extraction: layout
+	@rm -f build/layout/pre_ota.spice build/layout/pre_fb.spice
+	signoff extract layout/extract.toml pre_ota pre_fb
+	$(PYTHON) -m coamic.fingers build/extracted build/layout pre_ota pre_fb
+
 # A bench whose row is missed does not stop the others, so the table is whole.
-tt: allocation layout
+tt: allocation extraction
 	@mkdir -p build; : > build/tt_missed
 	@for bench in $(BENCHES); do \
 	  echo "---- $$bench at tt"; \
@@ -93,7 +100,7 @@ CROSSINGS := crossings/crossings.toml
 CROSSED   := build/crossings
 CROSSING_JOBS ?= 3
 
-crossings: layout
+crossings: extraction
 	@rm -rf $(CROSSED); mkdir -p $(CROSSED)
 	@echo $(call commit_of,cells benches coamic crossings signoff) > $(CROSSED)/commit
 	$(PYTHON) -m coamic.crossings jobs > $(CROSSED)/jobs
@@ -108,7 +115,7 @@ crossings: layout
 
 # One run of the crossings again, alone, for example after a fix to its bench:
 # make crossing-again CORNER=ss_hot_bcs BENCH=gains
-crossing-again: layout
+crossing-again: extraction
 	@test -n "$(CORNER)" -a -n "$(BENCH)" || { echo "CORNER and BENCH must be set"; exit 2; }
 	@start=$$(date +%s); \
 	signoff sim $(CROSSINGS) $(BENCH) --corner $(CORNER) -j 1 --out $(CROSSED)/$(CORNER).$(BENCH) \
@@ -126,7 +133,7 @@ RECORDED     := build/records
 RECORD_JOBS  ?= 2
 CHANGE_TONES := 1000 5000
 
-records: layout
+records: extraction
 	@rm -rf $(RECORDED); mkdir -p $(RECORDED)
 	@echo $(call commit_of,cells benches coamic records signoff) > $(RECORDED)/commit
 	@{ echo "tt thd_level"; for corner in tt ss_cold ss_hot ff_hot; do echo "$$corner startup"; \
@@ -144,7 +151,7 @@ records: layout
 MODEL_RUNS    := build/model_records
 MODEL_CORNERS := tt ss_cold ss_hot ff_hot
 
-model-records: layout venv
+model-records: extraction venv
 	@rm -rf $(MODEL_RUNS); mkdir -p $(MODEL_RUNS)
 	@echo $(call commit_of,cells benches coamic signoff) > $(MODEL_RUNS)/commit
 	@for corner in $(MODEL_CORNERS); do \
@@ -161,17 +168,20 @@ pytest: venv
 	$(PYTHON) -m pytest -q tests
 
 # The configurations run side by side, each into its own log, printed in turn.
-# signoff gives each planted fault an equal share of -j, and the logic fault ends
-# in seconds, so half again the machine's cores keeps every core busy while the
-# two circuit faults rerun their rows at every corner.
-SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
+# coamic.toml, much the largest, gets every core but two, and the two smaller
+# configurations run one after the other on those two, so no more signoff jobs
+# run than the machine has cores. Below four cores all run in turn on every core.
+CORES := $(shell nproc)
 
-signoff: layout
-	@for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); rm -f build/signoff-$$name.status; \
-	  { signoff run $$config -j $(SIGNOFF_JOBS) > build/signoff-$$name.log 2>&1; \
-	    echo $$? > build/signoff-$$name.status; } & \
-	done; wait
+signoff: extraction
+	@run() { name=$$(basename $$1 .toml); rm -f build/signoff-$$name.status; \
+	  signoff run $$1 -j $$2 > build/signoff-$$name.log 2>&1; echo $$? > build/signoff-$$name.status; }; \
+	if [ $(CORES) -ge 4 ]; then \
+	  { for config in $(filter-out $(CONFIG),$(CONFIGS)); do run $$config 2; done; } & \
+	  run $(CONFIG) $$(( $(CORES) - 2 )); wait; \
+	else \
+	  for config in $(CONFIGS); do run $$config $(CORES); done; \
+	fi
 	@status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  echo "---- signoff run $$config"; cat build/signoff-$$name.log; \
