@@ -698,3 +698,27 @@ points, since its post reads nothing below 1 kHz. The CI run of ee74e8b passed i
 its coamic spec in 1234 s and its faults in 317 s, with every figure equal to that of 84da6f0.
 The CI run of cdd7cfb, whose only change of code moves two posts onto shared helpers, passed in
 27.9 minutes with the same figures.
+
+10.2 Stability time-out on another machine
+------------------------------------------
+A CI run of f3f90eb on another 8-core machine failed. The stability bench at ss_cold (and at
+ss_cold_bcs in the crossings) did not finish within its 10 minutes, so loop_gain, phase_margin
+and the nulling-resistor fault gave no value. Twelve signoff jobs of each of three configurations
+shared 8 cores, so each run got well under a core, and the same run took 200 s alone. A run of the
+bench alone at tt took 167 s of analysis, and almost all of it went into its 24 operating points.
+Each took about 4 s with gmin stepping, against 0.7 s with the schematic, because Magic writes
+every finger of the drawn core as a device of its own (1139 in pre_ota). ``make extraction`` now
+joins the parallel fingers of each device into one multi-finger device (coamic/fingers.py), and
+the configurations simulate that netlist (their ``extracted`` key). The kit's device subcircuit
+passes the finger count to the model only when it computes the junctions itself, so a joined
+device leaves them to the kit's formula, which is within 0.6 % of Magic's figures on every device
+of the core. The stability bench at tt then took 60 s, and the chain bench at tt 89 s against
+about 255 s. The three configurations now share the cores, coamic.toml on all but two and the
+other two one after the other on those two, so no more signoff jobs run than there are cores.
+
+The joined netlist agrees with the schematic where the finger-by-finger one did not. The preamp
+loop at 10 dB and tt had 74.2 degrees of phase margin with the fingers apart, 76.5 degrees joined
+and 76.5 degrees from the schematic, with the same loop gain at 20 kHz. A probe at the operating
+point found the same current, gm and every capacitance of the pair in both forms (500 times one
+finger's). The extra phase with the fingers apart grows with frequency, and its cause in ngspice
+was not found, as for the residual of 9.1.
