@@ -14,6 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure
+from .fingers import logical_lines
 from .noisefile import RawFileError, noise_spectrum, read_raw
 
 
@@ -109,15 +110,70 @@ def referred_noise(path):
     return plot, freq, onoise, gain_at_1k(plot) ** 2
 
 
-def block_split(plot, freq, refer, irn, prefix):
-    """pre_ota's thermal and flicker figures, and each block's part at the input."""
+def block_split(plot, freq, refer, irn, prefix, removed=None):
+    """pre_ota's thermal and flicker figures, and each block's part at the input.
+
+    With removed, the density of the chopped devices' flicker, pre_ota's part is given without it."""
     thermal, flicker = _device_parts(plot, prefix + "xpre.xota.")
     band = lambda psd: measure.band_power(freq, np.sqrt(psd)) / refer
-    figure("pre_ota_thermal_dbv", measure.dbv(band(thermal)), 2)
-    figure("pre_ota_flicker_dbv", measure.dbv(band(flicker)), 2)
-    for block, density in sorted(block_densities(plot, prefix).items(),
-                                 key=lambda item: -band(item[1])):
+    if removed is None:
+        figure("pre_ota_thermal_dbv", measure.dbv(band(thermal)), 2)
+        figure("pre_ota_flicker_dbv", measure.dbv(band(flicker)), 2)
+    densities = block_densities(plot, prefix)
+    if removed is not None:
+        densities["pre_ota"] = np.maximum(densities["pre_ota"] - removed, 0.0)
+    for block, density in sorted(densities.items(), key=lambda item: -band(item[1])):
         note(f"{block:8s} {band(density):.3e} V2 at the input, {100 * band(density) / irn:5.1f} %")
+
+
+# ---- low-noise mode ----------------------------------------------------------------
+
+# Nets of pre_ota between its input chopper and its demodulator. The flicker of every
+# transistor whose drain or source is on one of them (pair, cascodes, mirror) is moved
+# to the chopper frequency.
+CHOPPED_NETS = ("d1", "d2", "c1", "c2", "s3", "s4")
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+
+def subcircuit_devices(path, cell):
+    """Instance name (lower case), nets and model of every instance line of a subcircuit."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no such file")
+    devices, inside = {}, False
+    for line in logical_lines(path.read_text()):
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0].lower() == ".subckt" and len(fields) > 1 and fields[1] == cell:
+            inside = True
+        elif inside and fields[0].lower() == ".ends":
+            return devices
+        elif inside and fields[0][0] in "Xx":
+            bare = [field for field in fields[1:] if "=" not in field]
+            devices[fields[0].lower()] = (bare[:-1], bare[-1])
+    raise BenchError(f"{path}: no whole subcircuit {cell}")
+
+
+def chopped_flicker(plot, cells, prefix, cell="pre_ota"):
+    """Output density (V2/Hz) of the flicker of the chopped transistors of a cell."""
+    devices = subcircuit_devices(cells, cell)
+    nets = {net for terminals, _ in devices.values() for net in terminals}
+    missing = [net for net in CHOPPED_NETS if net not in nets]
+    if missing:
+        raise BenchError(f"{cell} has no net {', '.join(missing)} of its chopped section")
+    chopped = [name for name, (terminals, model) in devices.items()
+               if model in MOS_MODELS and len(terminals) == 4
+               and (terminals[0] in CHOPPED_NETS or terminals[2] in CHOPPED_NETS)]
+    density = 0.0
+    for name in chopped:
+        label = f"{prefix}{name}.n{devices[name][1]}_flicker"
+        # PSP lists its flicker source twice, once as zero, so every vector of the name adds up.
+        columns = plot.matching(lambda vector: vector == label)
+        if not columns:
+            raise BenchError(f"no flicker vector {label}")
+        density = density + sum(np.abs(np.asarray(column, dtype=float)) ** 2 for _, column in columns)
+    return density, chopped
 
 
 def noise(folder):
@@ -129,6 +185,20 @@ def noise(folder):
     figure("irn_dbv", measure.dbv(irn), 2)
     figure("irn_dba", measure.dbv(irn_a), 2)
     block_split(plot, freq, refer, irn, "onoise_n.xboard.xdut.")
+
+    # ngspice has no periodic noise analysis, so the low-noise mode's figure is an estimate
+    # from this .noise run, whose choppers rest in one phase.
+    removed, chopped = chopped_flicker(plot, folder / "cells.spice", "onoise_n.xboard.xdut.xpre.xota.")
+    remaining = np.maximum(onoise ** 2 - removed, 0.0)
+    irn_chop = measure.band_power(freq, np.sqrt(remaining)) / refer
+    irn_chop_a = measure.band_power(freq, np.sqrt(remaining), weight=measure.a_weighting_power) / refer
+    note(f"low-noise mode, an estimate: this .noise run, with the choppers resting in one phase, less "
+         f"the flicker of the {len(chopped)} chopped transistors of pre_ota (pair, cascodes and mirror), "
+         f"because ngspice has no periodic noise analysis; the switches' thermal noise and the "
+         f"degeneration resistors' flicker are kept")
+    figure("irn_chop_dbv", measure.dbv(irn_chop), 2)
+    figure("irn_chop_dba", measure.dbv(irn_chop_a), 2)
+    block_split(plot, freq, refer, irn_chop, "onoise_n.xboard.xdut.", removed)
 
 
 def preamp_noise(folder):

@@ -213,6 +213,85 @@ def test_preamp_noise_short_sweep_fails(tmp_path, monkeypatch):
     assert post.main(["post", "preamp_noise"]) == 1
 
 
+# ---- low-noise mode estimate ------------------------------------------------------
+
+CHOPPED_CELLS = """* cells of a noise case
+.subckt pre_ota VDD VSS IB INP INN OUT PH1 PH2
+XM1 d1 g1 tail tail sg13_lv_pmos w=30u l=2u ng=1
+XMC1 c1 casc d1 d1 sg13_lv_pmos w=30u l=1u ng=1
+XM3 c1 mirror s3 VSS sg13_lv_nmos w=30u l=4u ng=1
+XM2 d2 g2 tail tail sg13_lv_pmos w=30u l=2u ng=1
+XMC2 c2 casc d2 d2 sg13_lv_pmos w=30u l=1u ng=1
+XM4 c2 mirror s4 VSS sg13_lv_nmos w=30u l=4u ng=1
+XM6 d6 stage1 s6 VSS sg13_lv_nmos
++ w=30u l=4u ng=1
+XMT tail IB VDD VDD sg13_lv_pmos w=30u l=2u ng=1
+XR3 s3 VSS VSS rppd w=2u l=29u b=0
+XSI1 INP PH1 g1 VSS sg13_lv_nmos w=27u l=0.13u ng=1
+C0 d2 c2 1f
+C1 s4 VSS 1f
+.ends pre_ota
+"""
+
+
+def chain_noise_case(folder, cells=CHOPPED_CELLS):
+    # 20 nV/rtHz white at the output with a gain of 10, of which the pair's, the cascode's
+    # and the mirror's flicker (6, 8 and 0 nV/rtHz) may go, and the second stage's may not.
+    freq = np.logspace(math.log10(20.0), math.log10(25e3), 121)
+    base = "onoise_n.xboard.xdut.xpre.xota."
+    flat = lambda value: np.full_like(freq, value)
+    write_noise_raw(folder / "noise.raw", freq, {
+        "inoise_spectrum": flat(2e-9),
+        "onoise_spectrum": flat(20e-9),
+        base + "xm1.nsg13_lv_pmos": flat(10e-9),
+        base + "xm1.nsg13_lv_pmos_flicker": flat(0.0),
+        base + "xm1.nsg13_lv_pmos_flicker ": flat(6e-9),
+        base + "xmc1.nsg13_lv_pmos": flat(8e-9),
+        base + "xmc1.nsg13_lv_pmos_flicker": flat(8e-9),
+        base + "xm3.nsg13_lv_nmos": flat(1e-9),
+        base + "xm3.nsg13_lv_nmos_flicker": flat(0.0),
+        **{base + name: flat(0.0) for name in ("xm2.nsg13_lv_pmos", "xm2.nsg13_lv_pmos_flicker",
+                                              "xmc2.nsg13_lv_pmos", "xmc2.nsg13_lv_pmos_flicker",
+                                              "xm4.nsg13_lv_nmos", "xm4.nsg13_lv_nmos_flicker")},
+        base + "xm6.nsg13_lv_nmos": flat(4e-9),
+        base + "xm6.nsg13_lv_nmos_flicker": flat(4e-9),
+        base + "xmt.nsg13_lv_pmos": flat(1e-9),
+        base + "xmt.nsg13_lv_pmos_flicker": flat(1e-9),
+        "onoise_n.xboard.xdut.xpga.xota.xm1.nsg13_lv_pmos": flat(13e-9),
+        "onoise_n.xboard.xdut.xpga.xota.xm1.nsg13_lv_pmos_flicker": flat(0.0),
+    })
+    (folder / "cells.spice").write_text(cells)
+
+
+def test_chopped_estimate_removes_the_chopped_flicker_only(tmp_path, monkeypatch, capsys):
+    chain_noise_case(tmp_path)
+    text = (tmp_path / "noise.raw").read_text().replace("_flicker \t", "_flicker\t")
+    (tmp_path / "noise.raw").write_text(text)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "noise"]) == 0
+    out = capsys.readouterr().out
+    printed = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+    width = 22e3 - 20.0
+    assert float(printed["irn_dbv"]) == pytest.approx(10 * math.log10(4e-18 * width), abs=0.01)
+    # 400 less 36 and 64 leaves 300 (nV/rtHz)^2 at the output, 3e-18 V2/Hz at the input.
+    assert float(printed["irn_chop_dbv"]) == pytest.approx(10 * math.log10(3e-18 * width), abs=0.01)
+    assert float(printed["irn_chop_dba"]) < float(printed["irn_chop_dbv"])
+    assert "an estimate" in out and "6 chopped transistors" in out
+
+
+def test_chopped_estimate_needs_the_chopped_nets(tmp_path, monkeypatch):
+    chain_noise_case(tmp_path, CHOPPED_CELLS.replace(" c1 ", " cx "))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "noise"]) == 1
+
+
+def test_chopped_estimate_needs_the_cells(tmp_path, monkeypatch):
+    chain_noise_case(tmp_path)
+    (tmp_path / "cells.spice").unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "noise"]) == 1
+
+
 # ---- zero-crossing comparator ---------------------------------------------------------
 
 SLOW, FAST = 5.0, 90.0      # V/s, the ramps of zc_cmp.sp (0.005 mV/us and 0.09 mV/us)
