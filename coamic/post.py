@@ -544,6 +544,86 @@ def zc_cmp(folder):
     figure("idd_ua", 1e6 * np.trapezoid(current, time) / (time[-1] - time[0]), 2)
 
 
+# ---- chopped preamp -------------------------------------------------------------------
+
+# Times of chop_preamp.sp: the source steps up by 1 mV at 2 us while the choppers rest and
+# back at 14 us while they run, CHOP rises at 8 us, and CHOPCLK is 1 MHz. Each window is
+# whole chopper periods and starts at least 4 us after the last step.
+CHOP_STEP_V = 1e-3
+CHOP_RISES_S = 8e-6
+CHOP_PERIOD_S = 1e-6
+CHOP_WINDOWS_S = {"rest_before": (0.0, 2e-6), "rest_after": (6e-6, 8e-6),
+                  "chop_before": (12e-6, 14e-6), "chop_after": (18e-6, 20e-6)}
+CHOP_BAND_HZ = (20.0, 1e3, 20e3)
+
+
+def window_mean(time, wave, start, stop):
+    """Time average of a waveform from start to stop, on its own time points."""
+    if time[0] > start or time[-1] < stop * (1 - 1e-9):
+        raise BenchError(f"the record does not hold {1e6 * start:g} us to {1e6 * stop:g} us")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(points, time, wave)
+    return float(np.trapezoid(values, points) / (stop - start))
+
+
+def chop_preamp(folder):
+    rest_ac, swapped_ac, record = _plots(folder / "chop_preamp.raw", "", 3)
+    if not (rest_ac.name.lower().startswith("ac") and swapped_ac.name.lower().startswith("ac")
+            and record.name.lower().startswith("transient")):
+        raise BenchError("chop_preamp.raw holds not two .ac runs and a transient")
+
+    # Audio-band gain with the choppers resting in each phase
+    worst = 0.0
+    for f in CHOP_BAND_HZ:
+        gains = []
+        for plot in (rest_ac, swapped_ac):
+            freq = np.real(_vector(plot, "frequency"))
+            ratio = np.abs(_vector(plot, "v(preout)") / _vector(plot, "v(src)"))
+            gains.append(20 * math.log10(float(np.interp(math.log(f), np.log(freq), ratio))))
+        note(f"resting gain at {f:7.0f} Hz: phase 1 {gains[0]:.4f} dB, phase 2 {gains[1]:.4f} dB")
+        worst = max(worst, abs(gains[0] - gains[1]))
+    figure("phase_gain_difference_db", worst)
+
+    # Chopped gain, ripple and residual offset from the transient
+    time = np.real(_vector(record, "time"))
+    wave = lambda name: np.real(_vector(record, f"v({name})"))
+    preout, vcm, supply = wave("preout"), wave("vcm"), _supply()
+    for name in ("ph1", "ph2"):
+        phase = wave(name)
+        rests = edges(time[time < CHOP_RISES_S], phase[time < CHOP_RISES_S], supply / 2)
+        runs = edges(time[time > CHOP_RISES_S], phase[time > CHOP_RISES_S], supply / 2)
+        expected = 2 * (time[-1] - CHOP_RISES_S) / CHOP_PERIOD_S
+        if len(rests) or len(runs) < expected - 3:
+            raise BenchError(f"{name.upper()} switches {len(rests)} times before CHOP rises and "
+                             f"{len(runs)} times after, against none and about {expected:.0f}")
+    means = {key: window_mean(time, preout, *span) for key, span in CHOP_WINDOWS_S.items()}
+    rest_gain = (means["rest_after"] - means["rest_before"]) / CHOP_STEP_V
+    chop_gain = (means["chop_before"] - means["chop_after"]) / CHOP_STEP_V
+    if rest_gain <= 0 or chop_gain <= 0:
+        raise BenchError(f"gain {rest_gain:+.3f} resting and {chop_gain:+.3f} chopped, both "
+                         f"must be positive")
+    rest_db, chop_db = 20 * math.log10(rest_gain), 20 * math.log10(chop_gain)
+    note(f"gain resting {rest_db:.4f} dB, chopped {chop_db:.4f} dB, from 1 mV steps averaged "
+         f"over whole chopper periods")
+    figure("gain_rest_db", rest_db)
+    figure("gain_chop_db", chop_db)
+    figure("gain_error_db", abs(chop_db - rest_db))
+
+    start, stop = CHOP_WINDOWS_S["chop_after"]
+    keep = (time >= start) & (time <= stop)
+    figure("ripple_mvpp", 1e3 * float(np.ptp(preout[keep])), 3)
+
+    # At dc the preamp follows its input, so the resting offset stands at PREOUT. With C_RET
+    # holding RET, the offset that chopping leaves moves PREOUT by the chopped gain, as the
+    # step still applied does by the change of gain.
+    resting = float(preout[0] - vcm[0])
+    shift = means["chop_before"] - means["rest_after"] - (chop_gain - rest_gain) * CHOP_STEP_V
+    residual = resting + shift / chop_gain
+    note(f"input offset resting {1e6 * resting:+.2f} uV, chopped {1e6 * residual:+.2f} uV")
+    figure("offset_uv", 1e6 * residual, 2)
+
+
 # ------------------------------------------------------------------------------
 # Stability
 # ------------------------------------------------------------------------------
@@ -626,7 +706,7 @@ def stability(folder):
 
 BENCHES = {"noise": noise, "preamp_noise": preamp_noise, "gains": gains,
            "pga_gain": pga_gain, "thd": thd, "supply": supply, "chain": chain,
-           "zc_cmp": zc_cmp,
+           "zc_cmp": zc_cmp, "chop_preamp": chop_preamp,
            "stability": stability}
 
 

@@ -292,6 +292,86 @@ def test_chopped_estimate_needs_the_cells(tmp_path, monkeypatch):
     assert post.main(["post", "noise"]) == 1
 
 
+# ---- chopped preamp ------------------------------------------------------------------
+
+def write_raw(path, plots):
+    """An ngspice ASCII raw file of (name, {vector: values}) plots, complex where any is."""
+    lines = []
+    for name, vectors in plots:
+        complex_data = any(np.iscomplexobj(values) for values in vectors.values())
+        points = len(next(iter(vectors.values())))
+        lines += ["Title: case", "Date: -", f"Plotname: {name}",
+                  "Flags: " + ("complex" if complex_data else "real"),
+                  f"No. Variables: {len(vectors)}", f"No. Points: {points}", "Variables:"]
+        lines += [f"\t{k}\t{label}\tvoltage" for k, label in enumerate(vectors)]
+        lines.append("Values:")
+        columns = list(vectors.values())
+        text = (lambda value: f"{value.real:.12e},{value.imag:.12e}") if complex_data else \
+               (lambda value: f"{value:.12e}")
+        for point in range(points):
+            lines.append(f" {point}\t{text(columns[0][point])}")
+            lines += [f"\t{text(column[point])}" for column in columns[1:]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def chop_case(path, rest_gain=10.0, chop_gain=10.0, offset=20e-6, residual=2e-6, chop=True):
+    """The three runs of chop_preamp.sp for a preamp of known gains and offsets."""
+    freq = np.logspace(math.log10(20.0), math.log10(20e3), 31)
+    ac = lambda gain: {"frequency": freq.astype(complex), "v(src)": np.ones_like(freq, complex),
+                       "v(preout)": np.full_like(freq, gain, dtype=complex)}
+    time = np.linspace(0.0, 20e-6, 20001)
+    vdd, vcm = 1.2, 0.45
+    step = np.where((time > 2.0005e-6) & (time < 14.0005e-6), 1e-3, 0.0)
+    running = chop & (time > 8.0005e-6)
+    clock = (np.floor((time - 0.5e-6) / 1e-6 * 2) % 2 == 0) & (time > 0.5e-6)
+    ph1 = np.where(running & clock, 0.0, vdd)
+    ph2 = np.where(running & clock, vdd, 0.0)
+    gain = np.where(running, chop_gain, rest_gain)
+    # A triangle of 0.2 mVpp at the chopper rate, whose mean over whole periods is zero.
+    ripple = np.where(running, 0.1e-3 * (2 * np.abs(2 * ((time / 1e-6) % 1) - 1) - 1), 0.0)
+    preout = vcm + offset + gain * step + np.where(running, chop_gain * (residual - offset), 0.0) + ripple
+    write_raw(path, [("AC Analysis", ac(rest_gain)), ("AC Analysis", ac(rest_gain * 1.001)),
+                     ("Transient Analysis", {"time": time, "v(src)": step, "v(preout)": preout,
+                                             "v(vcm)": np.full_like(time, vcm), "v(ph1)": ph1,
+                                             "v(ph2)": ph2, "v(chop)": np.where(time > 8e-6, vdd, 0.0)})])
+
+
+def run_chop(tmp_path, monkeypatch, capsys, **case):
+    chop_case(tmp_path / "chop_preamp.raw", **case)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    status = post.main(["post", "chop_preamp"])
+    out = capsys.readouterr().out
+    return status, dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+
+
+def test_chop_preamp_known_gains_ripple_and_offset(tmp_path, monkeypatch, capsys):
+    status, printed = run_chop(tmp_path, monkeypatch, capsys, chop_gain=10.2)
+    assert status == 0
+    assert float(printed["gain_rest_db"]) == pytest.approx(20.0, abs=1e-3)
+    assert float(printed["gain_chop_db"]) == pytest.approx(20 * math.log10(10.2), abs=1e-3)
+    assert float(printed["gain_error_db"]) == pytest.approx(20 * math.log10(1.02), abs=1e-3)
+    assert float(printed["ripple_mvpp"]) == pytest.approx(0.2, abs=0.01)
+    assert float(printed["offset_uv"]) == pytest.approx(2.0, abs=0.05)
+    assert float(printed["phase_gain_difference_db"]) == pytest.approx(20 * math.log10(1.001), abs=1e-4)
+
+
+def test_chop_preamp_inverted_gain_fails(tmp_path, monkeypatch, capsys):
+    status, _ = run_chop(tmp_path, monkeypatch, capsys, chop_gain=-10.0)
+    assert status == 1
+
+
+def test_chop_preamp_fails_when_the_phases_never_switch(tmp_path, monkeypatch, capsys):
+    status, _ = run_chop(tmp_path, monkeypatch, capsys, chop=False)
+    assert status == 1
+
+
+def test_chop_preamp_missing_record_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert post.main(["post", "chop_preamp"]) == 1
+
+
 # ---- zero-crossing comparator ---------------------------------------------------------
 
 SLOW, FAST = 5.0, 90.0      # V/s, the ramps of zc_cmp.sp (0.005 mV/us and 0.09 mV/us)
