@@ -24,7 +24,7 @@ CWVCM   vcm     0       200f
 * ---- pre_ota ----------------------------------------------------------------
 * Loads: the preamp string to C_RET, and the PGA input at code 7 through C_PGA.
 Vpre    inpre   0       dc {0.375*vdd} ac 1
-Xpre    vdd 0 ib_pre inpre innpre outpre              pre_ota
+Xpre    vdd 0 ib_pre inpre innpre outpre vdd 0        pre_ota
 Lpre    outpre  innpre  1g
 Cpre    innpre  0       1
 Rpres   outpre  rets    5k          noisy=0

@@ -30,7 +30,7 @@ Cin     srcr    in      4.7u
 Cret    ret     0       47u
 Vhigh   high    0       {vdd}
 Rpre20  high    pre20   1k
-Xpre    vdd 0 ib_pre in ret vcm pre20 preout          preamp
+Xpre    vdd 0 ib_pre in ret vcm pre20 preout vdd 0    preamp
 
 * ---- load: PGA at code 7, unity stage and ADC -------------------------------
 Cpga    preout  pgain   10u

@@ -35,7 +35,7 @@ Vpv     vcm_y   vcm_x   dc 0 ac 0
 Ipv     0       vcm_x   dc 0 ac 0
 
 * ---- preamp -------------------------------------------------------------------
-Xpota   vdd 0 ib_pre in pre_inn pre_x                pre_ota
+Xpota   vdd 0 ib_pre in pre_inn pre_x vdd 0          pre_ota
 Vpp     pre_y   pre_x   dc 0 ac 0
 Ipp     0       pre_x   dc 0 ac 0
 Xpfb    vdd 0 pre_y ret pre_inn pre20 in vcm_y       pre_fb

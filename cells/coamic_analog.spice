@@ -12,7 +12,9 @@ Xbias  VDD VSS IREF IB_PRE IB_PGA IB_OUT IB_VCM IB_ZC  bias
 Xvcm   VDD VSS IB_VCM VCMF VCM VCM                     vcm_buf
 
 * ---- signal path ------------------------------------------------------------
-Xpre   VDD VSS IB_PRE IN RET VCM PRE20A PREOUT         preamp
+* The chopper rests in phase 1 (PH1 on VDD, PH2 on VSS) until the two-phase
+* driver takes these pins.
+Xpre   VDD VSS IB_PRE IN RET VCM PRE20A PREOUT VDD VSS preamp
 Xpga   VDD VSS IB_PGA PGAIN VCM GA0 GA1 GA2 OUTN       pga
 Xout   VDD VSS IB_OUT OUTN VCM OUTP                    outinv
 
