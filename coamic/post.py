@@ -51,19 +51,25 @@ def gain_at_1k(plot):
     return _log_interp(freq, gain, 1e3)
 
 
-def _device_parts(plot, prefix):
-    """Thermal and flicker output densities (V2/Hz) of the transistors under an instance path.
+# Flicker parts by their suffix on a device's total: PSP transistors, r3_cmc resistors.
+FLICKER_SUFFIXES = ("_flicker", "_body 1/f noise")
 
-    A transistor's total is the vector whose name, with _flicker added, also exists."""
+
+def _device_parts(plot, prefix):
+    """Thermal and flicker output densities (V2/Hz) of the devices under an instance path.
+
+    A device's total is the vector whose name, with a flicker suffix added, also exists, so
+    transistors and rppd resistors count and capacitors do not."""
     names = {}
     for label, column in plot.matching(lambda name: name.startswith(prefix)):
         # PSP lists its flicker source twice, once as zero, so repeated names add up.
         names[label] = names.get(label, 0.0) + np.abs(np.asarray(column, dtype=float)) ** 2
-    totals = [label for label in names if label + "_flicker" in names]
-    if not totals:
+    parts = [(label, label + suffix) for label in names for suffix in FLICKER_SUFFIXES
+             if label + suffix in names]
+    if not any(part.endswith("_flicker") for _, part in parts):
         raise BenchError(f"no transistor noise vectors under {prefix}")
-    total = sum(names[label] for label in totals)
-    flicker = sum(names[label + "_flicker"] for label in totals)
+    total = sum(names[label] for label, _ in parts)
+    flicker = sum(names[part] for _, part in parts)
     return np.maximum(total - flicker, 0.0), flicker
 
 

@@ -130,6 +130,18 @@ def test_device_parts_split_the_total():
     assert np.all(flicker > 0) and np.all(thermal > 0)
 
 
+def test_device_parts_count_resistor_flicker():
+    # A transistor and an rppd resistor, whose 1/f part r3_cmc names apart from its total.
+    base = "onoise_n.xota."
+    names = [base + "xm1.nsg13_lv_nmos", base + "xm1.nsg13_lv_nmos_flicker",
+             base + "xm1.nsg13_lv_nmos_idid", base + "xr1.nr1", base + "xr1.nr1_body 1/f noise",
+             base + "xr1.nr1_body thermal noise", base + "xc1.c1"]
+    columns = [np.array([v]) for v in (3.0, 2.0, math.sqrt(5.0), 2.0, 1.0, math.sqrt(3.0), 9.0)]
+    thermal, flicker = post._device_parts(Plot("noise1", names, columns), base)
+    assert flicker[0] == pytest.approx(4.0 + 1.0)
+    assert thermal[0] == pytest.approx(9.0 + 4.0 - 5.0)
+
+
 def test_device_parts_need_devices():
     plot = post.noise_spectrum(CASES / "pmos_noise.raw")
     with pytest.raises(post.BenchError):
@@ -350,3 +362,4 @@ def test_chain_needs_its_vectors(tmp_path, monkeypatch, capsys):
                   plot.columns[:index] + plot.columns[index + 1:])
     with pytest.raises(post.BenchError, match="no vector"):
         run_chain(monkeypatch, tmp_path, broken, capsys)
+
