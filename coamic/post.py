@@ -480,6 +480,67 @@ def zc_cmp(folder):
     figure("idd_ua", 1e6 * np.trapezoid(current, time) / (time[-1] - time[0]), 2)
 
 
+# ---- pre_ota operating point in each chopper phase ----------------------------------
+
+OTA_PATH = "xpre.xota."
+INPUT_SWITCHES = ("xsi1", "xsi2", "xsi3", "xsi4")
+DEMODULATOR_SWITCHES = ("xsd1", "xsd2", "xsd3", "xsd4")
+SWITCH_PHASE = {"xsi1": 1, "xsi2": 1, "xsi3": 2, "xsi4": 2,
+                "xsd1": 1, "xsd2": 1, "xsd3": 2, "xsd4": 2}
+MARGIN_DEVICES = (("xm1", "pmos"), ("xm2", "pmos"), ("xmc1", "pmos"), ("xmc2", "pmos"),
+                  ("xm3", "nmos"), ("xm4", "nmos"))
+
+
+def _device_value(plot, device, kind, name):
+    """An operating-point value of a PSP device in pre_ota, saved as @n...[name]."""
+    wanted = f"@n.{OTA_PATH}{device}.nsg13_lv_{kind}[{name}]"
+    for label, column in zip(plot.names, plot.columns):
+        if label.lower() in (wanted, f"v({wanted})", f"i({wanted})"):
+            return float(np.real(column[0]))
+    raise BenchError(f"{plot.name}: no value {wanted}")
+
+
+def _node(plot, node):
+    return float(np.real(_vector(plot, f"v({node})")[0]))
+
+
+def phase_check(plot, phase, supply):
+    """The phase pins must sit at their rails: PH1 high in phase 1, PH2 high in phase 2."""
+    high, low = ("ph1", "ph2") if phase == 1 else ("ph2", "ph1")
+    if _node(plot, high) < 0.9 * supply or _node(plot, low) > 0.1 * supply:
+        raise BenchError(f"phase {phase}: {high.upper()} is not high and {low.upper()} low")
+
+
+def pre_ota_op(folder):
+    plots = _plots(folder / "pre_ota_op.raw", "operating point", 2)
+    supply = _supply()
+    for phase, plot in enumerate(plots, start=1):
+        phase_check(plot, phase, supply)
+        tag = f"ph{phase}"
+        for switch in INPUT_SWITCHES + DEMODULATOR_SWITCHES:
+            if SWITCH_PHASE[switch] != phase:
+                continue
+            conductance = _device_value(plot, switch, "nmos", "gds")
+            if conductance <= 0:
+                raise BenchError(f"{tag}: {switch} does not conduct")
+            overdrive = (_device_value(plot, switch, "nmos", "vgs")
+                         - _device_value(plot, switch, "nmos", "vth"))
+            figure(f"{tag}_{switch}_ron_ohm", 1 / conductance, 1)
+            figure(f"{tag}_{switch}_vov_mv", 1e3 * overdrive, 1)
+        for device, kind in MARGIN_DEVICES:
+            margin = (_device_value(plot, device, kind, "vds")
+                      - _device_value(plot, device, kind, "vdss"))
+            figure(f"{tag}_{device}_margin_mv", 1e3 * margin, 1)
+        mirror = _node(plot, OTA_PATH + "mirror")
+        stage1 = _node(plot, OTA_PATH + "stage1")
+        figure(f"{tag}_mirror_v", mirror)
+        figure(f"{tag}_swap_step_mv", 1e3 * (stage1 - mirror), 2)
+        note(f"{tag}: tail {_node(plot, OTA_PATH + 'tail'):.4f} V, pair drains "
+             f"{_node(plot, OTA_PATH + 'd1'):.4f} V and {_node(plot, OTA_PATH + 'd2'):.4f} V, "
+             f"cascode gate {_node(plot, OTA_PATH + 'casc'):.4f} V, first-stage output "
+             f"{stage1:.4f} V, PREOUT {_node(plot, 'preout'):.4f} V, VCM {_node(plot, 'vcm'):.4f} V")
+
+
 # ------------------------------------------------------------------------------
 # Stability
 # ------------------------------------------------------------------------------
@@ -562,7 +623,7 @@ def stability(folder):
 
 BENCHES = {"noise": noise, "preamp_noise": preamp_noise, "gains": gains,
            "pga_gain": pga_gain, "thd": thd, "supply": supply, "chain": chain,
-           "zc_cmp": zc_cmp,
+           "zc_cmp": zc_cmp, "pre_ota_op": pre_ota_op,
            "stability": stability}
 
 

@@ -363,3 +363,74 @@ def test_chain_needs_its_vectors(tmp_path, monkeypatch, capsys):
     with pytest.raises(post.BenchError, match="no vector"):
         run_chain(monkeypatch, tmp_path, broken, capsys)
 
+
+# ---- pre_ota operating point in each chopper phase --------------------------------
+
+SWITCH_VALUES = {"gds": 0.05, "vgs": 0.75, "vth": 0.45}
+MARGIN_VALUES = {"vds": 0.20, "vdss": 0.12}
+
+
+def op_plot(phase, supply=1.2, skip=None):
+    """One operating point of pre_ota_op.sp: each on switch 20 Ohm with 300 mV of overdrive, each
+    drain 80 mV above saturation, the first-stage output 2 mV above the mirror node."""
+    names, columns = [], []
+
+    def add(name, value):
+        if name != skip:
+            names.append(name)
+            columns.append(np.array([value]))
+
+    high, low = (supply, 0.0) if phase == 1 else (0.0, supply)
+    add("v(ph1)", high)
+    add("v(ph2)", low)
+    for switch in post.INPUT_SWITCHES + post.DEMODULATOR_SWITCHES:
+        on = post.SWITCH_PHASE[switch] == phase
+        for name, value in SWITCH_VALUES.items():
+            value = value if on or name == "vth" else {"gds": 1e-11, "vgs": -0.3}[name]
+            wrapped = f"@n.xpre.xota.{switch}.nsg13_lv_nmos[{name}]"
+            add(wrapped if name == "gds" else f"v({wrapped})", value)
+    for device, kind in post.MARGIN_DEVICES:
+        for name, value in MARGIN_VALUES.items():
+            add(f"v(@n.xpre.xota.{device}.nsg13_lv_{kind}[{name}])", value)
+    for node, value in (("mirror", 0.280), ("stage1", 0.282), ("tail", 0.81), ("d1", 0.59),
+                        ("d2", 0.59), ("casc", 0.14)):
+        add(f"v(xpre.xota.{node})", value)
+    add("v(preout)", 0.45)
+    add("v(vcm)", 0.45)
+    return Plot("Operating Point", names, columns)
+
+
+def run_op(monkeypatch, plots, capsys):
+    monkeypatch.setattr(post, "_plots", lambda path, kind, count=None: plots)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    post.pre_ota_op(__import__("pathlib").Path("."))
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+
+
+def test_pre_ota_op_reads_switches_and_margins(monkeypatch, capsys):
+    printed = run_op(monkeypatch, [op_plot(1), op_plot(2)], capsys)
+    assert float(printed["ph1_xsi1_ron_ohm"]) == pytest.approx(20.0)
+    assert float(printed["ph2_xsd4_vov_mv"]) == pytest.approx(300.0)
+    assert float(printed["ph2_xmc1_margin_mv"]) == pytest.approx(80.0)
+    assert float(printed["ph1_swap_step_mv"]) == pytest.approx(2.0)
+    # Each switch is printed in the phase that closes it, and only there.
+    assert "ph1_xsi3_ron_ohm" not in printed and "ph2_xsi1_ron_ohm" not in printed
+    assert len([name for name in printed if name.endswith("_ron_ohm")]) == 8
+
+
+def test_pre_ota_op_fails_on_phases_in_the_wrong_order(monkeypatch, capsys):
+    with pytest.raises(post.BenchError, match="phase 1"):
+        run_op(monkeypatch, [op_plot(2), op_plot(1)], capsys)
+
+
+def test_pre_ota_op_needs_every_device_value(monkeypatch, capsys):
+    missing = "v(@n.xpre.xota.xmc2.nsg13_lv_pmos[vdss])"
+    with pytest.raises(post.BenchError, match="no value"):
+        run_op(monkeypatch, [op_plot(1), op_plot(2, skip=missing)], capsys)
+
+
+def test_pre_ota_op_missing_file_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert post.main(["post", "pre_ota_op"]) == 1
+    assert "no such file" in capsys.readouterr().err
