@@ -59,7 +59,9 @@ CWOUT   ib_out  0       50f
 CWVB    ib_vcm  0       50f
 
 .save v(src) v(in) v(preout) v(vcm) v(ret) v(ph1) v(ph2) v(xpre.inn) v(xpre.xota.stage1)
-.options method=gear reltol=1e-4
+* Supply currents converge to 1 nA, as in the thd deck: at the default 1 pA the
+* run at tt stopped on a time step too small at the supply branch.
+.options method=gear reltol=1e-4 abstol=1e-9
 
 * Steps of at most 5 ns, so every edge is resolved.
 .control
