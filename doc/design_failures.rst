@@ -49,6 +49,61 @@ drawn, because of the narrow-width effect. Equal finger widths fix it.
 A follower of 0.5 um length clipped the top of the swing at ss_cold (THD 0.39 %). A 2 um device,
 whose threshold is about 60 mV lower, together with the wider PMOS unit brings THD to 0.023 %.
 
+1.8 Chopped first stage
+-----------------------
+The chopped pre_ota met the failures below on its way to the first cut. Each row names the
+bench (schematic) that showed it, and the figures are at the corner named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Open-loop gain 51 dB at ff_hot, chain gain 0.22 dB low there, loop gain at 20 kHz
+       18.9 dB at 20 dB (stability)
+     - A 2400/2 um mirror with 560 Ohm of degeneration sat at 0.16 V at ff_hot, with
+       0.085 V across each device. Its output resistance fell to 6 kOhm and the first stage to
+       22 dB, and XM7's noise reached the input (1.7e-13 V2).
+     - 1000/4 um mirror with 480 Ohm (node 0.34 V at ss_cold, 0.20 V at ff_hot) and an NMOS
+       cascode on the second stage: open-loop gain 74.5 dB to 80.5 dB over the corners
+   * - First-stage output 10 mV to 18 mV below the mirror node (pre_ota_op)
+     - XM6 replicated the mirror at 0.85 V of drain-source against the mirror's 0.16 V, and
+       drain-induced barrier lowering moved its gate voltage.
+     - XMC6 holds XM6's drain at the replica level, which leaves 1.1 mV to 3.4 mV
+   * - Pair drain margin 42 mV at ss_hot (pre_ota_op)
+     - The 960/0.5 um cascodes needed 17 mV more gate drive than their replica, and the
+       replica's 5 uA sink ran at 0.09 V to 0.12 V and passed about 4.3 uA.
+     - 1920/1 um cascodes, 38 mV less gate drive, with 49 kOhm: pair margin 83 mV to 130 mV,
+       cascode margin 146 mV to 206 mV
+   * - Phase margin 40 deg at ss_cold and 10 dB with Rz = 3.6 kOhm, 61 deg at ff_hot with
+       2.8 kOhm (stability)
+     - 1/gm of the degenerated second stage grows with temperature while rppd tracks only the
+       process, so the zero moves from below the crossover at ss_cold to above it at ff_hot.
+     - 3.0 kOhm: 83.3 deg at ss_cold and 67.2 deg at ff_hot. A zero that tracks 1/gm is left
+       for later.
+   * - Residual offset and input current of the chopped preamp (chop_probe, tt)
+     - Channel charge of the input switches. With 270 um switches the preamp drew 0.13 uA from
+       IN and showed -86 uV of offset of its own; with 136 um it drew 0.05 uA and showed -33 uV.
+     - 240 um switches, 18.5 Ohm at ss_cold: 0.11 uA and -74 uV at tt, 0.19 uA and -138 uV at
+       ff_hot. Not closed, because the pumped current sets 5 mV to 19 mV of DC at IN through
+       R_BIAS over the corners.
+   * - THD at tt -92.07 dB against -97.14 dB before chopping (thd)
+     - HD2 at PREOUT is 233 nV against 194 nV (-97.6 dBc against -99.3 dBc), but it now adds in
+       phase to the PGA's, so HD2 on OUTN rose from 5.4 uV to 7.8 uV. It falls 18 dB at an
+       eighth of the level, so it is the circuit's and not a residual of the simulation. Its
+       source in the preamp was not found.
+     - Not closed. The limit is -80 dB.
+   * - The thd bench's mismatch sample 4 at tt stopped at 2.0 ms on a time step too small at
+       the reference node (thd, 5 samples), where the cell before chopping ran all five
+     - Not found. A copy of the deck with gmin=1e-13, or with trtol=1, ran through and read
+       -91.76 dB.
+     - Not closed. The other four samples read -92.27 dB to -91.77 dB.
+   * - chop_probe stopped at 16.5 us at tt on a time step too small at the supply branch
+     - The default 1 pA current tolerance, which the thd deck had already left
+     - abstol=1e-9 in the deck, as in the thd deck
+
 2. PGA and unity stage
 ======================
 
