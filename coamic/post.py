@@ -135,10 +135,13 @@ def block_split(plot, freq, refer, irn, prefix, removed=None):
 # ---- low-noise mode ----------------------------------------------------------------
 
 # Nets of pre_ota between its input chopper and its demodulator. The flicker of every
-# transistor whose drain or source is on one of them (pair, cascodes, mirror) is moved
-# to the chopper frequency.
+# transistor whose drain or source is on one of them (pair, cascodes, mirror) and of
+# every resistor that ends on one (the mirror's degeneration) is moved to the chopper
+# frequency.
 CHOPPED_NETS = ("d1", "d2", "c1", "c2", "s3", "s4")
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+FLICKER_VECTORS = {"sg13_lv_nmos": ".nsg13_lv_nmos_flicker", "sg13_lv_pmos": ".nsg13_lv_pmos_flicker",
+                   "rppd": ".nr1_body 1/f noise"}
 
 
 def subcircuit_devices(path, cell):
@@ -169,11 +172,13 @@ def chopped_flicker(plot, cells, prefix, cell="pre_ota"):
     if missing:
         raise BenchError(f"{cell} has no net {', '.join(missing)} of its chopped section")
     chopped = [name for name, (terminals, model) in devices.items()
-               if model in MOS_MODELS and len(terminals) == 4
-               and (terminals[0] in CHOPPED_NETS or terminals[2] in CHOPPED_NETS)]
+               if (model in MOS_MODELS and len(terminals) == 4
+                   and (terminals[0] in CHOPPED_NETS or terminals[2] in CHOPPED_NETS))
+               or (model == "rppd" and len(terminals) == 3
+                   and (terminals[0] in CHOPPED_NETS or terminals[1] in CHOPPED_NETS))]
     density = 0.0
     for name in chopped:
-        label = f"{prefix}{name}.n{devices[name][1]}_flicker"
+        label = prefix + name + FLICKER_VECTORS[devices[name][1]]
         # PSP lists its flicker source twice, once as zero, so every vector of the name adds up.
         columns = plot.matching(lambda vector: vector == label)
         if not columns:
@@ -199,9 +204,9 @@ def noise(folder):
     irn_chop = measure.band_power(freq, np.sqrt(remaining)) / refer
     irn_chop_a = measure.band_power(freq, np.sqrt(remaining), weight=measure.a_weighting_power) / refer
     note(f"low-noise mode, an estimate: this .noise run, with the choppers resting in one phase, less "
-         f"the flicker of the {len(chopped)} chopped transistors of pre_ota (pair, cascodes and mirror), "
-         f"because ngspice has no periodic noise analysis; the switches' thermal noise and the "
-         f"degeneration resistors' flicker are kept")
+         f"the flicker of the {len(chopped)} chopped devices of pre_ota (pair, cascodes, mirror and "
+         f"its degeneration), because ngspice has no periodic noise analysis; every thermal part, "
+         f"the switches' among them, is kept")
     figure("irn_chop_dbv", measure.dbv(irn_chop), 2)
     figure("irn_chop_dba", measure.dbv(irn_chop_a), 2)
     block_split(plot, freq, refer, irn_chop, "onoise_n.xboard.xdut.", removed)

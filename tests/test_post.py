@@ -247,8 +247,9 @@ C1 s4 VSS 1f
 
 
 def chain_noise_case(folder, cells=CHOPPED_CELLS):
-    # 20 nV/rtHz white at the output with a gain of 10, of which the pair's, the cascode's
-    # and the mirror's flicker (6, 8 and 0 nV/rtHz) may go, and the second stage's may not.
+    # 20 nV/rtHz white at the output with a gain of 10, of which the pair's, the cascode's,
+    # the mirror's and its resistor's flicker (6, 8, 0 and 3 nV/rtHz) may go, and the second
+    # stage's may not.
     freq = np.logspace(math.log10(20.0), math.log10(25e3), 121)
     base = "onoise_n.xboard.xdut.xpre.xota."
     flat = lambda value: np.full_like(freq, value)
@@ -265,6 +266,9 @@ def chain_noise_case(folder, cells=CHOPPED_CELLS):
         **{base + name: flat(0.0) for name in ("xm2.nsg13_lv_pmos", "xm2.nsg13_lv_pmos_flicker",
                                               "xmc2.nsg13_lv_pmos", "xmc2.nsg13_lv_pmos_flicker",
                                               "xm4.nsg13_lv_nmos", "xm4.nsg13_lv_nmos_flicker")},
+        base + "xr3.nr1": flat(np.sqrt(13) * 1e-9),
+        base + "xr3.nr1_body 1/f noise": flat(3e-9),
+        base + "xr3.nr1_body thermal noise": flat(2e-9),
         base + "xm6.nsg13_lv_nmos": flat(4e-9),
         base + "xm6.nsg13_lv_nmos_flicker": flat(4e-9),
         base + "xmt.nsg13_lv_pmos": flat(1e-9),
@@ -285,10 +289,10 @@ def test_chopped_estimate_removes_the_chopped_flicker_only(tmp_path, monkeypatch
     printed = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
     width = 22e3 - 20.0
     assert float(printed["irn_dbv"]) == pytest.approx(10 * math.log10(4e-18 * width), abs=0.01)
-    # 400 less 36 and 64 leaves 300 (nV/rtHz)^2 at the output, 3e-18 V2/Hz at the input.
-    assert float(printed["irn_chop_dbv"]) == pytest.approx(10 * math.log10(3e-18 * width), abs=0.01)
+    # 400 less 36, 64 and 9 leaves 291 (nV/rtHz)^2 at the output, 2.91e-18 V2/Hz at the input.
+    assert float(printed["irn_chop_dbv"]) == pytest.approx(10 * math.log10(2.91e-18 * width), abs=0.01)
     assert float(printed["irn_chop_dba"]) < float(printed["irn_chop_dbv"])
-    assert "an estimate" in out and "6 chopped transistors" in out
+    assert "an estimate" in out and "7 chopped devices" in out
 
 
 def test_chopped_estimate_needs_the_chopped_nets(tmp_path, monkeypatch):
