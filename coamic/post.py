@@ -634,6 +634,11 @@ def chop_preamp(folder):
     note(f"input offset resting {1e6 * resting:+.2f} uV, chopped {1e6 * residual:+.2f} uV")
     figure("offset_uv", 1e6 * residual, 2)
 
+    # The input switches' charge, averaged over whole periods, flows from the source
+    # through C_IN, which R_BIAS would carry at dc.
+    drawn = -window_mean(time, np.real(_vector(record, "i(vsrc)")), *CHOP_WINDOWS_S["chop_before"])
+    figure("input_current_na", 1e9 * drawn, 1)
+
 
 # ---- pre_ota operating point in each chopper phase ----------------------------------
 

@@ -349,7 +349,8 @@ def chop_case(path, rest_gain=10.0, chop_gain=10.0, offset=20e-6, residual=2e-6,
     write_raw(path, [("AC Analysis", ac(rest_gain)), ("AC Analysis", ac(rest_gain * 1.001)),
                      ("Transient Analysis", {"time": time, "v(src)": step, "v(preout)": preout,
                                              "v(vcm)": np.full_like(time, vcm), "v(ph1)": ph1,
-                                             "v(ph2)": ph2, "v(chop)": np.where(time > 8e-6, vdd, 0.0)})])
+                                             "v(ph2)": ph2, "v(chop)": np.where(time > 8e-6, vdd, 0.0),
+                                             "i(vsrc)": np.where(running, 100e-9, 0.0)})])
 
 
 def run_chop(tmp_path, monkeypatch, capsys, **case):
@@ -369,6 +370,7 @@ def test_chop_preamp_known_gains_ripple_and_offset(tmp_path, monkeypatch, capsys
     assert float(printed["gain_error_db"]) == pytest.approx(20 * math.log10(1.02), abs=1e-3)
     assert float(printed["ripple_mvpp"]) == pytest.approx(0.2, abs=0.01)
     assert float(printed["offset_uv"]) == pytest.approx(2.0, abs=0.05)
+    assert float(printed["input_current_na"]) == pytest.approx(-100.0, abs=0.1)
     assert float(printed["phase_gain_difference_db"]) == pytest.approx(20 * math.log10(1.001), abs=1e-4)
 
 
