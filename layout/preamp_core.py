@@ -34,6 +34,8 @@ TRACK, TRACK_PITCH = 500, 900          # Metal2 tracks
 PAD_GAP = 500                          # Activ edge to the gate track
 TAP = 700                              # tap strip width
 LANE, LANE_PITCH = 1000, 2000          # Metal3 channel columns
+STRAP3 = 600                           # Metal3 from a well tap to its island's own source
+ISLAND_GAP, WELL_GAP = 1000, 4000      # islands of one well, islands of separate wells
 
 
 def snap(value):
@@ -127,16 +129,34 @@ def island(block, x, y, width, length, columns, gates, pmos, dummy_ends):
     return centres, spans, x + count * pitch + COLUMN
 
 
+def row_span(length, devices, tap_net):
+    """Width of a row of islands as mos_row draws it."""
+    gap = ISLAND_GAP if isinstance(tap_net, str) else WELL_GAP
+    islands = [len(gates) * finger_pitch(length) + COLUMN for _, gates, _ in devices]
+    return sum(islands) + gap * (len(islands) - 1)
+
+
+def strap(block, x, low, high):
+    """Metal3 from one Metal2 level to another, with a Via2 at each end."""
+    block.rect(METAL3, x, low, x + STRAP3, high + TRACK)
+    for level in (low, high):
+        block.cuts(VIA2, x + 50, level + 50, x + STRAP3 - 50, level + TRACK - 50, VIA, VIA_SPACE)
+
+
 def mos_row(block, x, y, width, length, devices, pmos, tap_net, gate_side):
     """A row of islands with its tracks and two tap strips.
 
     devices holds, for each island, (columns, gates, dummy_ends). gate_side maps a gate net
-    to "top" or "bottom". Returns the row's (x1, y0, y1)."""
-    column_nets = sorted({net for columns, _, _ in devices for net in columns})
+    to "top" or "bottom". tap_net is one net for the whole row, or one net for each island:
+    then every island has its own well, and its taps are strapped in Metal3 to its own
+    track of that net. Returns the row's (x1, y0, y1)."""
+    column_nets = sorted({net for columns, _, dummy_ends in devices
+                          for net in (columns[1:-1] if dummy_ends else columns)})
     pitch = (width - 2 * 150) / len(column_nets)
     if pitch < TRACK + 210:
         raise ValueError(f"{len(column_nets)} tracks do not fit in {width} nm")
     level = {net: y + 150 + n * pitch + (pitch - TRACK) / 2 for n, net in enumerate(column_nets)}
+    gap = ISLAND_GAP if isinstance(tap_net, str) else WELL_GAP
 
     # islands, straps, gates
     gate_nets = {"top": [], "bottom": []}
@@ -147,12 +167,14 @@ def mos_row(block, x, y, width, length, devices, pmos, tap_net, gate_side):
                 gate_nets[side].append(net)
     cursor = x
     gate_level = {}
+    extents = []
     for side, sign in (("top", 1), ("bottom", -1)):
         for n, net in enumerate(gate_nets[side]):
             base = y + width + PAD_GAP if sign > 0 else y - PAD_GAP - TRACK
             gate_level[net] = base + sign * n * TRACK_PITCH
     for columns, gates, dummy_ends in devices:
         centres, spans, right = island(block, cursor, y, width, length, columns, gates, pmos, dummy_ends)
+        extents.append((cursor, right))
         for centre, net in zip(centres, columns):
             if centre is None:
                 continue
@@ -171,8 +193,8 @@ def mos_row(block, x, y, width, length, devices, pmos, tap_net, gate_side):
                 block.rect(METAL1, p0, gate_level[net], p1, cut_y + CUT + 60)
             block.cuts(CONT, p0 + CUT_IN_POLY, cut_y, p1 - CUT_IN_POLY, cut_y + CUT, CUT, CUT_SPACE)
             block.via12(p0, gate_level[net], p1, gate_level[net] + TRACK)
-        cursor = right + 1000
-    x1 = cursor - 1000
+        cursor = right + gap
+    x1 = cursor - gap
 
     # tracks
     for net in column_nets:
@@ -185,17 +207,27 @@ def mos_row(block, x, y, width, length, devices, pmos, tap_net, gate_side):
     bottom_gate = min([gate_level[n] for n in gate_nets["bottom"]], default=y - GATE_OVER_ACTIV)
     low = min(bottom_gate, y - PSD_OVER_GATE_END) - 400 - TAP
     high = max(top_gate, y + width + PSD_OVER_GATE_END) + 400
-    for tap_y in (low, high):
-        block.rect(ACTIV, x, tap_y, x1, tap_y + TAP)
-        block.cuts(CONT, x + 100, tap_y + CUT_IN_ACTIV, x1 - 100, tap_y + TAP - CUT_IN_ACTIV, CUT, CUT_SPACE)
-        block.rect(METAL1, x, tap_y, x1, tap_y + TAP)
-        block.via12(x + 100, tap_y + 100, x1 - 100, tap_y + TAP - 100)
-        block.track(tap_net, x, tap_y + 100, x1, tap_y + TAP - 100)
-        if not pmos:
-            block.rect(PSD, x - 30, tap_y - 30, x1 + 30, tap_y + TAP + 30)
-    if pmos:
-        block.rect(NWELL, x - NWELL_OVER_PACTIV - 200, low - NWELL_OVER_NTAP,
-                   x1 + NWELL_OVER_PACTIV + 200, high + TAP + NWELL_OVER_NTAP)
+    wells = [(tap_net, x, x1)] if isinstance(tap_net, str) else list(zip(tap_net, *zip(*extents)))
+    for net, left, right in wells:
+        for tap_y in (low, high):
+            block.rect(ACTIV, left, tap_y, right, tap_y + TAP)
+            block.cuts(CONT, left + 100, tap_y + CUT_IN_ACTIV, right - 100, tap_y + TAP - CUT_IN_ACTIV,
+                       CUT, CUT_SPACE)
+            block.rect(METAL1, left, tap_y, right, tap_y + TAP)
+            block.via12(left + 100, tap_y + 100, right - 100, tap_y + TAP - 100)
+            if isinstance(tap_net, str):
+                block.track(net, left, tap_y + 100, right, tap_y + TAP - 100)
+            else:
+                block.rect(METAL2, left, tap_y + 100, right, tap_y + TAP - 100)
+                middle = (left + right - STRAP3) / 2
+                ends = (left + 500, right - 500 - STRAP3) if right - left > 10000 else ()
+                for strap_x in (*ends, middle):
+                    strap(block, strap_x, *sorted((tap_y + 100, level[net])))
+            if not pmos:
+                block.rect(PSD, left - 30, tap_y - 30, right + 30, tap_y + TAP + 30)
+        if pmos:
+            block.rect(NWELL, left - NWELL_OVER_PACTIV - 200, low - NWELL_OVER_NTAP,
+                       right + NWELL_OVER_PACTIV + 200, high + TAP + NWELL_OVER_NTAP)
     return x1, low, high + TAP
 
 
@@ -214,10 +246,27 @@ def paired(units, first, second, drains, source, dummy):
     return columns, gates, True
 
 
-def single(count, gate, source, drain):
-    """Columns and gates of one device of count fingers."""
+def single(count, gate, source, drain, dummy=None):
+    """Columns and gates of one device of count fingers, closed by poly dummies
+    on the dummy net if one is given."""
     columns = [source if k % 2 == 0 else drain for k in range(count + 1)]
-    return columns, [gate] * count, False
+    if dummy is None:
+        return columns, [gate] * count, False
+    return [dummy, *columns, dummy], [dummy, *[gate] * count, dummy], True
+
+
+def ring(nets, gates, count, dummy):
+    """Columns and gates of one island in which four switches share their diffusions in
+    the cyclic order of nets, the second half mirroring the first.
+
+    Every switch then has its centroid at the island's centre. count, the island's
+    finger count, is a multiple of eight."""
+    half = count // 2
+    columns = [nets[k % len(nets)] for k in range(half + 1)]
+    fingers = [gates[k % len(gates)] for k in range(half)]
+    columns += columns[-2::-1]
+    fingers += fingers[::-1]
+    return [dummy, *columns, dummy], [dummy, *fingers, dummy], True
 
 
 # ------------------------------------------------------------------------------
@@ -288,56 +337,143 @@ def row_height_below(bottom_gates):
     return (PAD_GAP + TRACK + (bottom_gates - 1) * TRACK_PITCH if bottom_gates else PSD_OVER_GATE_END) + 400 + TAP
 
 
-def place_rows(block, top, rows):
-    """Rows upward from top, each (gap, width, length, devices, pmos, tap_net, gate_side).
-    Returns the top of the last row."""
+def place_rows(block, top, rows, axis=None):
+    """Rows upward from top, each (gap, width, length, devices, pmos, tap_net, gate_side),
+    centred on axis if one is given. Returns the top of the last row."""
     for gap, width, length, devices, pmos, tap_net, gate_side in rows:
         below = row_height_below(sum(side == "bottom" for side in gate_side.values()))
-        _, _, top = mos_row(block, 0, top + gap + below, width, length, devices, pmos, tap_net, gate_side)
+        x = 0 if axis is None else snap(axis - row_span(length, devices, tap_net) / 2)
+        _, _, top = mos_row(block, x, top + gap + below, width, length, devices, pmos, tap_net, gate_side)
     return top
 
 
+# ---- degeneration units ---------------------------------------------------------
+RESISTOR_W, RESISTOR_L, RESISTOR_PITCH = 2000, 29500, 2900
+
+# Units from left to right as (bottom net, top net). The mirror's sixteen alternate
+# s3 and s4 and mirror at the pair's axis. The replica string of the second stage
+# and XM6's three units sit outside them, with dummies between.
+DEGENERATION = [("VSS", "VSS"), ("rr1", "rr2"), ("rr3", "rr2"), ("rr3", "rr4"), ("VSS", "rr4"),
+                ("VSS", "VSS"),
+                *[("s3" if unit == "A" else "s4", "VSS") for unit in "ABABABABBABABABA"],
+                ("VSS", "VSS"), ("s6", "VSS"), ("s6", "VSS"), ("s6", "VSS"), ("VSS", "VSS")]
+MIRROR_UNITS = 6, 22                   # first and end index of the mirror's units
+LEVELS_BELOW = {"s3": 0, "s4": 1, "s6": 2, "rr1": 3, "VSS": 4}
+
+
+def degeneration(block, bottom, axis):
+    """The row of rppd units above bottom, centred on axis. Returns its top."""
+    heads_bottom = bottom + 1000 + TRACK + len(LEVELS_BELOW) * TRACK_PITCH
+    body = heads_bottom + HEAD
+    centre = sum(MIRROR_UNITS) / 2 - 0.5
+    heads = [rppd(block, snap(axis + (n - centre) * RESISTOR_PITCH - RESISTOR_W / 2), body,
+                  RESISTOR_W, RESISTOR_L) for n in range(len(DEGENERATION))]
+    above = heads[0][1][3] + 1000
+    for n, nets in enumerate(DEGENERATION):
+        for side, net in enumerate(nets):
+            if net == "VSS" and side == 1:
+                drop(block, net, heads[n][side], above, False)
+            elif net in LEVELS_BELOW:
+                level = heads_bottom - 1000 - TRACK - LEVELS_BELOW[net] * TRACK_PITCH
+                drop(block, net, heads[n][side], level, True)
+            elif n + 1 < len(DEGENERATION) and DEGENERATION[n + 1][side] == net:
+                left, right = heads[n][side], heads[n + 1][side]
+                block.rect(METAL1, left[2] - 10, left[1], right[0] + 10, left[3])
+    return above + TRACK
+
+
+# ---- Miller capacitor -------------------------------------------------------------
+MIM_SIDE, MIM_PITCH = 60000, 62000
+MIM_COLUMNS, MIM_ROWS = 4, 7           # 28 places, the top right one left empty
+
+
 def pre_ota():
-    block = Block("pre_ota", ["VDD", "VSS", "IB", "nb", "n2", "cz", "OUT", "d1", "d2", "tail", "INN", "INP"])
-    mirror = {"A": "d1", "B": "d2"}
-    pair_top = place_rows(block, 0, [
-        # follower and its sink, second stage
-        (0, 4000, 2000, [single(27, "nb", "VSS", "OUT"), single(1, "nb", "VSS", "nb")], False, "VSS", {}),
+    # Neighbouring columns couple by about 40 fF along the cell's height. The phases
+    # keep to the far side behind OUT, and each net that the choppers swap has its
+    # twin's kind of neighbours: a bias net or the common source.
+    block = Block("pre_ota", ["PH1", "PH2", "OUT", "cz", "n2", "d6", "s6", "stage1", "mirror",
+                              "VDD", "INP", "VSS", "INN", "IB", "g1", "tail", "g2", "nb", "d1", "shift",
+                              "d2", "casc", "c1", "cascn", "c2", "rep6", "s3", "rr1", "s4"])
+
+    # The input pair sets the axis on which every row is centred.
+    pair = [[paired(("AB" if row % 2 == 0 else "BA") * 25, "g1", "g2", {"A": "d1", "B": "d2"}, "tail", "tail")]
+            for row in range(10)]
+    axis = row_span(2500, pair[0], "tail") / 2
+
+    top = place_rows(block, 0, [
+        # follower and its sink, NMOS bias diode, cascode-gate sink
+        (0, 4000, 2000, [single(27, "nb", "VSS", "OUT"), single(1, "nb", "VSS", "nb"),
+                         single(1, "nb", "VSS", "casc")], False, "VSS", {}),
         (2000, 10000, 2000, [single(40, "n2", "OUT", "VDD")], False, "VSS", {}),
-        (2000, 6000, 4000, [single(4, "d1", "VSS", "n2")], False, "VSS", {}),
 
-        # mirror load, two rows of two-finger units about one centre
-        (2000, 16875, 24000, [paired("ABBA", "d2", "d2", mirror, "VSS", "VSS")], False, "VSS", {}),
-        (2000, 16875, 24000, [paired("BAAB", "d2", "d2", mirror, "VSS", "VSS")], False, "VSS", {}),
+        # second stage and its replica
+        (2000, 8000, 500, [single(12, "cascn", "d6", "n2"), single(1, "cascn", "rep6", "cascn")],
+         False, "VSS", {}),
+        (2000, 25000, 4000, [single(15, "stage1", "s6", "d6"), single(1, "rep6", "rr1", "rep6")],
+         False, "VSS", {}),
+    ], axis)
+    top = degeneration(block, top + 2000, axis)
 
-        # PMOS bias, tail and second-stage source in one VDD well
-        (3000, 30000, 2000, [single(12, "IB", "VDD", "n2"), single(36, "IB", "VDD", "tail"),
-                             single(2, "IB", "VDD", "IB"), single(1, "IB", "VDD", "nb")], True, "VDD", {}),
+    # replica cascode's resistor from the common source
+    y = top + 2000
+    left, right = rppd(block, 2000, y, 500, 96000, across=True)
+    drop(block, "tail", left, y + 2000, False)
+    drop(block, "shift", right, y + 2000 + TRACK_PITCH, False)
+    top = y + 2000 + TRACK_PITCH + TRACK
 
-        # input pair, ABAB rows alternating with BABA for one common centroid
-        *[(3000 if row == 0 else 400, 30000, 2500,
-           [paired(("AB" if row % 2 == 0 else "BA") * 25, "INP", "INN", mirror, "tail", "tail")],
-           True, "tail", {"INN": "bottom"}) for row in range(10)],
-    ])
+    top = place_rows(block, top, [
+        # mirror, XM3 and XM4 crossed over two rows and mirrored at the axis
+        (2000, 25000, 4000, [single(20, "mirror", "s3", "c1", "VSS"), single(20, "mirror", "s4", "c2", "VSS")],
+         False, "VSS", {}),
+        (2000, 25000, 4000, [single(20, "mirror", "s4", "c2", "VSS"), single(20, "mirror", "s3", "c1", "VSS")],
+         False, "VSS", {}),
+
+        # demodulator, XSD3 XSD1 | XSD2 XSD4, so c1's switches mirror c2's at the axis.
+        # Both phases take tracks above the row, behind the dummies' VSS track, because
+        # a phase track beside a signal track couples into it along the run to the channel.
+        (2000, 10000, 130, [single(4, "PH2", "c1", "mirror", "VSS"), single(4, "PH1", "c1", "stage1", "VSS"),
+                            single(4, "PH1", "c2", "mirror", "VSS"), single(4, "PH2", "c2", "stage1", "VSS")],
+         False, "VSS", {}),
+
+        # cascodes, each in a well on its own source, the replica between them on the axis
+        (3000, 30000, 1000, [single(64, "casc", "d1", "c1"), single(2, "casc", "shift", "casc"),
+                             single(64, "casc", "d2", "c2")], True, ("d1", "shift", "d2"), {}),
+
+        # PMOS bias, tail and second-stage sources in one VDD well
+        (3000, 30000, 2000, [single(12, "IB", "VDD", "n2"), single(64, "IB", "VDD", "tail"),
+                             single(2, "IB", "VDD", "IB"), single(1, "IB", "VDD", "nb"),
+                             single(1, "IB", "VDD", "cascn")], True, "VDD", {}),
+
+        # input pair, ABAB rows alternating with BABA for one common centroid. The gate
+        # tracks change sides from row to row, so g1 and g2 see the same neighbours.
+        *[(3000 if row == 0 else 400, 30000, 2500, pair[row], True, "tail",
+           {("g2", "g1")[row % 2]: "bottom"}) for row in range(10)],
+
+        # input chopper, its four switches sharing one centroid
+        (3000, 10000, 130, [ring(("INP", "g1", "INN", "g2"), ("PH1", "PH2", "PH1", "PH2"), 96, "VSS")],
+         False, "VSS", {}),
+    ], axis)
 
     # nulling resistor and Miller capacitors
-    base = pair_top + 4000
-    low, high = rppd(block, 1000, base + 1000, 1000, 17000)
-    drop(block, "d1", low, low[1] - 1500, True)
+    base = top + 4000
+    low, high = rppd(block, 1000, base + 1000, 1000, 11500)
+    drop(block, "stage1", low, low[1] - 1500, True)
     drop(block, "cz", high, high[3] + 1000, False)
     caps = (4000, base)
-    side, pitch = 60000, 62000
-    for i in range(4):
-        for j in range(4):
-            mim(block, caps[0] + 600 + i * pitch, caps[1] + 600 + j * pitch, side)
-    right, top = caps[0] + 4 * pitch, caps[1] + 4 * pitch
-    block.rect(METAL5, caps[0], caps[1], right, top)
-    for i in range(3):
-        x = caps[0] + 600 + i * pitch + side - 550
-        block.rect(TOPMETAL1, x, caps[1] + 1150, x + pitch - side + 1100, top - 1150)
-    for j in range(3):
-        y = caps[1] + 600 + j * pitch + side - 550
-        block.rect(TOPMETAL1, caps[0] + 1150, y, right - 1150, y + pitch - side + 1100)
+    for i in range(MIM_COLUMNS):
+        for j in range(MIM_ROWS):
+            if (i, j) != (MIM_COLUMNS - 1, MIM_ROWS - 1):
+                mim(block, caps[0] + 600 + i * MIM_PITCH, caps[1] + 600 + j * MIM_PITCH, MIM_SIDE)
+    right, top = caps[0] + MIM_COLUMNS * MIM_PITCH, caps[1] + MIM_ROWS * MIM_PITCH
+    # The bottom-plate sheet leaves the empty place out, which would break the slit rule.
+    block.rect(METAL5, caps[0], caps[1], right, top - MIM_PITCH)
+    block.rect(METAL5, caps[0], top - MIM_PITCH, right - MIM_PITCH, top)
+    for i in range(MIM_COLUMNS - 1):
+        x = caps[0] + 600 + i * MIM_PITCH + MIM_SIDE - 550
+        block.rect(TOPMETAL1, x, caps[1] + 1150, x + MIM_PITCH - MIM_SIDE + 1100, top - 1150)
+    for j in range(MIM_ROWS - 1):
+        y = caps[1] + 600 + j * MIM_PITCH + MIM_SIDE - 550
+        block.rect(TOPMETAL1, caps[0] + 1150, y, right - 1150, y + MIM_PITCH - MIM_SIDE + 1100)
 
     # plates to the channel
     lane = block.lanes["n2"]
@@ -349,7 +485,7 @@ def pre_ota():
     stack(block, lane, top + 2000, True)
 
     block.channel(top + 5000, 0)
-    for n, net in enumerate(("VDD", "VSS", "IB", "INP", "INN", "OUT")):
+    for net in ("VDD", "VSS", "IB", "INP", "INN", "OUT", "PH1", "PH2"):
         block.port(net, top + 3000)
     return block.cell
 
