@@ -113,20 +113,34 @@ Every device is a row of fingers. Each net of a row has one Metal2 track, and ev
 left into a channel of Metal3 columns, one for each net. The rows and channel are placed by the
 script itself, and no router is used. The ports are labelled on their Metal3 columns.
 
-The input pair is ten rows of 50 fingers (30/2.5 um) a device, with ABAB rows alternating with
-BABA rows, so both devices share one centroid. Poly dummies close each row, and well taps on
-the common source run above and below every row within the latch-up rule's 20 um. The NMOS
-mirror is two rows of two-finger units, ABBA over BAAB. The 86.4 pF Miller capacitor is sixteen
-60 um MIM squares, because the kit allows at most 5625 um2 a device. The 60 string units sit in
-one row with two dummies at each end. The six units from RET are at its centre and the next 13
-on both sides of them, so the three parts of the string share a centroid within one unit.
+Every row of pre_ota is centred on the axis of its input pair. The input pair is ten rows of
+50 fingers (30/2.5 um) a device, with ABAB rows alternating with BABA rows, so both devices share
+one centroid. Poly dummies close each row, and well taps on the common source run above and below
+every row within the latch-up rule's 20 um. The gate tracks of g1 and g2 change sides from row to
+row, so both gates see the same neighbours. The four input switches form one island of 96
+fingers, in which each switch shares its diffusions with the next in the order INP, g1, INN, g2
+and the second half mirrors the first. All four switches therefore share one centroid.
+
+The cascodes sit in one row, each in a well tied to its own source, with the replica cascode
+between them on the axis. The demodulator switches (XSD3 XSD1 and XSD2 XSD4) and the mirror are
+mirrored about the axis, the mirror as two rows with XM3 beside XM4 over XM4 beside XM3. The
+mirror's 16 degeneration units alternate between s3 and s4 in one row, mirrored about the axis too, beside the
+units of the second stage. PH1 and PH2 run above the switch rows behind the dummies' VSS track.
+The Metal3 columns of the channel are ordered so that each net the choppers swap has the same kind
+of neighbours as its twin, a bias net or the common source. The 146 pF Miller capacitor is 27
+MIM squares of 60 um in a 4 x 7 array with its top right place empty, because the kit allows at
+most 5625 um2 a device.
+
+pre_fb's 60 string units sit in one row with two dummies at each end. The six units from RET are
+at its centre and the next 13 on both sides of them, so the three parts of the string share a
+centroid within one unit.
 
 The table below gives the checks of the drawn core, from `signoff run signoff/preamp_core.toml`
 in the CI run of commit af5421e. A finger of a device counts as one extracted device.
 
 | Cell | Area | DRC | LVS | Extracted devices |
 |---|---|---|---|---|
-| pre_ota | 318 um x 732 um (0.233 mm2) | clean | match | 1156 |
+| pre_ota | 353 um x 1085 um (0.383 mm2) | clean | match | 1556 |
 | pre_fb | 335 um x 50 um (0.017 mm2) | clean | match | 107 |
 
 ![pre_ota](doc/layout_pre_ota.png)
