@@ -491,6 +491,25 @@ current tolerance of 1 nA in place of 1 pA (abstol=1e-9, with reltol still 1e-4)
 finish, with -86.32 dB of THD at tt against -86.8 dB on the schematic. The transient benches
 (thd, supply and chain) carry that tolerance.
 
+5.5 Metal5 slit rule at the empty MIM place
+-------------------------------------------
+The chopped pre_ota takes 27 MIM squares in a 4 x 7 array. The first GDS failed Slt.c.M5 at
+(220.3, 1048.06), because the bottom-plate sheet still covered the empty top right place with
+62 um of plain Metal5, against 30 um without slits. The sheet now leaves that place out.
+
+5.6 Phase coupling onto one side of the choppers
+------------------------------------------------
+The first extractions of the chopped pre_ota coupled the phases unequally into the nets that the
+choppers swap. PH2 had 5.3 fF to c1 and 0.6 fF to c2, because in the demodulator row its track
+ran below the row beside c1's track, along the 140 um run to the channel. PH2 also had 44.7 fF to
+INP and 2.1 fF to INN, because their channel columns were neighbours, and g1 carried 6266 fF of
+wiring against 5795 fF on g2, because g1's gate track always lay next to the common source's
+tracks above each pair row. The phase tracks of both switch rows now lie above the rows behind
+the dummies' VSS track, the pair's gate tracks change sides from row to row, and the channel
+columns are ordered so that each swapped net has the same kind of neighbours as its twin, with
+the phases beyond OUT. The couplings are now 0.50 fF and 0.51 fF (PH2 to c1 and c2), 2.19 fF
+and 2.12 fF (PH2 to INP and INN), and g1 and g2 carry 6005 fF and 6004 fF.
+
 6. Gain-control logic
 =====================
 
