@@ -474,6 +474,138 @@ def zc_cmp(folder):
     figure("idd_ua", 1e6 * np.trapezoid(current, time) / (time[-1] - time[0]), 2)
 
 
+# ---- chopper driver ------------------------------------------------------------------
+
+PHASE_OFF = 0.1
+PHASE_ON = 0.9
+CHOP_SETTLE_S = 200e-9
+
+
+def phase_gaps(time, first, second, level):
+    """Least time from one phase falling through a level to the other rising through it.
+
+    Raises if a phase rises through the level while the other is still above it."""
+    gaps = []
+    for rising, falling, name in ((first, second, "PH1"), (second, first, "PH2")):
+        falls = edges(time, falling, level, rising=False)
+        for when in edges(time, rising, level, rising=True):
+            if np.interp(when, time, falling) >= level:
+                raise BenchError(f"phases overlap: {name} rises through {level:.3f} V at "
+                                 f"{1e6 * when:.4f} us with the other phase above it")
+            before = falls[falls < when]
+            if len(before):
+                gaps.append(when - before[-1])
+    if not gaps:
+        raise BenchError("the phases never change over")
+    return min(gaps)
+
+
+def edge_times(time, wave, low, high, rising):
+    """10 % to 90 % times of the edges that pass from one level to the other unbroken."""
+    start_level, end_level = (low, high) if rising else (high, low)
+    starts = edges(time, wave, start_level, rising=rising)
+    ends = edges(time, wave, end_level, rising=rising)
+    backs = edges(time, wave, start_level, rising=not rising)
+    spans = []
+    for start in starts:
+        after = ends[ends > start]
+        if len(after) and not np.any((backs > start) & (backs < after[0])):
+            spans.append(after[0] - start)
+    return spans
+
+
+def chop_intervals(time, chop, supply):
+    """(start, stop) of the spans with CHOP high and with CHOP low, from its 50 % crossings."""
+    changes = [time[0], *edges(time, chop, supply / 2), time[-1]]
+    starts_high = chop[0] > supply / 2
+    spans = list(zip(changes[:-1], changes[1:]))
+    high = spans[0::2] if starts_high else spans[1::2]
+    low = spans[1::2] if starts_high else spans[0::2]
+    return high, low
+
+
+def chop_drv(folder):
+    plot = _plot(folder / "chop_drv.raw", "transient")
+    supply = _supply()
+    time = np.real(_vector(plot, "time"))
+    first = np.real(_vector(plot, "v(ph1)"))
+    second = np.real(_vector(plot, "v(ph2)"))
+    chop = np.real(_vector(plot, "v(chop)"))
+    clock = np.real(_vector(plot, "v(chopclk)"))
+    current = -np.real(_vector(plot, "i(vdd)"))
+    off, on = PHASE_OFF * supply, PHASE_ON * supply
+
+    # No sample with both phases on, then the crossings themselves.
+    both = (first > off) & (second > off)
+    if np.any(both):
+        raise BenchError(f"phases overlap at {1e6 * time[both][0]:.4f} us")
+    gap_50 = phase_gaps(time, first, second, supply / 2)
+    gap_10 = phase_gaps(time, first, second, off)
+
+    # With CHOP low, after one change over at most, PH1 rests high and PH2 low.
+    high_spans, low_spans = chop_intervals(time, chop, supply)
+    if not high_spans or not low_spans:
+        raise BenchError("CHOP is never both high and low")
+    for index, (start, stop) in enumerate(low_spans):
+        settled = start if index == 0 and start == time[0] else start + CHOP_SETTLE_S
+        keep = (time >= settled) & (time <= stop)
+        wrong = keep & ((first < on) | (second > off))
+        if np.any(wrong):
+            when = time[wrong][0]
+            raise BenchError(f"with CHOP low since {1e6 * start:.4f} us, PH1 is at "
+                             f"{np.interp(when, time, first):.3f} V and PH2 at "
+                             f"{np.interp(when, time, second):.3f} V at {1e6 * when:.4f} us")
+    note(f"PH1 high and PH2 low in all {len(low_spans)} spans with CHOP low, "
+         f"{1e9 * CHOP_SETTLE_S:.0f} ns after CHOP falls")
+
+    # Narrowest pulse of each phase, from the awkward changes of CHOP.
+    for name, wave in (("PH1", first), ("PH2", second)):
+        rises = edges(time, wave, supply / 2, rising=True)
+        falls = edges(time, wave, supply / 2, rising=False)
+        widths = [(falls[falls > t][0] - t, t) for t in rises if np.any(falls > t)]
+        if widths:
+            width, start = min(widths)
+            peak = np.max(wave[(time >= start) & (time <= start + width)])
+            note(f"narrowest {name} pulse {1e9 * width:.2f} ns at {1e6 * start:.4f} us, "
+                 f"peak {peak:.3f} V")
+
+    # Steady chopping: whole clock periods of the longest span with CHOP high,
+    # from its second rising clock edge.
+    start, stop = max(high_spans, key=lambda span: span[1] - span[0])
+    ticks = edges(time, clock, supply / 2, rising=True)
+    ticks = ticks[(ticks > start) & (ticks < stop)]
+    if len(ticks) < 4:
+        raise BenchError("fewer than three whole clock periods with CHOP high")
+    keep = (time >= ticks[1]) & (time <= ticks[-1])
+    span = time[keep][-1] - time[keep][0]
+    frequency = (len(ticks) - 2) / (ticks[-1] - ticks[1])
+    note(f"steady from {1e6 * ticks[1]:.3f} us to {1e6 * ticks[-1]:.3f} us, "
+         f"CHOPCLK {1e-6 * frequency:.3f} MHz")
+
+    figure("gap_50_ns", 1e9 * gap_50, 2)
+    figure("gap_10_ns", 1e9 * gap_10, 2)
+    rises = edge_times(time, first, off, on, True) + edge_times(time, second, off, on, True)
+    falls = edge_times(time, first, off, on, False) + edge_times(time, second, off, on, False)
+    if not rises or not falls:
+        raise BenchError("no whole edge of a phase")
+    figure("rise_ns", 1e9 * max(rises), 2)
+    figure("fall_ns", 1e9 * max(falls), 2)
+    for name, wave in (("ph1", first), ("ph2", second)):
+        above = (wave[keep] > supply / 2).astype(float)
+        figure(f"duty_{name}_pct", 100 * np.trapezoid(above, time[keep]) / span, 2)
+    figure("idd_ua", 1e6 * np.trapezoid(current[keep], time[keep]) / span, 3)
+
+    # Rest current over whole clock periods of the last span with CHOP low.
+    start, stop = low_spans[-1]
+    ticks = edges(time, clock, supply / 2, rising=True)
+    ticks = ticks[(ticks > start + CHOP_SETTLE_S) & (ticks < stop)]
+    if len(ticks) < 2:
+        raise BenchError("no whole clock period with CHOP low at the end")
+    keep = (time >= ticks[0]) & (time <= ticks[-1])
+    figure("idd_rest_ua", 1e6 * np.trapezoid(current[keep], time[keep])
+           / (time[keep][-1] - time[keep][0]), 3)
+
+
 # ------------------------------------------------------------------------------
 # Stability
 # ------------------------------------------------------------------------------
@@ -556,7 +688,7 @@ def stability(folder):
 
 BENCHES = {"noise": noise, "preamp_noise": preamp_noise, "gains": gains,
            "pga_gain": pga_gain, "thd": thd, "supply": supply, "chain": chain,
-           "zc_cmp": zc_cmp,
+           "zc_cmp": zc_cmp, "chop_drv": chop_drv,
            "stability": stability}
 
 

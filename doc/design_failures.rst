@@ -619,6 +619,29 @@ so did a run with 10 ns of adc_bridge delay instead of 1 ns and one with a 0.5 u
 (327 s). The chain deck takes pivrel=1e-2, which changes only the solver, and the bridges keep
 1 ns.
 
+8.8 Time steps of the chopper driver
+------------------------------------
+The chop_drv bench, and a longer deck that drops CHOP at every 0.5 ns from 0 ns to 40 ns after
+a rising edge of CHOPCLK (81 reversals), stopped on a time step too small at tt, ss_cold and
+ff_hot, each at one edge in several tens. The stops came a few nanoseconds into an edge of CHOP or
+CHOPCLK, or as a Schmitt trigger snapped, and always named one of the first nodes of the netlist
+(chop, chopclk, clkb), also with the pins driven through 1 Ohm, so the node names say little. The
+decks were those of ``signoff sim`` (gear, reltol=1e-4, steps of at most 1 ns).
+
+None of the following ran every corner through: abstol=1e-9, pivrel=1e-2 with abstol=1e-9 (the
+chain's options), rshunt=1e12, gmin=1e-10, trapezoidal steps, KLU, itl4=100, a 0.5 ns step
+limit, 0.5 pF on each pin, the pin inverters as kit cells, explicit junction areas, and the
+switch loads, the two rppd and MIM parts or the Schmitt triggers' feedback devices taken out.
+The pins, inverters and request gate alone ran every corner through. A first cut held each
+command node with a ratioed keeper. Taking the keepers out let two failing decks run through,
+and the command gates now hold their state through paths that the opposite condition cuts, so
+no device fights another; the stops remained, so the keepers were not their cause. The cause in
+the simulator was not found.
+
+Gear steps of first order (maxord=1) with abstol=1e-9 ran the 81 reversals through at tt,
+ss_cold and ff_hot, with no overlap at any of them, and the bench at all four corners, at about
+three times the analysis time (75 s to 108 s for the bench). The bench takes those options.
+
 9. Records
 ==========
 

@@ -350,3 +350,83 @@ def test_chain_needs_its_vectors(tmp_path, monkeypatch, capsys):
                   plot.columns[:index] + plot.columns[index + 1:])
     with pytest.raises(post.BenchError, match="no vector"):
         run_chain(monkeypatch, tmp_path, broken, capsys)
+
+
+# ---- chopper driver -----------------------------------------------------------------
+
+def ramp_wave(time, changes, start, vdd, edge):
+    """A rail-to-rail wave from a start level and the 50 % times of its changes."""
+    points = [(time[0], start)]
+    level = start
+    for when in changes:
+        points += [(when - edge / 2, level), (when + edge / 2, vdd - level)]
+        level = vdd - level
+    points.append((time[-1], level))
+    return np.interp(time, *zip(*points))
+
+
+def chop_plot(gap=8e-9, edge=2e-9, toggle_at=None, vdd=1.2):
+    """CHOP high from 2.25 us to 9.25 us, in mid-phase; the phase on falls 10 ns after
+    each change of CHOPCLK AND CHOP, and the other rises gap later."""
+    time = np.arange(0.0, 12e-6, 0.1e-9)
+    rising = np.arange(0.5e-6, 12e-6, 1e-6)
+    clock_edges = sorted([*rising, *(rising + 0.5e-6)])
+    clock = ramp_wave(time, clock_edges, 0.0, vdd, 5e-9)
+    chop = ramp_wave(time, [2.25e-6, 9.25e-6], 0.0, vdd, 5e-9)
+    want = (clock > vdd / 2) & (chop > vdd / 2)
+    changes = time[np.nonzero(want[1:] != want[:-1])[0] + 1]
+    first, second = [], []
+    for when, on in zip(changes, want[np.nonzero(want[1:] != want[:-1])[0] + 1]):
+        falling, rising_phase = (first, second) if on else (second, first)
+        falling.append(when + 10e-9)
+        rising_phase.append(when + 10e-9 + gap)
+    if toggle_at is not None:
+        first += [toggle_at, toggle_at + 50e-9]
+    current = np.where(chop > vdd / 2, -5e-6, -0.1e-6)
+    vectors = {"v(chop)": chop, "v(chopclk)": clock,
+               "v(ph1)": ramp_wave(time, sorted(first), vdd, vdd, edge),
+               "v(ph2)": ramp_wave(time, sorted(second), 0.0, vdd, edge),
+               "i(vdd)": current}
+    return Plot("Transient Analysis", ["time", *vectors], [time, *vectors.values()])
+
+
+def run_chop(monkeypatch, tmp_path, plot, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setattr(post, "_plot", lambda path, kind: plot)
+    post.chop_drv(tmp_path)
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines()
+                if " = " in line)
+
+
+def test_chop_drv_gap_edges_duty_and_current(tmp_path, monkeypatch, capsys):
+    printed = run_chop(monkeypatch, tmp_path, chop_plot(), capsys)
+    assert float(printed["gap_50_ns"]) == pytest.approx(8.0, abs=0.02)
+    assert float(printed["gap_10_ns"]) == pytest.approx(8.0 - 0.8 * 2.0, abs=0.02)
+    assert float(printed["rise_ns"]) == pytest.approx(1.6, abs=0.02)
+    assert float(printed["fall_ns"]) == pytest.approx(1.6, abs=0.02)
+    assert float(printed["duty_ph1_pct"]) == pytest.approx(49.2, abs=0.02)
+    assert float(printed["duty_ph2_pct"]) == pytest.approx(49.2, abs=0.02)
+    assert float(printed["idd_ua"]) == pytest.approx(5.0, abs=0.01)
+    assert float(printed["idd_rest_ua"]) == pytest.approx(0.1, abs=0.01)
+
+
+def test_chop_drv_overlapping_phases_fail(tmp_path, monkeypatch, capsys):
+    with pytest.raises(post.BenchError, match="overlap"):
+        run_chop(monkeypatch, tmp_path, chop_plot(gap=-1e-9), capsys)
+    # Edges that meet at 50 % still overlap at 10 %.
+    with pytest.raises(post.BenchError, match="overlap"):
+        run_chop(monkeypatch, tmp_path, chop_plot(gap=1e-9), capsys)
+
+
+def test_chop_drv_phase_that_moves_with_chop_low_fails(tmp_path, monkeypatch, capsys):
+    with pytest.raises(post.BenchError, match="with CHOP low"):
+        run_chop(monkeypatch, tmp_path, chop_plot(toggle_at=10.3e-6), capsys)
+    # Within the settling time after CHOP falls a last change over is allowed.
+    run_chop(monkeypatch, tmp_path, chop_plot(toggle_at=9.3e-6), capsys)
+
+
+def test_chop_drv_missing_output_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert post.main(["post", "chop_drv"]) == 1
+    assert "chop_drv.raw" in capsys.readouterr().err
