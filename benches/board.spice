@@ -3,7 +3,8 @@
 *-------------------------------------------------------------------------------
 * board holds the code at the analog level's PRE20A and GA inputs, as if the
 * logic's registers held it, with no clock, and leaves ZC open. board_clocked
-* carries the top cell, whose logic applies the pins' requests from CLK.
+* carries the top cell, whose logic applies the pins' requests from CLK. Both
+* take CHOP and CHOPCLK through 1 kOhm, as the other logic pins.
 
 * A corner may set iref. Its .param follows the deck, so it overrides this one.
 .param iref = 10u
@@ -35,7 +36,7 @@ Rg2     G2      G2_PIN     1k
 .ends board_parts
 
 * ---- chain with the code held -------------------------------------------------
-.subckt board SRC PRE20 G0 G1 G2
+.subckt board SRC PRE20 G0 G1 G2 CHOP CHOPCLK
 
 Vdd     vdd     0       dc {vdd} pwl(0 {vdd * vdd_start} 10u {vdd})
 Iref    vdd     iref    dc {iref} pwl(0 {iref * vdd_start} 10u {iref})
@@ -46,13 +47,15 @@ Ciref   iref    0       1p
 
 Xparts  SRC in ret preout pgain vcmf outn outp PRE20 G0 G1 G2 pre20 g0 g1 g2
 +       board_parts
+Rchop   CHOP    chop    1k
+Rchopclk CHOPCLK chopclk 1k
 Xdut    vdd 0 iref in ret preout pgain outn outp vcmf pre20 g0 g1 g2 zc
-+       coamic_analog
++       chop chopclk  coamic_analog
 
 .ends board
 
 * ---- top cell with the logic acting --------------------------------------------
-.subckt board_clocked SRC PRE20 G0 G1 G2 CLK RST_N
+.subckt board_clocked SRC PRE20 G0 G1 G2 CLK RST_N CHOP CHOPCLK
 
 Vdd     vdd     0       dc {vdd} pwl(0 {vdd * vdd_start} 10u {vdd})
 Iref    vdd     iref    dc {iref} pwl(0 {iref * vdd_start} 10u {iref})
@@ -62,7 +65,9 @@ Xparts  SRC in ret preout pgain vcmf outn outp PRE20 G0 G1 G2 pre20 g0 g1 g2
 +       board_parts
 Rclk    CLK     clk     1k
 Rrst_n  RST_N   rst_n   1k
+Rchop   CHOP    chop    1k
+Rchopclk CHOPCLK chopclk 1k
 Xdut    vdd 0 iref in ret preout pgain outn outp vcmf pre20 g0 g1 g2 clk rst_n
-+       coamic
++       chop chopclk  coamic
 
 .ends board_clocked

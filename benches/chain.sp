@@ -33,7 +33,7 @@ Vpre20  pre20   0       pwl(0 0 0.25m 0 0.25001m {vdd})
 Vg0     g0      0       pwl(0 {vdd} 0.25m {vdd} 0.25001m 0 1.25m 0 1.25001m {vdd})
 Vg1     g1      0       {vdd}
 Vg2     g2      0       {vdd}
-Xboard  src pre20 g0 g1 g2 clk rst_n  board_clocked
+Xboard  src pre20 g0 g1 g2 clk rst_n 0 0  board_clocked
 
 * The extracted preamp's supply branch fails to converge at the first steps
 * under the default 1 pA current tolerance, so currents converge to 1 nA. A

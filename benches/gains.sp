@@ -15,7 +15,7 @@ Vpre20  pre20   0       0
 Vg0     g0      0       0
 Vg1     g1      0       0
 Vg2     g2      0       0
-Xboard  src pre20 g0 g1 g2  board
+Xboard  src pre20 g0 g1 g2 0 0  board
 
 * A 1 TOhm shunt on every node keeps the matrix regular at the first iteration.
 * Without it a string node of pga_fb left it singular at ss, 85 C, passives at

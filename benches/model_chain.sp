@@ -16,7 +16,7 @@ Vpre20  pre20   0       0
 Vg0     g0      0       0
 Vg1     g1      0       0
 Vg2     g2      0       0
-Xboard  src pre20 g0 g1 g2  board
+Xboard  src pre20 g0 g1 g2 0 0  board
 
 * The same .noise as the noise bench, one plot a setting in the raw file,
 * PRE20 low first, PGA code rising. destroy keeps the plot name at noise1.

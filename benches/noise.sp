@@ -11,7 +11,7 @@ coamic input-referred noise at 20 dB + 21 dB
 * ---- 20 dB + 21 dB ----------------------------------------------------------
 Vhigh   high    0       {vdd}
 Vsrc    src     0       dc 0 ac 1
-Xboard  src high high high high  board
+Xboard  src high high high high 0 0  board
 
 * The source resistor is noisy=0, so the figure excludes its noise.
 .control

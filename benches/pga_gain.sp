@@ -15,7 +15,7 @@ Vsrc    src     0       dc 0 ac 1
 Vg0     g0      0       0
 Vg1     g1      0       0
 Vg2     g2      0       0
-Xboard  src high g0 g1 g2  board
+Xboard  src high g0 g1 g2 0 0  board
 
 * A 1 TOhm shunt on every node keeps the matrix regular at the first iteration.
 * Without it one mismatch sample met a singular string node and ran 17 times

@@ -15,7 +15,7 @@ Vpre20  pre20   0       {vdd}
 Vg0     g0      0       {vdd}
 Vg1     g1      0       {vdd}
 Vg2     g2      0       {vdd}
-Xboard  src pre20 g0 g1 g2  board
+Xboard  src pre20 g0 g1 g2 0 0  board
 
 * Each setting gets a signal run and a supply run. The raw file holds four
 * plots: 20 dB + 21 dB signal, supply, then 10 dB + 0 dB signal, supply.

@@ -13,7 +13,7 @@ coamic start-up from power-up
 .param vdd_start = 0
 Vhigh   high    0       pwl(0 0 10u {vdd})
 Vsrc    src     0       dc 0
-Xboard  src high high high high  board
+Xboard  src high high high high 0 0  board
 
 * Gear stopped at ff_hot with a time step too small on the reference node near
 * 0.4 s, where the preamp leaves its rail. Trapezoidal integration runs through,

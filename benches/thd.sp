@@ -12,7 +12,7 @@ coamic THD at 1 kHz and 0.8 Vpp at the highest gain
 .param amplitude = {0.4 / pwr(10, 47.0206 / 20)}
 Vhigh   high    0       {vdd}
 Vsrc    src     0       dc 0 sin(0 {amplitude} 1k)
-Xboard  src high high high high  board
+Xboard  src high high high high 0 0  board
 
 * A larger pivrel keeps the sparse solver off tiny pivots. One ss_hot mismatch
 * sample otherwise met a singular matrix in the operating point, and the pivot

@@ -15,7 +15,7 @@ Vpre20  pre20   0       0
 Vg0     g0      0       0
 Vg1     g1      0       0
 Vg2     g2      0       0
-Xboard  src pre20 g0 g1 g2  board
+Xboard  src pre20 g0 g1 g2 0 0  board
 
 * Options as in the thd bench, for the reasons given there.
 .options method=gear reltol=1e-4 pivrel=1e-2 abstol=1e-9

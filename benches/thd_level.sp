@@ -12,7 +12,7 @@ coamic THD at 1 kHz against output level at the highest gain
 .param gain = {pwr(10, 47.0206 / 20)}
 Vhigh   high    0       {vdd}
 Vsrc    src     0       dc 0 sin(0 {0.05 / gain} 1k)
-Xboard  src high high high high  board
+Xboard  src high high high high 0 0  board
 
 * Options as in the thd bench, for the reasons given there. Tighter tolerances
 * (reltol=1e-6, vntol=1e-8) gave the same figures at 0.1 Vpp.

@@ -6,10 +6,10 @@
 * resets to 10 dB + 0 dB while RST_N is low (doc/gain_control.rst).
 
 .subckt coamic VDD VSS IREF IN RET PREOUT PGAIN OUTN OUTP VCMF
-+ PRE20 G0 G1 G2 CLK RST_N
++ PRE20 G0 G1 G2 CLK RST_N CHOP CHOPCLK
 
 Xa     VDD VSS IREF IN RET PREOUT PGAIN OUTN OUTP VCMF
-+      PRE20A GA0 GA1 GA2 ZC                            coamic_analog
++      PRE20A GA0 GA1 GA2 ZC CHOP CHOPCLK               coamic_analog
 Xctl   VDD VSS CLK RST_N ZC PRE20 G0 G1 G2
 +      PRE20A GA0 GA1 GA2                               gain_ctl
 

@@ -3,9 +3,10 @@
 *-------------------------------------------------------------------------------
 * The analog level of coamic. PRE20A and GA0 to GA2 are the applied code from the
 * gain-control logic's registers. ZC reports the crossings of OUTN through VCM.
+* CHOP selects the low-noise mode, and CHOPCLK is its chopper clock.
 
 .subckt coamic_analog VDD VSS IREF IN RET PREOUT PGAIN OUTN OUTP VCMF
-+ PRE20A GA0 GA1 GA2 ZC
++ PRE20A GA0 GA1 GA2 ZC CHOP CHOPCLK
 
 * ---- references -------------------------------------------------------------
 Xbias  VDD VSS IREF IB_PRE IB_PGA IB_OUT IB_VCM IB_ZC  bias
@@ -25,6 +26,11 @@ Xout   VDD VSS IB_OUT OUTN VCM OUTP                    outinv
 * over the corners, now adds to the comparator's trip points.
 Xzc    VDD VSS IB_ZC OUTN VCMF ZC                      zc_cmp
 
+* ---- chopper phases -----------------------------------------------------------
+* PH1 and PH2 are left open here: the preamp's chopper takes them. With CHOP
+* low PH1 rests high and PH2 low.
+Xchop  VDD VSS CHOP CHOPCLK PH1 PH2                    chop_drv
+
 * ---- estimated wire loads ---------------------------------------------------
 * VCM and the bias lines run across the whole chain.
 CWVCM   VCM     VSS  200f
@@ -34,5 +40,8 @@ CWOUT   IB_OUT  VSS  50f
 CWVB    IB_VCM  VSS  50f
 CWZC    IB_ZC   VSS  50f
 CWZCN   VCMF    VSS  50f
+* PH1 and PH2 run about 200 um to the preamp's switches.
+CWPH1   PH1     VSS  40f
+CWPH2   PH2     VSS  40f
 
 .ends coamic_analog

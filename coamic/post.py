@@ -69,7 +69,8 @@ def _device_parts(plot, prefix):
 
 BLOCKS = {"xpre.xota": "pre_ota", "xpre.xfb": "pre_fb", "xpga.xota": "pga_ota",
           "xpga.xfb": "pga_fb", "xpga.xdec": "pga_dec", "xout.xota": "out_ota",
-          "xout.xfb": "out_fb", "xvcm": "vcm_buf", "xbias": "bias", "xzc": "zc_cmp"}
+          "xout.xfb": "out_fb", "xvcm": "vcm_buf", "xbias": "bias", "xzc": "zc_cmp",
+          "xchop": "chop_drv"}
 
 
 def block_densities(plot, prefix):
@@ -416,20 +417,42 @@ def chain(folder):
 
 
 def supply(folder):
-    """Average supply current over the last five clock periods, at the applied code 1111."""
+    """Average supply current at the applied code 1111 over two CHOPCLK periods with CHOP high,
+    from its first rising edge, and over the last five clock periods with CHOP low."""
     plot = _plot(folder / "supply.raw", "transient")
     dc_check(plot, vcm_node="xdut.xa.vcm")
+    supply_v = _supply()
     time = np.real(_vector(plot, "time"))
     current = -np.real(_vector(plot, "i(v.xboard.vdd)"))
     code, _ = words(time, [np.real(_vector(plot, f"v(xboard.xdut.{pin})")) for pin in APPLIED_PINS],
-                    _supply())
-    keep = time >= time[-1] - SUPPLY_WINDOW_S - 1e-12
-    if np.count_nonzero(keep) < 10:
-        raise BenchError("supply record is too short")
-    if np.any(code[keep] != 15):
-        raise BenchError("the logic has not applied 20 dB + 21 dB by the supply window")
-    average = np.trapezoid(current[keep], time[keep]) / (time[keep][-1] - time[keep][0])
-    figure("idd_ma", 1e3 * average)
+                    supply_v)
+    chop = np.real(_vector(plot, "v(chop)"))
+    rises = edges(time, chop, supply_v / 2, rising=True)
+    falls = edges(time, chop, supply_v / 2, rising=False)
+    if len(rises) != 1 or len(falls) != 1 or falls[0] < rises[0]:
+        raise BenchError(f"CHOP rises {len(rises)} and falls {len(falls)} times, "
+                         "once each in that order expected")
+    ticks = edges(time, np.real(_vector(plot, "v(chopclk)")), supply_v / 2, rising=True)
+    ticks = ticks[(ticks > rises[0]) & (ticks < falls[0])]
+    if len(ticks) < 3:
+        raise BenchError(f"CHOPCLK rises {len(ticks)} times with CHOP high, at least 3 expected")
+
+    def average(start, stop, name):
+        keep = (time >= start - 1e-12) & (time <= stop + 1e-12)
+        if np.count_nonzero(keep) < 10:
+            raise BenchError(f"supply record is too short for the {name} window")
+        if np.any(code[keep] != 15):
+            raise BenchError(f"the logic has not applied 20 dB + 21 dB by the {name} window")
+        return np.trapezoid(current[keep], time[keep]) / (time[keep][-1] - time[keep][0])
+
+    chopped = average(ticks[0], ticks[2], "CHOP high")
+    start = time[-1] - SUPPLY_WINDOW_S
+    if start < falls[0] + 1e-6:
+        raise BenchError("the CHOP low window starts less than 1 us after CHOP falls")
+    plain = average(start, time[-1], "CHOP low")
+    note(f"chopper driver and its wires add {1e6 * (chopped - plain):.2f} uA")
+    figure("idd_ma", 1e3 * plain)
+    figure("idd_chop_ma", 1e3 * chopped)
 
 
 # ---- zero-crossing comparator alone --------------------------------------------------

@@ -430,3 +430,54 @@ def test_chop_drv_missing_output_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     assert post.main(["post", "chop_drv"]) == 1
     assert "chop_drv.raw" in capsys.readouterr().err
+
+
+# ---- supply current ------------------------------------------------------------------
+
+def supply_plot(chop_span=(91e-6, 94.25e-6), applied_at=90e-6):
+    time = np.arange(0.0, 150e-6 + 0.05e-6, 0.05e-6)
+    chopped = (time >= chop_span[0]) & (time < chop_span[1])
+    chop = np.where(chopped, VDD, 0.0)
+    ticking = (time >= 91.5e-6) & (time < 94e-6) & ((time - 91.5e-6) % 1e-6 < 0.5e-6)
+    clock = np.where(ticking, VDD, 0.0)
+    current = np.where(chopped, -1.070e-3, -1.066e-3)
+    # A step inside each window would show a window that is off by its length.
+    current = np.where((time > 120e-6) & (time < 121e-6), -1.116e-3, current)
+    current = np.where((time > 92e-6) & (time < 92.2e-6), -1.080e-3, current)
+    code = np.where(time >= applied_at, VDD, 0.0)
+    vectors = {"v(xboard.xdut.xa.vcm)": np.full_like(time, VCM),
+               "v(xboard.ret)": np.full_like(time, VCM), "v(xboard.preout)": np.full_like(time, VCM),
+               "v(xboard.outn)": np.full_like(time, VCM), "v(xboard.outp)": np.full_like(time, VCM),
+               "v(xboard.xdut.pre20a)": code, "v(xboard.xdut.ga2)": code,
+               "v(xboard.xdut.ga1)": code, "v(xboard.xdut.ga0)": code,
+               "v(chop)": chop, "v(chopclk)": clock, "i(v.xboard.vdd)": current}
+    return Plot("Transient Analysis", ["time", *vectors], [time, *vectors.values()])
+
+
+def run_supply(monkeypatch, tmp_path, plot, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setattr(post, "_plot", lambda path, kind: plot)
+    post.supply(tmp_path)
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines()
+                if " = " in line)
+
+
+def test_supply_windows_with_chop_high_and_low(tmp_path, monkeypatch, capsys):
+    printed = run_supply(monkeypatch, tmp_path, supply_plot(), capsys)
+    # 1 us of 50 us at 50 uA more, and 0.2 us of 2 us at 10 uA more.
+    assert float(printed["idd_ma"]) == pytest.approx(1.067, abs=2e-4)
+    assert float(printed["idd_chop_ma"]) == pytest.approx(1.071, abs=2e-4)
+
+
+def test_supply_fails_on_a_wrong_chop_record(tmp_path, monkeypatch, capsys):
+    with pytest.raises(post.BenchError, match="CHOP rises 0"):
+        run_supply(monkeypatch, tmp_path, supply_plot(chop_span=(200e-6, 201e-6)), capsys)
+    with pytest.raises(post.BenchError, match="CHOPCLK rises 1 times"):
+        run_supply(monkeypatch, tmp_path, supply_plot(chop_span=(91e-6, 92.2e-6)), capsys)
+    with pytest.raises(post.BenchError, match="less than 1 us after CHOP falls"):
+        run_supply(monkeypatch, tmp_path, supply_plot(chop_span=(91e-6, 99.5e-6)), capsys)
+
+
+def test_supply_fails_before_the_code_is_applied(tmp_path, monkeypatch, capsys):
+    with pytest.raises(post.BenchError, match="CHOP high window"):
+        run_supply(monkeypatch, tmp_path, supply_plot(applied_at=92e-6), capsys)
