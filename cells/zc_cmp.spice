@@ -13,12 +13,23 @@
 XMB   IB    IB    VDD   VDD  sg13_lv_pmos  w=40u   l=1u   ng=8   $ 10 uA, 5 um unit fingers, weak inversion
 XMT   tail  IB    VDD   VDD  sg13_lv_pmos  w=20u   l=1u   ng=4   $ 5 uA tail, W/L 20: vdsat below 0.1 V, 0.17 V of VSD at ss_cold
 
+* ---- input low-pass ---------------------------------------------------------------
+* With the chain chopped, a ripple of a few mV near 1 MHz rides on OUTN. Two RC
+* sections (1 us each, the second also loaded by the pair's gate) take a 4 mV
+* peak-to-peak triangle at 1 MHz to 0.06 mV to 0.1 mV at the gate, against
+* 0.75 mV of hysteresis; one section at 100 kHz would leave about 0.3 mV. The
+* crossing is seen 2.8 us to 4 us later, at most 1.4 deg at 1 kHz.
+XRF1  INP   inf1  VSS   rppd         w=0.5u  l=385u  b=0     $ 200 kOhm, OUTN sees 10 pF behind it
+XCF1  inf1  VSS   cap_cmim           w=58u   l=58u           $ 5 pF
+XRF2  inf1  inf2  VSS   rppd         w=0.5u  l=385u  b=0
+XCF2  inf2  VSS   cap_cmim           w=58u   l=58u
+
 * ---- input pair -----------------------------------------------------------------
 * Bulk on the common source. INN drives the diode side, so the output side
 * rises when INN is above INP and the two inversions after it give OUT high
 * for INP above INN.
 XM1   d1    INN   tail  tail sg13_lv_pmos  w=32u   l=2u   ng=4   $ 64 um2: 0.39 mV of pair offset at one sigma
-XM2   a     INP   tail  tail sg13_lv_pmos  w=32u   l=2u   ng=4   $ 2.5 uA each near weak inversion, gm about 45 uS
+XM2   a     inf2  tail  tail sg13_lv_pmos  w=32u   l=2u   ng=4   $ 2.5 uA each near weak inversion, gm about 45 uS
 
 * ---- mirror load ----------------------------------------------------------------
 XM3   d1    d1    VSS   VSS  sg13_lv_nmos  w=4u    l=12u  ng=1   $ 48 um2 and gm/ID near 8: 0.25 mV input-referred at one sigma

@@ -479,8 +479,40 @@ def ramp_slope(plot):
     return (inp[peak] - inp[0]) / (time[peak] - time[0])
 
 
+RIPPLE_SETTLE_S = 100e-6
+RIPPLE_SPAN_S = 5e-6
+
+
+def ripple_crossings(plot):
+    """OUT edges at each crossing of the tone, and the ripple's peak-to-peak at INP and at the
+    pair's gate over a few ripple periods at each peak of the tone, where the tone is flat."""
+    time = np.real(_vector(plot, "time"))
+    out = np.real(_vector(plot, "v(out)"))
+    inn = np.real(_vector(plot, "v(inn)"))
+    tone = np.real(_vector(plot, "v(tone)")) - inn
+    zeros = edges(time, tone, 0.0)
+    zeros = zeros[(zeros > RIPPLE_SETTLE_S) & (zeros < time[-1] - RIPPLE_SETTLE_S)]
+    if len(zeros) < 2:
+        raise BenchError(f"{plot.name}: the tone crosses fewer than twice")
+    switches = edges(time, out, _supply() / 2)
+    switches = switches[switches > RIPPLE_SETTLE_S]
+    half = 0.5 * float(np.mean(np.diff(zeros)))
+    for zero in zeros:
+        near = switches[np.abs(switches - zero) < half]
+        if len(near) != 1:
+            raise BenchError(f"OUT switches {len(near)} times at the tone's crossing at "
+                             f"{1e6 * zero:.1f} us, once expected")
+    extra = len(switches) - len(zeros)
+    if extra:
+        raise BenchError(f"OUT switches {extra} times more than the tone crosses")
+    peaks = [0.5 * (a + b) for a, b in zip(zeros[:-1], zeros[1:])]
+    spread = lambda wave: max(np.ptp(wave[np.abs(time - peak) < RIPPLE_SPAN_S / 2]) for peak in peaks)
+    note(f"OUT switches once at each of {len(zeros)} crossings of the tone")
+    return spread(np.real(_vector(plot, "v(inp)"))), spread(np.real(_vector(plot, "v(xz.inf2)")))
+
+
 def zc_cmp(folder):
-    slow, fast = _plots(folder / "zc_cmp.raw", "transient", 2)
+    slow, fast, rippled = _plots(folder / "zc_cmp.raw", "transient", 3)
     rise, fall = trip_points(slow)
     fast_rise, fast_fall = trip_points(fast)
     time = np.real(_vector(slow, "time"))
@@ -495,6 +527,9 @@ def zc_cmp(folder):
     figure("delay_rise_us", 1e6 * (fast_rise - rise) / slope, 2)
     figure("delay_fall_us", 1e6 * (fall - fast_fall) / slope, 2)
     figure("idd_ua", 1e6 * np.trapezoid(current, time) / (time[-1] - time[0]), 2)
+    at_input, at_gate = ripple_crossings(rippled)
+    figure("ripple_inp_mv", 1e3 * at_input, 3)
+    figure("ripple_gate_mv", 1e3 * at_gate, 3)
 
 
 # ---- chopper driver ------------------------------------------------------------------

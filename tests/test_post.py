@@ -236,10 +236,40 @@ def zc_plot(rise_mv, fall_mv, slope, delay=0.0):
     return Plot("Transient Analysis", names, columns)
 
 
+def rippled_plot(gate_ripple=0.08e-3, chatter_at=None):
+    """A 1 kHz tone of 14.2 mV peak with a 4 mV peak-to-peak 1 MHz triangle at INP, the
+    triangle at the given size at the gate, and OUT switching 3 us after each crossing."""
+    vdd, vcm = 1.2, 0.45
+    time = np.arange(0.0, 1.25e-3, 20e-9)
+    tone = 14.2e-3 * np.sin(2 * np.pi * 1e3 * time)
+    triangle = 4 * np.abs(((time * 1e6) % 1.0) - 0.5) - 1.0
+    out = np.where(np.sin(2 * np.pi * 1e3 * (time - 3e-6)) > 0, vdd, 0.0)
+    out[time < 5e-6] = 0.0
+    if chatter_at is not None:
+        out[(time > chatter_at) & (time < chatter_at + 0.3e-6)] = vdd - out[time > chatter_at][0]
+    names = ["time", "v(inp)", "v(inn)", "v(out)", "i(vzc)", "v(tone)", "v(xz.inf2)"]
+    columns = [time, vcm + tone + 2e-3 * triangle, np.full_like(time, vcm), out,
+               np.full_like(time, -18e-6), vcm + tone, vcm + tone + gate_ripple / 2 * triangle]
+    return Plot("Transient Analysis", names, columns)
+
+
+def test_zc_cmp_ripple_once_per_crossing(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    at_input, at_gate = post.ripple_crossings(rippled_plot())
+    assert at_input == pytest.approx(4e-3, rel=0.02)
+    assert at_gate == pytest.approx(0.08e-3, rel=0.05)
+
+
+def test_zc_cmp_chatter_fails(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    with pytest.raises(post.BenchError, match="3 times at the tone's crossing at 500"):
+        post.ripple_crossings(rippled_plot(chatter_at=505e-6))
+
+
 def test_zc_cmp_trips_hysteresis_and_delay(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     monkeypatch.setattr(post, "_plots", lambda path, kind, count=None: [
-        zc_plot(0.9, 0.0, SLOW), zc_plot(0.9, 0.0, FAST, 2e-6)])
+        zc_plot(0.9, 0.0, SLOW), zc_plot(0.9, 0.0, FAST, 2e-6), rippled_plot()])
     post.zc_cmp(tmp_path)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines()
                    if " = " in line)
@@ -247,6 +277,7 @@ def test_zc_cmp_trips_hysteresis_and_delay(tmp_path, monkeypatch, capsys):
     assert float(printed["delay_rise_us"]) == pytest.approx(2.0, abs=0.1)
     assert float(printed["delay_fall_us"]) == pytest.approx(2.0, abs=0.1)
     assert float(printed["idd_ua"]) == pytest.approx(18.0)
+    assert float(printed["ripple_gate_mv"]) == pytest.approx(0.08, abs=0.005)
 
 
 def test_zc_cmp_that_never_falls_fails(monkeypatch):
