@@ -88,21 +88,33 @@ steers, put harmonics on the output (doc/design_failures.rst, 8.6). The follower
 VCM, then adds to the trip points: 0.32 mV at tt, -0.28 mV at ss_cold, -0.37 mV at ss_hot and
 0.97 mV at ff_hot.
 
+INP reaches the pair's gate through a second-order low-pass, two sections of 200 kOhm of rppd and
+5 pF of MIM, the second also loaded by the gate. In the low-noise mode a chopper ripple of a few
+millivolts near 1 MHz rides on OUTN, and the filter keeps it well below the hysteresis at the gate.
+A single section at 100 kHz would leave about 0.3 mV of a 4 mV peak-to-peak triangle. The filter
+delays the crossing seen by the pair by 2.8 us to 4 us, and OUTN sees 10 pF behind 200 kOhm, which
+is negligible beside its 10 pF of ADC load and the 40 kOhm between the outputs.
+
 The zc_cmp bench (benches/zc_cmp.sp) runs the cell alone on the bias tree, with INN at VCM and INP
 ramped 8 mV either side of it, at 0.005 mV/us for the trip points and at 0.09 mV/us for the delay.
-The table below gives its results from ``signoff sim signoff/coamic.toml zc_cmp`` at the four
-corners, on the schematic, at commit 793d9ba. No row of the specification uses these figures, so
-``signoff run`` leaves the bench out, and CI does not run it.
+A third run puts a 1 kHz tone of 14.2 mV peak on INP with a 1 MHz triangle of 4 mV peak-to-peak on
+it, and the post fails unless OUT switches exactly once at each crossing of the tone. The table
+below gives its results from ``signoff sim signoff/coamic.toml zc_cmp`` at the four corners, on
+the schematic, at commit e66fb89. The trip points and delays include the filter's lag, which widens
+the hysteresis read on the slow ramp by about 0.03 mV. No row of the specification uses these
+figures, so ``signoff run`` leaves the bench out, and CI does not run it.
 
 ======================================  =========  =========  =========  =========
 Figure                                  tt         ss_cold    ss_hot     ff_hot
 ======================================  =========  =========  =========  =========
-trip, OUT rising (INP - INN)            0.915 mV   0.725 mV   0.917 mV   1.171 mV
-trip, OUT falling                       0.015 mV   -0.028 mV  -0.012 mV  0.094 mV
-hysteresis                              0.901 mV   0.754 mV   0.930 mV   1.077 mV
-delay at 0.09 mV/us, OUT rising         2.09 us    1.94 us    2.35 us    2.23 us
-delay at 0.09 mV/us, OUT falling        1.44 us    1.33 us    1.54 us    1.54 us
+trip, OUT rising (INP - INN)            0.929 mV   0.745 mV   0.939 mV   1.173 mV
+trip, OUT falling                       -0.012 mV  -0.056 mV  -0.038 mV  0.067 mV
+hysteresis                              0.941 mV   0.801 mV   0.976 mV   1.106 mV
+delay at 0.09 mV/us, OUT rising         5.41 us    5.89 us    6.29 us    4.98 us
+delay at 0.09 mV/us, OUT falling        4.70 us    5.22 us    5.48 us    4.25 us
 current, the 10 uA of IB_ZC included    18.29 uA   17.85 uA   18.28 uA   19.00 uA
+ripple at INP, peak-to-peak             4.002 mV   4.002 mV   4.002 mV   4.002 mV
+ripple at the pair's gate               0.076 mV   0.058 mV   0.057 mV   0.104 mV
 ======================================  =========  =========  =========  =========
 
 The offset over mismatch was not run; the 0.46 mV at one sigma in the cell's comments comes from
@@ -163,7 +175,10 @@ request waits for a crossing or the time-out. With pins held through reset, the 
 applied on the seventh clock after RST_N rises.
 
 The latency from a crossing of OUTN to the gain step is the comparator's delay, then two to three
-clocks (20 us to 30 us at 100 kHz). At 1 kHz and full scale (0.2 V peak at OUTN) the output has
+clocks (20 us to 30 us at 100 kHz). The comparator's input low-pass adds 2.8 us to 4 us to that
+delay. In the chain bench at commit e66fb89 it moved three of the four changes at tt and ss_cold
+one clock later: at tt from 21.4 us to 31.4 us after the crossing at full scale and from 4.8 us to
+14.9 us at -20 dBFS, and at ss_cold from 31.3 us to 41.3 us at full scale. At 1 kHz and full scale (0.2 V peak at OUTN) the output has
 moved up to 44 mV from VCM 35 us after the crossing, so a 3 dB step leaves a residue of 18 mV at
 OUTN. A request waits at most one half period of the tone, plus twice the offset's shift and four
 clocks, for its crossing (608 us at 1 kHz, 14.2 mV peak and 3 mV offset).
