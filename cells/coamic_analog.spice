@@ -3,18 +3,18 @@
 *-------------------------------------------------------------------------------
 * The analog level of coamic. PRE20A and GA0 to GA2 are the applied code from the
 * gain-control logic's registers. ZC reports the crossings of OUTN through VCM.
+* CHOP selects the low-noise mode, and CHOPCLK is its chopper clock.
 
 .subckt coamic_analog VDD VSS IREF IN RET PREOUT PGAIN OUTN OUTP VCMF
-+ PRE20A GA0 GA1 GA2 ZC
++ PRE20A GA0 GA1 GA2 ZC CHOP CHOPCLK
 
 * ---- references -------------------------------------------------------------
 Xbias  VDD VSS IREF IB_PRE IB_PGA IB_OUT IB_VCM IB_ZC  bias
 Xvcm   VDD VSS IB_VCM VCMF VCM VCM                     vcm_buf
 
 * ---- signal path ------------------------------------------------------------
-* The chopper rests in phase 1 (PH1 on VDD, PH2 on VSS) until the two-phase
-* driver takes these pins.
-Xpre   VDD VSS IB_PRE IN RET VCM PRE20A PREOUT VDD VSS preamp
+* pre_ota's choppers take PH1 and PH2 from chop_drv below.
+Xpre   VDD VSS IB_PRE IN RET VCM PRE20A PREOUT PH1 PH2 preamp
 Xpga   VDD VSS IB_PGA PGAIN VCM GA0 GA1 GA2 OUTN       pga
 Xout   VDD VSS IB_OUT OUTN VCM OUTP                    outinv
 
@@ -27,6 +27,11 @@ Xout   VDD VSS IB_OUT OUTN VCM OUTP                    outinv
 * over the corners, now adds to the comparator's trip points.
 Xzc    VDD VSS IB_ZC OUTN VCMF ZC                      zc_cmp
 
+* ---- chopper phases -----------------------------------------------------------
+* With CHOP low PH1 rests high and PH2 low, the switches static, and the chain
+* is the plain one.
+Xchop  VDD VSS CHOP CHOPCLK PH1 PH2                    chop_drv
+
 * ---- estimated wire loads ---------------------------------------------------
 * VCM and the bias lines run across the whole chain.
 CWVCM   VCM     VSS  200f
@@ -36,5 +41,8 @@ CWOUT   IB_OUT  VSS  50f
 CWVB    IB_VCM  VSS  50f
 CWZC    IB_ZC   VSS  50f
 CWZCN   VCMF    VSS  50f
+* PH1 and PH2 run about 200 um to the preamp's switches.
+CWPH1   PH1     VSS  40f
+CWPH2   PH2     VSS  40f
 
 .ends coamic_analog

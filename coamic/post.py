@@ -76,7 +76,8 @@ def _device_parts(plot, prefix):
 
 BLOCKS = {"xpre.xota": "pre_ota", "xpre.xfb": "pre_fb", "xpga.xota": "pga_ota",
           "xpga.xfb": "pga_fb", "xpga.xdec": "pga_dec", "xout.xota": "out_ota",
-          "xout.xfb": "out_fb", "xvcm": "vcm_buf", "xbias": "bias", "xzc": "zc_cmp"}
+          "xout.xfb": "out_fb", "xvcm": "vcm_buf", "xbias": "bias", "xzc": "zc_cmp",
+          "xchop": "chop_drv"}
 
 
 def block_densities(plot, prefix):
@@ -497,20 +498,42 @@ def chain(folder):
 
 
 def supply(folder):
-    """Average supply current over the last five clock periods, at the applied code 1111."""
+    """Average supply current at the applied code 1111 over two CHOPCLK periods with CHOP high,
+    from its first rising edge, and over the last five clock periods with CHOP low."""
     plot = _plot(folder / "supply.raw", "transient")
     dc_check(plot, vcm_node="xdut.xa.vcm")
+    supply_v = _supply()
     time = np.real(_vector(plot, "time"))
     current = -np.real(_vector(plot, "i(v.xboard.vdd)"))
     code, _ = words(time, [np.real(_vector(plot, f"v(xboard.xdut.{pin})")) for pin in APPLIED_PINS],
-                    _supply())
-    keep = time >= time[-1] - SUPPLY_WINDOW_S - 1e-12
-    if np.count_nonzero(keep) < 10:
-        raise BenchError("supply record is too short")
-    if np.any(code[keep] != 15):
-        raise BenchError("the logic has not applied 20 dB + 21 dB by the supply window")
-    average = np.trapezoid(current[keep], time[keep]) / (time[keep][-1] - time[keep][0])
-    figure("idd_ma", 1e3 * average)
+                    supply_v)
+    chop = np.real(_vector(plot, "v(chop)"))
+    rises = edges(time, chop, supply_v / 2, rising=True)
+    falls = edges(time, chop, supply_v / 2, rising=False)
+    if len(rises) != 1 or len(falls) != 1 or falls[0] < rises[0]:
+        raise BenchError(f"CHOP rises {len(rises)} and falls {len(falls)} times, "
+                         "once each in that order expected")
+    ticks = edges(time, np.real(_vector(plot, "v(chopclk)")), supply_v / 2, rising=True)
+    ticks = ticks[(ticks > rises[0]) & (ticks < falls[0])]
+    if len(ticks) < 3:
+        raise BenchError(f"CHOPCLK rises {len(ticks)} times with CHOP high, at least 3 expected")
+
+    def average(start, stop, name):
+        keep = (time >= start - 1e-12) & (time <= stop + 1e-12)
+        if np.count_nonzero(keep) < 10:
+            raise BenchError(f"supply record is too short for the {name} window")
+        if np.any(code[keep] != 15):
+            raise BenchError(f"the logic has not applied 20 dB + 21 dB by the {name} window")
+        return np.trapezoid(current[keep], time[keep]) / (time[keep][-1] - time[keep][0])
+
+    chopped = average(ticks[0], ticks[2], "CHOP high")
+    start = time[-1] - SUPPLY_WINDOW_S
+    if start < falls[0] + 1e-6:
+        raise BenchError("the CHOP low window starts less than 1 us after CHOP falls")
+    plain = average(start, time[-1], "CHOP low")
+    note(f"chopper driver and its wires add {1e6 * (chopped - plain):.2f} uA")
+    figure("idd_ma", 1e3 * plain)
+    figure("idd_chop_ma", 1e3 * chopped)
 
 
 # ---- zero-crossing comparator alone --------------------------------------------------
@@ -537,8 +560,40 @@ def ramp_slope(plot):
     return (inp[peak] - inp[0]) / (time[peak] - time[0])
 
 
+RIPPLE_SETTLE_S = 100e-6
+RIPPLE_SPAN_S = 5e-6
+
+
+def ripple_crossings(plot):
+    """OUT edges at each crossing of the tone, and the ripple's peak-to-peak at INP and at the
+    pair's gate over a few ripple periods at each peak of the tone, where the tone is flat."""
+    time = np.real(_vector(plot, "time"))
+    out = np.real(_vector(plot, "v(out)"))
+    inn = np.real(_vector(plot, "v(inn)"))
+    tone = np.real(_vector(plot, "v(tone)")) - inn
+    zeros = edges(time, tone, 0.0)
+    zeros = zeros[(zeros > RIPPLE_SETTLE_S) & (zeros < time[-1] - RIPPLE_SETTLE_S)]
+    if len(zeros) < 2:
+        raise BenchError(f"{plot.name}: the tone crosses fewer than twice")
+    switches = edges(time, out, _supply() / 2)
+    switches = switches[switches > RIPPLE_SETTLE_S]
+    half = 0.5 * float(np.mean(np.diff(zeros)))
+    for zero in zeros:
+        near = switches[np.abs(switches - zero) < half]
+        if len(near) != 1:
+            raise BenchError(f"OUT switches {len(near)} times at the tone's crossing at "
+                             f"{1e6 * zero:.1f} us, once expected")
+    extra = len(switches) - len(zeros)
+    if extra:
+        raise BenchError(f"OUT switches {extra} times more than the tone crosses")
+    peaks = [0.5 * (a + b) for a, b in zip(zeros[:-1], zeros[1:])]
+    spread = lambda wave: max(np.ptp(wave[np.abs(time - peak) < RIPPLE_SPAN_S / 2]) for peak in peaks)
+    note(f"OUT switches once at each of {len(zeros)} crossings of the tone")
+    return spread(np.real(_vector(plot, "v(inp)"))), spread(np.real(_vector(plot, "v(xz.inf2)")))
+
+
 def zc_cmp(folder):
-    slow, fast = _plots(folder / "zc_cmp.raw", "transient", 2)
+    slow, fast, rippled = _plots(folder / "zc_cmp.raw", "transient", 3)
     rise, fall = trip_points(slow)
     fast_rise, fast_fall = trip_points(fast)
     time = np.real(_vector(slow, "time"))
@@ -553,6 +608,141 @@ def zc_cmp(folder):
     figure("delay_rise_us", 1e6 * (fast_rise - rise) / slope, 2)
     figure("delay_fall_us", 1e6 * (fall - fast_fall) / slope, 2)
     figure("idd_ua", 1e6 * np.trapezoid(current, time) / (time[-1] - time[0]), 2)
+    at_input, at_gate = ripple_crossings(rippled)
+    figure("ripple_inp_mv", 1e3 * at_input, 3)
+    figure("ripple_gate_mv", 1e3 * at_gate, 3)
+
+
+# ---- chopper driver ------------------------------------------------------------------
+
+PHASE_OFF = 0.1
+PHASE_ON = 0.9
+CHOP_SETTLE_S = 200e-9
+
+
+def phase_gaps(time, first, second, level):
+    """Least time from one phase falling through a level to the other rising through it.
+
+    Raises if a phase rises through the level while the other is still above it."""
+    gaps = []
+    for rising, falling, name in ((first, second, "PH1"), (second, first, "PH2")):
+        falls = edges(time, falling, level, rising=False)
+        for when in edges(time, rising, level, rising=True):
+            if np.interp(when, time, falling) >= level:
+                raise BenchError(f"phases overlap: {name} rises through {level:.3f} V at "
+                                 f"{1e6 * when:.4f} us with the other phase above it")
+            before = falls[falls < when]
+            if len(before):
+                gaps.append(when - before[-1])
+    if not gaps:
+        raise BenchError("the phases never change over")
+    return min(gaps)
+
+
+def edge_times(time, wave, low, high, rising):
+    """10 % to 90 % times of the edges that pass from one level to the other unbroken."""
+    start_level, end_level = (low, high) if rising else (high, low)
+    starts = edges(time, wave, start_level, rising=rising)
+    ends = edges(time, wave, end_level, rising=rising)
+    backs = edges(time, wave, start_level, rising=not rising)
+    spans = []
+    for start in starts:
+        after = ends[ends > start]
+        if len(after) and not np.any((backs > start) & (backs < after[0])):
+            spans.append(after[0] - start)
+    return spans
+
+
+def chop_intervals(time, chop, supply):
+    """(start, stop) of the spans with CHOP high and with CHOP low, from its 50 % crossings."""
+    changes = [time[0], *edges(time, chop, supply / 2), time[-1]]
+    starts_high = chop[0] > supply / 2
+    spans = list(zip(changes[:-1], changes[1:]))
+    high = spans[0::2] if starts_high else spans[1::2]
+    low = spans[1::2] if starts_high else spans[0::2]
+    return high, low
+
+
+def chop_drv(folder):
+    plot = _plot(folder / "chop_drv.raw", "transient")
+    supply = _supply()
+    time = np.real(_vector(plot, "time"))
+    first = np.real(_vector(plot, "v(ph1)"))
+    second = np.real(_vector(plot, "v(ph2)"))
+    chop = np.real(_vector(plot, "v(chop)"))
+    clock = np.real(_vector(plot, "v(chopclk)"))
+    current = -np.real(_vector(plot, "i(vdd)"))
+    off, on = PHASE_OFF * supply, PHASE_ON * supply
+
+    # No sample with both phases on, then the crossings themselves.
+    both = (first > off) & (second > off)
+    if np.any(both):
+        raise BenchError(f"phases overlap at {1e6 * time[both][0]:.4f} us")
+    gap_50 = phase_gaps(time, first, second, supply / 2)
+    gap_10 = phase_gaps(time, first, second, off)
+
+    # With CHOP low, after one change over at most, PH1 rests high and PH2 low.
+    high_spans, low_spans = chop_intervals(time, chop, supply)
+    if not high_spans or not low_spans:
+        raise BenchError("CHOP is never both high and low")
+    for index, (start, stop) in enumerate(low_spans):
+        settled = start if index == 0 and start == time[0] else start + CHOP_SETTLE_S
+        keep = (time >= settled) & (time <= stop)
+        wrong = keep & ((first < on) | (second > off))
+        if np.any(wrong):
+            when = time[wrong][0]
+            raise BenchError(f"with CHOP low since {1e6 * start:.4f} us, PH1 is at "
+                             f"{np.interp(when, time, first):.3f} V and PH2 at "
+                             f"{np.interp(when, time, second):.3f} V at {1e6 * when:.4f} us")
+    note(f"PH1 high and PH2 low in all {len(low_spans)} spans with CHOP low, "
+         f"{1e9 * CHOP_SETTLE_S:.0f} ns after CHOP falls")
+
+    # Narrowest pulse of each phase, from the awkward changes of CHOP.
+    for name, wave in (("PH1", first), ("PH2", second)):
+        rises = edges(time, wave, supply / 2, rising=True)
+        falls = edges(time, wave, supply / 2, rising=False)
+        widths = [(falls[falls > t][0] - t, t) for t in rises if np.any(falls > t)]
+        if widths:
+            width, start = min(widths)
+            peak = np.max(wave[(time >= start) & (time <= start + width)])
+            note(f"narrowest {name} pulse {1e9 * width:.2f} ns at {1e6 * start:.4f} us, "
+                 f"peak {peak:.3f} V")
+
+    # Steady chopping: whole clock periods of the longest span with CHOP high,
+    # from its second rising clock edge.
+    start, stop = max(high_spans, key=lambda span: span[1] - span[0])
+    ticks = edges(time, clock, supply / 2, rising=True)
+    ticks = ticks[(ticks > start) & (ticks < stop)]
+    if len(ticks) < 4:
+        raise BenchError("fewer than three whole clock periods with CHOP high")
+    keep = (time >= ticks[1]) & (time <= ticks[-1])
+    span = time[keep][-1] - time[keep][0]
+    frequency = (len(ticks) - 2) / (ticks[-1] - ticks[1])
+    note(f"steady from {1e6 * ticks[1]:.3f} us to {1e6 * ticks[-1]:.3f} us, "
+         f"CHOPCLK {1e-6 * frequency:.3f} MHz")
+
+    figure("gap_50_ns", 1e9 * gap_50, 2)
+    figure("gap_10_ns", 1e9 * gap_10, 2)
+    rises = edge_times(time, first, off, on, True) + edge_times(time, second, off, on, True)
+    falls = edge_times(time, first, off, on, False) + edge_times(time, second, off, on, False)
+    if not rises or not falls:
+        raise BenchError("no whole edge of a phase")
+    figure("rise_ns", 1e9 * max(rises), 2)
+    figure("fall_ns", 1e9 * max(falls), 2)
+    for name, wave in (("ph1", first), ("ph2", second)):
+        above = (wave[keep] > supply / 2).astype(float)
+        figure(f"duty_{name}_pct", 100 * np.trapezoid(above, time[keep]) / span, 2)
+    figure("idd_ua", 1e6 * np.trapezoid(current[keep], time[keep]) / span, 3)
+
+    # Rest current over whole clock periods of the last span with CHOP low.
+    start, stop = low_spans[-1]
+    ticks = edges(time, clock, supply / 2, rising=True)
+    ticks = ticks[(ticks > start + CHOP_SETTLE_S) & (ticks < stop)]
+    if len(ticks) < 2:
+        raise BenchError("no whole clock period with CHOP low at the end")
+    keep = (time >= ticks[0]) & (time <= ticks[-1])
+    figure("idd_rest_ua", 1e6 * np.trapezoid(current[keep], time[keep])
+           / (time[keep][-1] - time[keep][0]), 3)
 
 
 # ---- chopped preamp -------------------------------------------------------------------
@@ -783,7 +973,8 @@ def stability(folder):
 
 BENCHES = {"noise": noise, "preamp_noise": preamp_noise, "gains": gains,
            "pga_gain": pga_gain, "thd": thd, "supply": supply, "chain": chain,
-           "zc_cmp": zc_cmp, "chop_preamp": chop_preamp, "pre_ota_op": pre_ota_op,
+           "zc_cmp": zc_cmp, "chop_drv": chop_drv, "chop_preamp": chop_preamp,
+           "pre_ota_op": pre_ota_op,
            "stability": stability}
 
 

@@ -413,10 +413,40 @@ def zc_plot(rise_mv, fall_mv, slope, delay=0.0):
     return Plot("Transient Analysis", names, columns)
 
 
+def rippled_plot(gate_ripple=0.08e-3, chatter_at=None):
+    """A 1 kHz tone of 14.2 mV peak with a 4 mV peak-to-peak 1 MHz triangle at INP, the
+    triangle at the given size at the gate, and OUT switching 3 us after each crossing."""
+    vdd, vcm = 1.2, 0.45
+    time = np.arange(0.0, 1.25e-3, 20e-9)
+    tone = 14.2e-3 * np.sin(2 * np.pi * 1e3 * time)
+    triangle = 4 * np.abs(((time * 1e6) % 1.0) - 0.5) - 1.0
+    out = np.where(np.sin(2 * np.pi * 1e3 * (time - 3e-6)) > 0, vdd, 0.0)
+    out[time < 5e-6] = 0.0
+    if chatter_at is not None:
+        out[(time > chatter_at) & (time < chatter_at + 0.3e-6)] = vdd - out[time > chatter_at][0]
+    names = ["time", "v(inp)", "v(inn)", "v(out)", "i(vzc)", "v(tone)", "v(xz.inf2)"]
+    columns = [time, vcm + tone + 2e-3 * triangle, np.full_like(time, vcm), out,
+               np.full_like(time, -18e-6), vcm + tone, vcm + tone + gate_ripple / 2 * triangle]
+    return Plot("Transient Analysis", names, columns)
+
+
+def test_zc_cmp_ripple_once_per_crossing(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    at_input, at_gate = post.ripple_crossings(rippled_plot())
+    assert at_input == pytest.approx(4e-3, rel=0.02)
+    assert at_gate == pytest.approx(0.08e-3, rel=0.05)
+
+
+def test_zc_cmp_chatter_fails(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    with pytest.raises(post.BenchError, match="3 times at the tone's crossing at 500"):
+        post.ripple_crossings(rippled_plot(chatter_at=505e-6))
+
+
 def test_zc_cmp_trips_hysteresis_and_delay(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     monkeypatch.setattr(post, "_plots", lambda path, kind, count=None: [
-        zc_plot(0.9, 0.0, SLOW), zc_plot(0.9, 0.0, FAST, 2e-6)])
+        zc_plot(0.9, 0.0, SLOW), zc_plot(0.9, 0.0, FAST, 2e-6), rippled_plot()])
     post.zc_cmp(tmp_path)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines()
                    if " = " in line)
@@ -424,6 +454,7 @@ def test_zc_cmp_trips_hysteresis_and_delay(tmp_path, monkeypatch, capsys):
     assert float(printed["delay_rise_us"]) == pytest.approx(2.0, abs=0.1)
     assert float(printed["delay_fall_us"]) == pytest.approx(2.0, abs=0.1)
     assert float(printed["idd_ua"]) == pytest.approx(18.0)
+    assert float(printed["ripple_gate_mv"]) == pytest.approx(0.08, abs=0.005)
 
 
 def test_zc_cmp_that_never_falls_fails(monkeypatch):
@@ -599,3 +630,134 @@ def test_pre_ota_op_missing_file_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     assert post.main(["post", "pre_ota_op"]) == 1
     assert "no such file" in capsys.readouterr().err
+
+
+# ---- chopper driver -----------------------------------------------------------------
+
+def ramp_wave(time, changes, start, vdd, edge):
+    """A rail-to-rail wave from a start level and the 50 % times of its changes."""
+    points = [(time[0], start)]
+    level = start
+    for when in changes:
+        points += [(when - edge / 2, level), (when + edge / 2, vdd - level)]
+        level = vdd - level
+    points.append((time[-1], level))
+    return np.interp(time, *zip(*points))
+
+
+def chop_drv_plot(gap=8e-9, edge=2e-9, toggle_at=None, vdd=1.2):
+    """CHOP high from 2.25 us to 9.25 us, in mid-phase; the phase on falls 10 ns after
+    each change of CHOPCLK AND CHOP, and the other rises gap later."""
+    time = np.arange(0.0, 12e-6, 0.1e-9)
+    rising = np.arange(0.5e-6, 12e-6, 1e-6)
+    clock_edges = sorted([*rising, *(rising + 0.5e-6)])
+    clock = ramp_wave(time, clock_edges, 0.0, vdd, 5e-9)
+    chop = ramp_wave(time, [2.25e-6, 9.25e-6], 0.0, vdd, 5e-9)
+    want = (clock > vdd / 2) & (chop > vdd / 2)
+    changes = time[np.nonzero(want[1:] != want[:-1])[0] + 1]
+    first, second = [], []
+    for when, on in zip(changes, want[np.nonzero(want[1:] != want[:-1])[0] + 1]):
+        falling, rising_phase = (first, second) if on else (second, first)
+        falling.append(when + 10e-9)
+        rising_phase.append(when + 10e-9 + gap)
+    if toggle_at is not None:
+        first += [toggle_at, toggle_at + 50e-9]
+    current = np.where(chop > vdd / 2, -5e-6, -0.1e-6)
+    vectors = {"v(chop)": chop, "v(chopclk)": clock,
+               "v(ph1)": ramp_wave(time, sorted(first), vdd, vdd, edge),
+               "v(ph2)": ramp_wave(time, sorted(second), 0.0, vdd, edge),
+               "i(vdd)": current}
+    return Plot("Transient Analysis", ["time", *vectors], [time, *vectors.values()])
+
+
+def run_chop_drv(monkeypatch, tmp_path, plot, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setattr(post, "_plot", lambda path, kind: plot)
+    post.chop_drv(tmp_path)
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines()
+                if " = " in line)
+
+
+def test_chop_drv_gap_edges_duty_and_current(tmp_path, monkeypatch, capsys):
+    printed = run_chop_drv(monkeypatch, tmp_path, chop_drv_plot(), capsys)
+    assert float(printed["gap_50_ns"]) == pytest.approx(8.0, abs=0.02)
+    assert float(printed["gap_10_ns"]) == pytest.approx(8.0 - 0.8 * 2.0, abs=0.02)
+    assert float(printed["rise_ns"]) == pytest.approx(1.6, abs=0.02)
+    assert float(printed["fall_ns"]) == pytest.approx(1.6, abs=0.02)
+    assert float(printed["duty_ph1_pct"]) == pytest.approx(49.2, abs=0.02)
+    assert float(printed["duty_ph2_pct"]) == pytest.approx(49.2, abs=0.02)
+    assert float(printed["idd_ua"]) == pytest.approx(5.0, abs=0.01)
+    assert float(printed["idd_rest_ua"]) == pytest.approx(0.1, abs=0.01)
+
+
+def test_chop_drv_overlapping_phases_fail(tmp_path, monkeypatch, capsys):
+    with pytest.raises(post.BenchError, match="overlap"):
+        run_chop_drv(monkeypatch, tmp_path, chop_drv_plot(gap=-1e-9), capsys)
+    # Edges that meet at 50 % still overlap at 10 %.
+    with pytest.raises(post.BenchError, match="overlap"):
+        run_chop_drv(monkeypatch, tmp_path, chop_drv_plot(gap=1e-9), capsys)
+
+
+def test_chop_drv_phase_that_moves_with_chop_low_fails(tmp_path, monkeypatch, capsys):
+    with pytest.raises(post.BenchError, match="with CHOP low"):
+        run_chop_drv(monkeypatch, tmp_path, chop_drv_plot(toggle_at=10.3e-6), capsys)
+    # Within the settling time after CHOP falls a last change over is allowed.
+    run_chop_drv(monkeypatch, tmp_path, chop_drv_plot(toggle_at=9.3e-6), capsys)
+
+
+def test_chop_drv_missing_output_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert post.main(["post", "chop_drv"]) == 1
+    assert "chop_drv.raw" in capsys.readouterr().err
+
+
+# ---- supply current ------------------------------------------------------------------
+
+def supply_plot(chop_span=(91e-6, 94.25e-6), applied_at=90e-6):
+    time = np.arange(0.0, 150e-6 + 0.05e-6, 0.05e-6)
+    chopped = (time >= chop_span[0]) & (time < chop_span[1])
+    chop = np.where(chopped, VDD, 0.0)
+    ticking = (time >= 91.5e-6) & (time < 94e-6) & ((time - 91.5e-6) % 1e-6 < 0.5e-6)
+    clock = np.where(ticking, VDD, 0.0)
+    current = np.where(chopped, -1.070e-3, -1.066e-3)
+    # A step inside each window would show a window that is off by its length.
+    current = np.where((time > 120e-6) & (time < 121e-6), -1.116e-3, current)
+    current = np.where((time > 92e-6) & (time < 92.2e-6), -1.080e-3, current)
+    code = np.where(time >= applied_at, VDD, 0.0)
+    vectors = {"v(xboard.xdut.xa.vcm)": np.full_like(time, VCM),
+               "v(xboard.ret)": np.full_like(time, VCM), "v(xboard.preout)": np.full_like(time, VCM),
+               "v(xboard.outn)": np.full_like(time, VCM), "v(xboard.outp)": np.full_like(time, VCM),
+               "v(xboard.xdut.pre20a)": code, "v(xboard.xdut.ga2)": code,
+               "v(xboard.xdut.ga1)": code, "v(xboard.xdut.ga0)": code,
+               "v(chop)": chop, "v(chopclk)": clock, "i(v.xboard.vdd)": current}
+    return Plot("Transient Analysis", ["time", *vectors], [time, *vectors.values()])
+
+
+def run_supply(monkeypatch, tmp_path, plot, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setattr(post, "_plot", lambda path, kind: plot)
+    post.supply(tmp_path)
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines()
+                if " = " in line)
+
+
+def test_supply_windows_with_chop_high_and_low(tmp_path, monkeypatch, capsys):
+    printed = run_supply(monkeypatch, tmp_path, supply_plot(), capsys)
+    # 1 us of 50 us at 50 uA more, and 0.2 us of 2 us at 10 uA more.
+    assert float(printed["idd_ma"]) == pytest.approx(1.067, abs=2e-4)
+    assert float(printed["idd_chop_ma"]) == pytest.approx(1.071, abs=2e-4)
+
+
+def test_supply_fails_on_a_wrong_chop_record(tmp_path, monkeypatch, capsys):
+    with pytest.raises(post.BenchError, match="CHOP rises 0"):
+        run_supply(monkeypatch, tmp_path, supply_plot(chop_span=(200e-6, 201e-6)), capsys)
+    with pytest.raises(post.BenchError, match="CHOPCLK rises 1 times"):
+        run_supply(monkeypatch, tmp_path, supply_plot(chop_span=(91e-6, 92.2e-6)), capsys)
+    with pytest.raises(post.BenchError, match="less than 1 us after CHOP falls"):
+        run_supply(monkeypatch, tmp_path, supply_plot(chop_span=(91e-6, 99.5e-6)), capsys)
+
+
+def test_supply_fails_before_the_code_is_applied(tmp_path, monkeypatch, capsys):
+    with pytest.raises(post.BenchError, match="CHOP high window"):
+        run_supply(monkeypatch, tmp_path, supply_plot(applied_at=92e-6), capsys)
