@@ -15,12 +15,15 @@ import numpy as np  # noqa: E402
 from . import measure, post  # noqa: E402
 from .noisefile import noise_spectrum  # noqa: E402
 
-RUNS = Path("build/signoff")
+RUNS = Path("build/tt")
 DOC = Path("doc")
 
 
 def run_folder(bench):
-    return RUNS / f"coamic.sim.{bench}" / "spec" / bench / "tt"
+    found = sorted(RUNS.glob(f"*/spec/{bench}/tt"))
+    if not found:
+        raise FileNotFoundError(f"{RUNS}: bench {bench} has not run at tt")
+    return found[0]
 
 
 def noise_plot():

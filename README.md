@@ -213,13 +213,16 @@ Rows that are not met or parts not built yet stand in signoff/pending, each with
 ## 7. Use
 
 Two commands cover the work. The first builds the device tables from kit sweeps, runs the
-allocation, draws the preamp core and runs every bench at the typical corner, and prints the
-results table. The second is the test command that CI runs: the pytest suite, then `signoff run`
+allocation, draws the preamp core, takes the gain-control logic through the flow into its Icarus
+image, runs every bench at the typical corner without the mismatch samples, and prints the
+results table. The benches run side by side on one ngspice thread each, with no more jobs than
+the machine has cores, and those in which the logic does not act run while the flow does. The
+command fails after printing the table if a row was missed, not measured or not run. The second is the test command that CI runs: the pytest suite, then `signoff run`
 on each configuration in signoff/, the configurations side by side, with the analysis CPU time of
 every bench run.
 
 ```
-make          # tables, allocation, layout, whole chain at tt, results table
+make          # tables, allocation, layout, flow, every bench at tt, results table
 make test     # pytest, then signoff run on each configuration
 ```
 
