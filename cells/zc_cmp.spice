@@ -29,11 +29,15 @@ XM6   b     a     VSS   VSS  sg13_lv_nmos  w=8u    l=12u  ng=2   $ twice XM4 at 
 XM7   b     IB    VDD   VDD  sg13_lv_pmos  w=20u   l=1u   ng=4   $ 5 uA load, about 30 dB more gain
 
 * ---- hysteresis -----------------------------------------------------------------
-* While OUT is low, node a is high; 30 nA more into it needs about 0.7 mV more
-* of input, at the pair's 45 uS, before OUT can rise (the zc_cmp bench reads
-* 0.75 mV to 1.08 mV of hysteresis at the four corners).
-XMH1  h     IB    VDD   VDD  sg13_lv_pmos  w=0.5u  l=4u   ng=1   $ W/L 1/320 of XMB's: 30 nA
-XMH2  a     OUT   h     VDD  sg13_lv_pmos  w=0.5u  l=0.13u ng=1  $ switch, on while OUT is low
+* A 15 nA source is steered into node a while OUT is low and into the diode d1
+* while OUT is high, so OUT rises about 0.45 mV above the input at which it
+* would switch without hysteresis and falls about 0.45 mV below it. The source
+* is never left open: with a single switch into a, its drain floated, was lifted
+* above VDD by the switch's gate edge, and chain transients stopped on a time
+* step too small as OUT rose under a fast slew (doc/design_failures.rst, 9.4).
+XMH1  h     IB    VDD   VDD  sg13_lv_pmos  w=0.5u  l=8u   ng=1   $ W/L 1/640 of XMB's: 15 nA
+XMH2  a     OUT   h     VDD  sg13_lv_pmos  w=0.5u  l=0.13u ng=1  $ on while OUT is low
+XMH3  d1    c     h     VDD  sg13_lv_pmos  w=0.5u  l=0.13u ng=1  $ on while OUT is high
 
 * ---- logic levels ---------------------------------------------------------------
 * Own devices rather than the kit's inverter cell: with sg13g2_inv_1 here the

@@ -680,6 +680,28 @@ its reference node, so it was not kept. Steps of at most 1 ms let the start-up r
 ff_hot (2.357 s, against 2.36 s before zc_cmp joined), and steps of 0.5 us let thd_level run
 through every level at tt. Both decks keep those step limits.
 
+9.4 Hysteresis source of zc_cmp left open
+----------------------------------------
+The first runs of the overload record (the board with the code held at 20 dB + 21 dB, a 1 kHz tone
+20 dB above full scale, tt) stopped on a time step too small, reported at the reference node,
+whenever the step limit was above 1 us: at 0.699 ms with 2 us steps and at 1.696 ms with 5 us.
+At both instants OUTN was crossing VCMF at 12.5 mV/us as the PGA came out of clipping, and
+zc_cmp was switching. With zc_cmp taken out of the chain, or with its hysteresis switch held
+off, the 2 us run went through. With IB_ZC replaced by an ideal 10 uA sink it stopped at the same
+instant, so the bias tree was not the path.
+
+The hysteresis source (30 nA) fed node a through a single switch and was left open while OUT was
+high. Its drain then floated, and the rising edge of OUT lifted it through the switch's gate
+capacitance from 0.46 V to 1.203 V, above VDD, in about 10 ns. The source is now 15 nA and is
+steered by a second switch into the mirror's diode while OUT is high, so its drain never floats
+and the hysteresis lies on both sides of the trip point. The zc_cmp bench reads 0.895 mV of
+hysteresis at tt (0.901 mV before), with trips at +0.475 mV and -0.420 mV (+0.915 mV and
++0.015 mV before), and the other corners follow (doc/gain_control.rst, section 3.1). The 2 us and
+5 us runs of the three overload periods then went through. The chain bench gave the same figures
+as before at the four corners (gain error 0.0943 dB, 0.0795 dB, 0.1023 dB and 0.1199 dB at tt,
+ss_cold, ss_hot and ff_hot, and the same change times), and the thd and supply benches at tt read
+-92.27 dB and 1.0656 mA against -92.24 dB and 1.066 mA.
+
 10. Sign-off run
 ================
 

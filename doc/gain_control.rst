@@ -79,30 +79,32 @@ asin(3/14.2) of a period, 34 us at 1 kHz, early on one slope and late on the oth
 ------------
 
 cells/zc_cmp.spice follows the design above with a 32 um by 2 um PMOS pair, 4 um by 12 um NMOS
-mirror loads and an 8 um by 12 um second stage. The hysteresis is a 30 nA PMOS source, switched
-into the first stage's output while OUT is low, so OUT rises about 1 mV above the point at which
-it falls. Two inverters of the cell's own devices give the logic levels (doc/design_failures.rst,
-8.2). In the chain, the analog level coamic_analog puts INP on OUTN and INN on VCMF, the filtered
-divider that vcm_buf follows. On VCM, the gate charge of the INN device, which changes as the pair
-steers, put harmonics on the output (doc/design_failures.rst, 8.6). The follower's offset, VCMF less
-VCM, then adds to the trip points: 0.32 mV at tt, -0.28 mV at ss_cold, -0.37 mV at ss_hot and
-0.97 mV at ff_hot.
+mirror loads and an 8 um by 12 um second stage. The hysteresis is a 15 nA PMOS source, steered into
+the first stage's output while OUT is low and into the mirror's diode while OUT is high, so OUT
+rises about 0.45 mV above the input at which it would switch without hysteresis and falls about
+0.45 mV below it. An earlier form switched 30 nA into the first stage's output alone, and left the
+source open while OUT was high (doc/design_failures.rst, 9.4). Two inverters of the cell's own
+devices give the logic levels (doc/design_failures.rst, 8.2). In the chain, the analog level
+coamic_analog puts INP on OUTN and INN on VCMF, the filtered divider that vcm_buf follows. On VCM,
+the gate charge of the INN device, which changes as the pair steers, put harmonics on the output
+(doc/design_failures.rst, 8.6). The follower's offset, VCMF less VCM, then adds to the trip points:
+0.32 mV at tt, -0.28 mV at ss_cold, -0.37 mV at ss_hot and 0.97 mV at ff_hot.
 
 The zc_cmp bench (benches/zc_cmp.sp) runs the cell alone on the bias tree, with INN at VCM and INP
 ramped 8 mV either side of it, at 0.005 mV/us for the trip points and at 0.09 mV/us for the delay.
 The table below gives its results from ``signoff sim signoff/coamic.toml zc_cmp`` at the four
-corners, on the schematic, at commit 793d9ba. No row of the specification uses these figures, so
-``signoff run`` leaves the bench out, and CI does not run it.
+corners, on the schematic, with the steered hysteresis source. No row of the specification uses
+these figures, so ``signoff run`` leaves the bench out, and CI does not run it.
 
 ======================================  =========  =========  =========  =========
 Figure                                  tt         ss_cold    ss_hot     ff_hot
 ======================================  =========  =========  =========  =========
-trip, OUT rising (INP - INN)            0.915 mV   0.725 mV   0.917 mV   1.171 mV
-trip, OUT falling                       0.015 mV   -0.028 mV  -0.012 mV  0.094 mV
-hysteresis                              0.901 mV   0.754 mV   0.930 mV   1.077 mV
-delay at 0.09 mV/us, OUT rising         2.09 us    1.94 us    2.35 us    2.23 us
-delay at 0.09 mV/us, OUT falling        1.44 us    1.33 us    1.54 us    1.54 us
-current, the 10 uA of IB_ZC included    18.29 uA   17.85 uA   18.28 uA   19.00 uA
+trip, OUT rising (INP - INN)            0.475 mV   0.363 mV   0.467 mV   0.627 mV
+trip, OUT falling                       -0.420 mV  -0.396 mV  -0.463 mV  -0.489 mV
+hysteresis                              0.895 mV   0.759 mV   0.930 mV   1.116 mV
+delay at 0.09 mV/us, OUT rising         2.13 us    1.94 us    2.34 us    2.23 us
+delay at 0.09 mV/us, OUT falling        1.47 us    1.33 us    1.53 us    1.51 us
+current, the 10 uA of IB_ZC included    18.15 uA   17.73 uA   18.14 uA   18.84 uA
 ======================================  =========  =========  =========  =========
 
 The offset over mismatch was not run; the 0.46 mV at one sigma in the cell's comments comes from
