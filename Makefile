@@ -131,9 +131,9 @@ crossing-again: layout
 	$(PYTHON) -m coamic.crossings report $(CROSSED) doc/crossings.rst
 
 # ---- datasheet records, outside CI ---------------------------------------------
-# Supply rejection, start-up, THD at 1 kHz and 10 kHz and the phase of the chain
-# bench's gain changes with 1 kHz and 5 kHz tones at the four corners, and THD
-# against level at tt, on one ngspice thread a run.
+# Supply rejection, start-up, THD at 1 kHz and 10 kHz, the phase of the chain
+# bench's gain changes with 1 kHz and 5 kHz tones and the recovery from overload
+# at the four corners, and THD against level at tt, on one ngspice thread a run.
 RECORDS      := records/records.toml
 RECORDED     := build/records
 RECORD_JOBS  ?= 2
@@ -144,6 +144,7 @@ records: layout
 	@echo $(call commit_of,cells benches coamic records signoff) > $(RECORDED)/commit
 	@{ echo "tt thd_level"; for corner in tt ss_cold ss_hot ff_hot; do echo "$$corner startup"; \
 	   echo "$$corner psrr"; echo "$$corner thd_1khz"; echo "$$corner thd_10khz"; \
+	   echo "$$corner overload"; echo "$$corner overload_held"; \
 	   for tone in $(CHANGE_TONES); do echo "$$corner chain $$tone"; done; done; } | \
 	  xargs -P $(RECORD_JOBS) -L 1 sh -c 'run=$$0.$$1$${2:+_$$2}; echo "---- $$1 at $$0 $${2:+with a $$2 Hz tone}"; \
 	  signoff sim $(RECORDS) $$1 --corner $$0 $${2:+--at tone=$$2} -j 1 --out $(RECORDED)/$$run \

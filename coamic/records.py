@@ -3,8 +3,8 @@
 #-------------------------------------------------------------------------------
 """Figures of the datasheet that are not rows of the specification.
 
-`python3 -m coamic.records psrr|startup|thd_level|thd_1khz|thd_10khz` runs in a bench's folder
-and prints its figures.
+`python3 -m coamic.records psrr|startup|thd_level|thd_1khz|thd_10khz|overload|overload_held`
+runs in a bench's folder and prints its figures.
 `python3 -m coamic.records report FOLDER OUTPUT` writes the table of `make records`."""
 
 import math
@@ -15,8 +15,8 @@ from pathlib import Path
 import numpy as np
 
 from . import measure
-from .post import (BenchError, _differential, _folder, _plots, _vector, _supply, dc_check,
-                   distortion, figure, note)
+from .post import (APPLIED_PINS, BenchError, _differential, _folder, _plots, _vector, _supply,
+                   dc_check, distortion, figure, level_steps, note, words)
 
 SETTINGS = (("20 dB + 21 dB", 41.0), ("10 dB + 0 dB", 10.0))
 RIPPLE_HZ = (217.0, 1e3)
@@ -121,6 +121,94 @@ def thd_10khz(folder):
 
 
 # ------------------------------------------------------------------------------
+# Recovery from overload
+# ------------------------------------------------------------------------------
+
+RECOVERY_V = 1e-3
+QUIET_S = 0.1e-3
+OVERLOAD_RECORDS_S = {"overload": 6.3e-3, "overload_held": 153.2e-3}
+
+
+def period_means(time, signal, period, ends):
+    """Mean of the signal over the whole period that ends at each of the given times."""
+    integral = np.concatenate(([0.0], np.cumsum(np.diff(time) * (signal[1:] + signal[:-1]) / 2)))
+    return (np.interp(ends, time, integral) - np.interp(ends - period, time, integral)) / period
+
+
+def recovery(time, signal, frequency, overload_end, quiet_dc, tolerance=RECOVERY_V):
+    """Return time, offset and record length after an overload, in seconds and volts.
+
+    The DC is the mean over one whole tone period, taken at every hundredth of a period from the
+    first whole period after the overload to the end of the record. The return time runs from the
+    end of the overload to the end of the first period whose DC, and that of every later one, lies
+    within the tolerance of the last period's. The last period's DC counts as settled only if it
+    lies within the tolerance of the DC before the tone; otherwise the return time is None. The
+    offset is the DC of the first whole period after the overload less the DC before the tone."""
+    period = 1 / frequency
+    first = overload_end + period
+    if time[-1] < first + period:
+        raise BenchError(f"the record ends {1e3 * (time[-1] - overload_end):.2f} ms after the "
+                         "overload, before two whole periods")
+    ends = np.arange(first, time[-1], period / 100)
+    ends = np.append(ends[ends < time[-1] - 1e-3 * period], time[-1])
+    means = period_means(time, signal, period, ends)
+    final = means[-1]
+    length = float(time[-1] - overload_end)
+    offset = float(means[0] - quiet_dc)
+    if abs(final - quiet_dc) > tolerance:
+        return None, offset, length
+    outside = np.nonzero(np.abs(means - final) > tolerance)[0]
+    returned = ends[outside[-1] + 1] if len(outside) else ends[0]
+    return float(returned - overload_end), offset, length
+
+
+def overload_run(folder, name, prefix="xboard.", vcm_node="xdut.vcm", logic=False):
+    """Return of OUTP - OUTN to its DC after a tone 20 dB above full scale."""
+    plot = _plots(folder / f"{name}.raw", "transient")[-1]
+    dc_check(plot, prefix, vcm_node)
+    time = np.real(_vector(plot, "time"))
+    if time[-1] < OVERLOAD_RECORDS_S[name] * (1 - 1e-6):
+        raise BenchError(f"the record stops at {1e3 * time[-1]:.3f} ms, before "
+                         f"{1e3 * OVERLOAD_RECORDS_S[name]:.1f} ms")
+    _, output = _differential(plot, prefix)
+    source = np.real(_vector(plot, "v(src)"))
+    onset = time[np.nonzero(np.abs(source) > 0)[0][0]]
+    steps, frequency = level_steps(time, source)
+    if len(steps) != 1:
+        raise BenchError(f"{len(steps)} level steps in the source, one expected")
+    overload_end = steps[0]
+    quiet = (time >= onset - QUIET_S) & (time < onset)
+    if np.count_nonzero(quiet) < 10:
+        raise BenchError("too few points before the tone for its DC")
+    quiet_dc = np.trapezoid(output[quiet], time[quiet]) / (time[quiet][-1] - time[quiet][0])
+    if logic:
+        code, _ = words(time, [np.real(_vector(plot, f"v({prefix}xdut.{pin})")) for pin in APPLIED_PINS],
+                        _supply())
+        if np.any(code[time >= onset - QUIET_S] != 15):
+            raise BenchError("the logic does not hold 20 dB + 21 dB from before the tone to the end")
+    returned, offset, length = recovery(time, output, frequency, overload_end, quiet_dc)
+    note(f"tone {frequency:.1f} Hz from {1e3 * onset:.3f} ms, overload until {1e3 * overload_end:.3f} ms, "
+         f"DC before the tone {1e3 * quiet_dc:+.3f} mV")
+    note(f"DC of the first whole period after the overload {1e3 * offset:+.2f} mV from the DC "
+         "before the tone")
+    figure("offset_mv", 1e3 * offset, 2)
+    figure("record_ms", 1e3 * length, 1)
+    if returned is None:
+        note(f"the DC has not returned within {1e3 * RECOVERY_V:g} mV by the end of the record: "
+             f"recovery more than {1e3 * length:.1f} ms")
+    else:
+        figure("recovery_ms", 1e3 * returned, 2)
+
+
+def overload(folder):
+    overload_run(folder, "overload", vcm_node="xdut.xa.vcm", logic=True)
+
+
+def overload_held(folder):
+    overload_run(folder, "overload_held")
+
+
+# ------------------------------------------------------------------------------
 # Report
 # ------------------------------------------------------------------------------
 
@@ -202,8 +290,15 @@ def report(folder, output):
         "     - Figure",
         "     - Value",
     ]
+    overloads = {}
     for path in runs:
         corner, bench = path.stem.split(".")
+        if bench in OVERLOAD_RECORDS_S:
+            try:
+                overloads.setdefault(corner, {})[bench] = read_figures(path)
+            except BenchError:
+                overloads.setdefault(corner, {})[bench] = None
+            continue
         try:
             if bench.startswith("chain_"):
                 figures = change_figures(folder / path.stem, bench.partition("_")[2])
@@ -215,6 +310,8 @@ def report(folder, output):
         for name, value in figures.items():
             unit = UNITS[name.rpartition("_")[2]]
             lines += [f"   * - {corner}", f"     - {name}", f"     - {value:.3g} {unit}"]
+    if overloads:
+        lines += overload_table(overloads)
     thd_log = folder / "tt.thd_level.log"
     if thd_log.is_file():
         try:
@@ -225,6 +322,45 @@ def report(folder, output):
             lines += ["", "The curve below shows THD at 1 kHz against the differential output level "
                       "at 20 dB + 21 dB and tt.", "", f".. image:: {THD_PLOT}"]
     Path(output).write_text("\n".join(lines) + "\n")
+
+
+def recovery_text(figures):
+    if figures is None:
+        return "not measured, the run failed"
+    if "recovery_ms" in figures:
+        return f"{figures['recovery_ms']:.1f} ms"
+    return f"more than {figures['record_ms']:.1f} ms"
+
+
+def overload_table(overloads):
+    lines = [
+        "",
+        "The table below gives the time that OUTP minus OUTN takes to return within 1 mV of its",
+        "settled DC after three periods of a 1 kHz tone 20 dB above full scale, followed by a",
+        "tone at -40 dBFS, at 20 dB + 21 dB. The DC is the mean over one whole tone period, and",
+        "the settled DC is that of the record's last period, which must lie within 1 mV of the",
+        "DC before the tone. The time runs from the end of the overload to the end of the first",
+        "period from which on the DC stays within 1 mV. The overload bench runs the chain with",
+        "its logic acting for 3 ms after the overload, and the overload_held bench runs it with",
+        "the code held (the gain pins tied high, no clock) for 150 ms. The offset is the DC of",
+        "the first whole period after the overload less the DC before the tone.",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Corner",
+        "     - Logic acting",
+        "     - Code held",
+        "     - Offset, logic acting",
+        "     - Offset, code held",
+    ]
+    for corner, runs in overloads.items():
+        acting, held = runs.get("overload", None), runs.get("overload_held", None)
+        lines += [f"   * - {corner}", f"     - {recovery_text(acting)}",
+                  f"     - {recovery_text(held)} (code held)"]
+        for figures in (acting, held):
+            lines.append(f"     - {figures['offset_mv']:.1f} mV" if figures else "     -")
+    return lines
 
 
 def plot_thd(figures, path, commit):
@@ -247,7 +383,8 @@ def plot_thd(figures, path, commit):
 
 
 def main(argv):
-    if len(argv) == 2 and argv[1] in ("psrr", "startup", "thd_level", "thd_1khz", "thd_10khz"):
+    if len(argv) == 2 and argv[1] in ("psrr", "startup", "thd_level", "thd_1khz", "thd_10khz",
+                                      "overload", "overload_held"):
         globals()[argv[1]](_folder())
         return 0
     if len(argv) == 4 and argv[1] == "report":

@@ -168,3 +168,74 @@ def test_change_figures_refuse_a_garbled_or_missing_log(tmp_path):
         records.change_figures(folder, "5000")
     with pytest.raises(BenchError, match="0 post logs"):
         records.change_figures(tmp_path / "ss_cold.chain_1000", "1000")
+
+
+# ---- recovery from overload ------------------------------------------------------------
+
+def overload_record(length, tau, step=10e-6, offset=20e-3, onset=0.2e-3, periods=3):
+    """OUTP - OUTN with a DC of -0.5 mV, clipped during the overload, then a decay of the given
+    offset and time constant under a -40 dBFS tone."""
+    time = np.arange(0, length + step / 2, step)
+    after = time - (onset + periods * 1e-3)
+    phase = 2 * math.pi * 1e3 * (time - onset)
+    source = np.where(time < onset, 0.0, np.where(after < 0, 17.8e-3, 17.8e-6) * np.sin(phase))
+    output = np.where(time < onset, -0.5e-3,
+                      np.where(after < 0, np.clip(4 * np.sin(phase), -0.9, 0.7),
+                               -0.5e-3 + 4e-3 * np.sin(phase) + offset * np.exp(-after / tau)))
+    return time, source, output
+
+
+def test_recovery_of_a_known_decay():
+    time, _, output = overload_record(60e-3, 10e-3)
+    returned, offset, length = records.recovery(time, output, 1e3, 3.2e-3, -0.5e-3)
+    # One period's mean of 20 mV exp(-t/10 ms), ending at t, is 21.03 mV exp(-t/10 ms). It is
+    # 19.03 mV at 1 ms and 0.07 mV at the end of the record, and comes within 1 mV of the latter
+    # at 10 ms ln(21.03 / 1.07) = 29.8 ms.
+    assert returned == pytest.approx(29.8e-3, abs=0.05e-3)
+    assert offset == pytest.approx(19.03e-3, abs=0.02e-3)
+    assert length == pytest.approx(56.8e-3, abs=1e-5)
+
+
+def test_recovery_longer_than_the_record_is_said():
+    time, _, output = overload_record(20e-3, 200e-3)
+    returned, offset, length = records.recovery(time, output, 1e3, 3.2e-3, -0.5e-3)
+    assert returned is None
+    assert offset > 1e-3 and length == pytest.approx(16.8e-3, abs=1e-5)
+
+
+def write_overload_raw(path, time, source, output):
+    flat = np.full_like(time, 0.45)
+    write_transient_raw(path, [{"time": time, "v(src)": source, "v(xboard.outp)": 0.45 + output / 2,
+                                "v(xboard.outn)": 0.45 - output / 2, "v(xboard.ret)": flat,
+                                "v(xboard.preout)": flat, "v(xboard.xdut.vcm)": flat}])
+
+
+def test_overload_post_prints_its_figures(tmp_path, monkeypatch, capsys):
+    length = records.OVERLOAD_RECORDS_S["overload_held"]
+    write_overload_raw(tmp_path / "overload_held.raw", *overload_record(length, 10e-3))
+    assert run_post(tmp_path, monkeypatch, "overload_held") == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines()
+                   if " = " in line)
+    assert float(printed["recovery_ms"]) == pytest.approx(10 * math.log(21.03), abs=0.05)
+    assert float(printed["record_ms"]) == pytest.approx(1e3 * length - 3.2, abs=0.1)
+
+
+def test_overload_post_of_a_stopped_record_fails(tmp_path, monkeypatch):
+    write_overload_raw(tmp_path / "overload_held.raw", *overload_record(20e-3, 10e-3))
+    with pytest.raises(BenchError, match="stops"):
+        run_post(tmp_path, monkeypatch, "overload_held")
+
+
+def test_overload_post_without_its_raw_file_fails(tmp_path, monkeypatch):
+    with pytest.raises(RawFileError):
+        run_post(tmp_path, monkeypatch, "overload")
+
+
+def test_report_says_when_the_record_is_too_short(tmp_path):
+    (tmp_path / "commit").write_text("abc1234\n")
+    (tmp_path / "tt.overload.log").write_text("overload tt: offset_mv=22.1, record_ms=5\n")
+    (tmp_path / "tt.overload_held.log").write_text(
+        "overload_held tt: offset_mv=22.4, record_ms=197, recovery_ms=87.31\n")
+    records.report(tmp_path, tmp_path / "records.rst")
+    text = (tmp_path / "records.rst").read_text()
+    assert "     - more than 5.0 ms\n     - 87.3 ms (code held)\n     - 22.1 mV\n     - 22.4 mV" in text

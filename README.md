@@ -234,8 +234,9 @@ More targets are run by hand and their results committed, because they take too 
 doc/crossings.rst. `make model-records` runs the model bench at the four corners and rewrites
 doc/model_records.rst with the noise of every setting and the gain against frequency.
 `make records` runs the supply-rejection, start-up and THD benches (1 kHz and 10 kHz, lowest
-and highest gain) and the chain bench with 1 kHz and 5 kHz tones at the four corners, and THD
-against output level at tt, and rewrites doc/records.rst. `make plots` redraws the curves of
+and highest gain), the chain bench with 1 kHz and 5 kHz tones and the recovery from overload
+(with the logic acting and with the code held) at the four corners, and THD against output level
+at tt, and rewrites doc/records.rst. `make plots` redraws the curves of
 section 6 from the typical run, and `make layout-plots` redraws the layout views of section 4.
 `make flow` takes the gain-control logic through the OpenROAD flow and compiles the routed
 netlist into the Icarus image that the chain and supply benches co-simulate (CI runs it too), and
