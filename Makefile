@@ -44,19 +44,32 @@ extraction: layout
 	signoff extract layout/extract.toml pre_ota pre_fb
 	$(PYTHON) -m coamic.fingers build/extracted build/layout pre_ota pre_fb
 
-# A bench whose row is missed does not stop the others, so the table is whole.
-tt: allocation extraction
-	@mkdir -p build; : > build/tt_missed
-	@for bench in $(BENCHES); do \
-	  echo "---- $$bench at tt"; \
-	  signoff sim $(CONFIG) $$bench --corner tt || echo $$bench >> build/tt_missed; \
-	done
+# The benches run side by side at tt, one ngspice thread a run, with no more
+# jobs than cores. The flow, and after it the benches in which the logic acts,
+# take LOGIC_JOBS of them, and the other benches the rest. The mismatch samples
+# are left to the test command.
+TT_RUNS       := build/tt
+LOGIC_BENCHES := chain supply
+PLAIN_BENCHES := $(filter-out $(LOGIC_BENCHES),$(BENCHES))
+CORES         := $(shell nproc)
+LOGIC_JOBS    := $(if $(filter 1 2 3,$(CORES)),1,2)
+PLAIN_JOBS    := $(shell echo $$(( $(CORES) > $(LOGIC_JOBS) ? $(CORES) - $(LOGIC_JOBS) : 1 )))
+
+# A group that fails does not stop the other, so the table is whole.
+tt: extraction
+	@rm -rf $(TT_RUNS); mkdir -p $(TT_RUNS)
+	@echo "---- flow, then $(LOGIC_BENCHES) at tt on $(LOGIC_JOBS) cores, log in $(TT_RUNS)/logic.log"
+	@{ $(MAKE) --no-print-directory flow FLOW_CORES=$(LOGIC_JOBS) && \
+	   signoff sim $(CONFIG) $(LOGIC_BENCHES) --corner tt --samples 0 -j $(LOGIC_JOBS) --out $(TT_RUNS)/logic; \
+	 } > $(TT_RUNS)/logic.log 2>&1 & \
+	$(MAKE) --no-print-directory allocation && \
+	  echo "---- $(PLAIN_BENCHES) at tt on $(PLAIN_JOBS) cores" && \
+	  signoff sim $(CONFIG) $(PLAIN_BENCHES) --corner tt --samples 0 -j $(PLAIN_JOBS) --out $(TT_RUNS)/plain; \
+	wait
+	@echo "---- flow, then $(LOGIC_BENCHES)"; cat $(TT_RUNS)/logic.log
 
 results: tt
 	$(PYTHON) -m coamic.results $(BENCHES)
-	@if [ -s build/tt_missed ]; then \
-	  echo "rows missed or not measured in: $$(tr '\n' ' ' < build/tt_missed)"; exit 1; \
-	fi
 
 # ---- gain-control logic -----------------------------------------------------
 # The stock OpenROAD flow writes only under build/flow, and starts afresh each
@@ -125,9 +138,9 @@ crossing-again: extraction
 	$(PYTHON) -m coamic.crossings report $(CROSSED) doc/crossings.rst
 
 # ---- datasheet records, outside CI ---------------------------------------------
-# Supply rejection, start-up, THD at 1 kHz and 10 kHz and the phase of the chain
-# bench's gain changes with 1 kHz and 5 kHz tones at the four corners, and THD
-# against level at tt, on one ngspice thread a run.
+# Supply rejection, start-up, THD at 1 kHz and 10 kHz, the phase of the chain
+# bench's gain changes with 1 kHz and 5 kHz tones and the recovery from overload
+# at the four corners, and THD against level at tt, on one ngspice thread a run.
 RECORDS      := records/records.toml
 RECORDED     := build/records
 RECORD_JOBS  ?= 2
@@ -138,6 +151,7 @@ records: extraction
 	@echo $(call commit_of,cells benches coamic records signoff) > $(RECORDED)/commit
 	@{ echo "tt thd_level"; for corner in tt ss_cold ss_hot ff_hot; do echo "$$corner startup"; \
 	   echo "$$corner psrr"; echo "$$corner thd_1khz"; echo "$$corner thd_10khz"; \
+	   echo "$$corner overload"; echo "$$corner overload_held"; \
 	   for tone in $(CHANGE_TONES); do echo "$$corner chain $$tone"; done; done; } | \
 	  xargs -P $(RECORD_JOBS) -L 1 sh -c 'run=$$0.$$1$${2:+_$$2}; echo "---- $$1 at $$0 $${2:+with a $$2 Hz tone}"; \
 	  signoff sim $(RECORDS) $$1 --corner $$0 $${2:+--at tone=$$2} -j 1 --out $(RECORDED)/$$run \

@@ -79,14 +79,16 @@ asin(3/14.2) of a period, 34 us at 1 kHz, early on one slope and late on the oth
 ------------
 
 cells/zc_cmp.spice follows the design above with a 32 um by 2 um PMOS pair, 4 um by 12 um NMOS
-mirror loads and an 8 um by 12 um second stage. The hysteresis is a 30 nA PMOS source, switched
-into the first stage's output while OUT is low, so OUT rises about 1 mV above the point at which
-it falls. Two inverters of the cell's own devices give the logic levels (doc/design_failures.rst,
-8.2). In the chain, the analog level coamic_analog puts INP on OUTN and INN on VCMF, the filtered
-divider that vcm_buf follows. On VCM, the gate charge of the INN device, which changes as the pair
-steers, put harmonics on the output (doc/design_failures.rst, 8.6). The follower's offset, VCMF less
-VCM, then adds to the trip points: 0.32 mV at tt, -0.28 mV at ss_cold, -0.37 mV at ss_hot and
-0.97 mV at ff_hot.
+mirror loads and an 8 um by 12 um second stage. The hysteresis is a 15 nA PMOS source, steered into
+the first stage's output while OUT is low and into the mirror's diode while OUT is high, so OUT
+rises about 0.45 mV above the input at which it would switch without hysteresis and falls about
+0.45 mV below it. An earlier form switched 30 nA into the first stage's output alone, and left the
+source open while OUT was high (doc/design_failures.rst, 9.4). Two inverters of the cell's own
+devices give the logic levels (doc/design_failures.rst, 8.2). In the chain, the analog level
+coamic_analog puts INP on OUTN and INN on VCMF, the filtered divider that vcm_buf follows. On VCM,
+the gate charge of the INN device, which changes as the pair steers, put harmonics on the output
+(doc/design_failures.rst, 8.6). The follower's offset, VCMF less VCM, then adds to the trip points:
+0.32 mV at tt, -0.28 mV at ss_cold, -0.37 mV at ss_hot and 0.97 mV at ff_hot.
 
 INP reaches the pair's gate through a second-order low-pass, two sections of 200 kOhm of rppd and
 5 pF of MIM, the second also loaded by the gate. In the low-noise mode a chopper ripple of a few
@@ -100,9 +102,9 @@ ramped 8 mV either side of it, at 0.005 mV/us for the trip points and at 0.09 mV
 A third run puts a 1 kHz tone of 14.2 mV peak on INP with a 1 MHz triangle of 4 mV peak-to-peak on
 it, and the post fails unless OUT switches exactly once at each crossing of the tone. The table
 below gives its results from ``signoff sim signoff/coamic.toml zc_cmp`` at the four corners, on
-the schematic, at commit e66fb89. The trip points and delays include the filter's lag, which widens
-the hysteresis read on the slow ramp by about 0.03 mV. No row of the specification uses these
-figures, so ``signoff run`` leaves the bench out, and CI does not run it.
+the schematic, with the filter and the steered hysteresis source, at commit ZCCOMMIT. The trip
+points and delays include the filter's lag. No row of the specification uses these figures, so
+``signoff run`` leaves the bench out, and CI does not run it.
 
 ======================================  =========  =========  =========  =========
 Figure                                  tt         ss_cold    ss_hot     ff_hot

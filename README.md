@@ -227,13 +227,16 @@ Rows that are not met or parts not built yet stand in signoff/pending, each with
 ## 7. Use
 
 Two commands cover the work. The first builds the device tables from kit sweeps, runs the
-allocation, draws the preamp core and runs every bench at the typical corner, and prints the
-results table. The second is the test command that CI runs: the pytest suite, then `signoff run`
+allocation, draws the preamp core, takes the gain-control logic through the flow into its Icarus
+image, runs every bench at the typical corner without the mismatch samples, and prints the
+results table. The benches run side by side on one ngspice thread each, with no more jobs than
+the machine has cores, and those in which the logic does not act run while the flow does. The
+command fails after printing the table if a row was missed, not measured or not run. The second is the test command that CI runs: the pytest suite, then `signoff run`
 on each configuration in signoff/, the configurations side by side, with the analysis CPU time of
 every bench run.
 
 ```
-make          # tables, allocation, layout, whole chain at tt, results table
+make          # tables, allocation, layout, flow, every bench at tt, results table
 make test     # pytest, then signoff run on each configuration
 ```
 
@@ -245,8 +248,9 @@ More targets are run by hand and their results committed, because they take too 
 doc/crossings.rst. `make model-records` runs the model bench at the four corners and rewrites
 doc/model_records.rst with the noise of every setting and the gain against frequency.
 `make records` runs the supply-rejection, start-up and THD benches (1 kHz and 10 kHz, lowest
-and highest gain) and the chain bench with 1 kHz and 5 kHz tones at the four corners, and THD
-against output level at tt, and rewrites doc/records.rst. `make plots` redraws the curves of
+and highest gain), the chain bench with 1 kHz and 5 kHz tones and the recovery from overload
+(with the logic acting and with the code held) at the four corners, and THD against output level
+at tt, and rewrites doc/records.rst. `make plots` redraws the curves of
 section 6 from the typical run, and `make layout-plots` redraws the layout views of section 4.
 `make flow` takes the gain-control logic through the OpenROAD flow and compiles the routed
 netlist into the Icarus image that the chain and supply benches co-simulate (CI runs it too), and
