@@ -60,8 +60,14 @@ XI2P  OUT   c     VDD   VDD  sg13_lv_pmos  w=1u    l=0.13u ng=1  $ drives ZC's 1
 XI2N  OUT   c     VSS   VSS  sg13_lv_nmos  w=0.5u  l=0.13u ng=1
 
 * ---- estimated wire loads ---------------------------------------------------
-* OUT runs about 100 um to the logic's ZC input.
+* OUT runs about 100 um to the logic's ZC input. The nodes of the hysteresis
+* loop carry a few um of wire each; without it, h held only the sub-fF
+* junctions of three small devices, and the zc_cmp bench stopped on a time step
+* too small at ss_cold at the rising trip (doc/design_failures.rst, 9.5).
 CWA   a     VSS   5f
+CWB   b     VSS   2f
+CWC   c     VSS   2f
+CWH   h     VSS   2f
 CWOUT OUT   VSS   15f
 
 .ends zc_cmp

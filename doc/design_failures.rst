@@ -83,7 +83,8 @@ bench (schematic) that showed it, and the figures are at the corner named.
        process, so the zero moves from below the crossover at ss_cold to above it at ff_hot.
      - 3.0 kOhm: 83.3 deg at ss_cold and 67.2 deg at ff_hot. A zero that tracks 1/gm is left
        for later.
-   * - Residual offset and input current of the chopped preamp (chop_probe, tt)
+   * - Residual offset and input current of the chopped preamp (a 20 us probe deck, since
+       replaced by the chop_preamp bench, tt)
      - Channel charge of the input switches. With 270 um switches the preamp drew 0.13 uA from
        IN and showed -86 uV of offset of its own; with 136 um it drew 0.05 uA and showed -33 uV.
      - 240 um switches, 18.5 Ohm at ss_cold: 0.11 uA and -74 uV at tt, 0.19 uA and -138 uV at
@@ -100,7 +101,7 @@ bench (schematic) that showed it, and the figures are at the corner named.
      - Not found. A copy of the deck with gmin=1e-13, or with trtol=1, ran through and read
        -91.76 dB.
      - Not closed. The other four samples read -92.27 dB to -91.77 dB.
-   * - chop_probe stopped at 16.5 us at tt on a time step too small at the supply branch
+   * - The probe deck stopped at 16.5 us at tt on a time step too small at the supply branch
      - The default 1 pA current tolerance, which the thd deck had already left
      - abstol=1e-9 in the deck, as in the thd deck
 
@@ -798,6 +799,22 @@ hysteresis at tt (0.901 mV before), with trips at +0.475 mV and -0.420 mV (+0.91
 as before at the four corners (gain error 0.0943 dB, 0.0795 dB, 0.1023 dB and 0.1199 dB at tt,
 ss_cold, ss_hot and ff_hot, and the same change times), and the thd and supply benches at tt read
 -92.27 dB and 1.0656 mA against -92.24 dB and 1.066 mA.
+
+9.5 zc_cmp's own bench at ss_cold with the input low-pass
+---------------------------------------------------------
+With the input low-pass and the steered hysteresis source together in the cell, the slow ramp of
+the zc_cmp bench stopped at ss_cold (schematic) at 1.6761 ms, at the rising trip, on a time step
+too small reported at the reference node. The other three corners ran through, and so did each of
+the two changes alone. At the stop, c was at 0.61 V and falling and OUT at 12 mV and rising, with
+every node of the comparator in range. A copy of the deck ran through with any one of: 2 fF on
+node h, 10 pF in place of the bench's 1 pF on the reference node, or an ideal 10 uA sink in place
+of the bias tree. Node h held only the junctions and overlaps of three devices of 0.5 um width,
+well under 1 fF, as the cell left its internal wiring out of the estimated loads.
+
+The cause was not found beyond this. The cell now carries 2 fF of estimated wire on each of b, c
+and h, as a drawn cell would have, and the zc_cmp bench runs through at the four corners. At tt and
+ss_hot, the corners that ran both ways, its figures moved by at most 0.006 mV and 0.03 us
+(doc/gain_control.rst, section 3.1).
 
 10. Sign-off run
 ================
