@@ -65,7 +65,7 @@ set filetype=ascii
 set appendwrite
 let reference = @iref[dc]
 echo reference current $&reference A
-save v(src) v(preout) v(vcm) v(ph1) v(ph2) v(chop) i(vsrc)
+save v(src) v(in) v(preout) v(vcm) v(ph1) v(ph2) v(chop) i(vsrc)
 ac dec 10 20 20k
 write chop_preamp.raw v(src) v(preout)
 let level = @vdd[dc]
@@ -76,7 +76,7 @@ write chop_preamp.raw v(src) v(preout)
 alter vchop dc = 0
 alter vclk dc = 0
 tran 1n 20u 0 5n
-write chop_preamp.raw v(src) v(preout) v(vcm) v(ph1) v(ph2) v(chop) i(vsrc)
+write chop_preamp.raw v(src) v(in) v(preout) v(vcm) v(ph1) v(ph2) v(chop) i(vsrc)
 rusage time
 .endc
 .end

@@ -815,10 +815,15 @@ def chop_preamp(folder):
     keep = (time >= start) & (time <= stop)
     figure("ripple_mvpp", 1e3 * float(np.ptp(preout[keep])), 3)
 
-    # At dc the preamp follows its input, so the resting offset stands at PREOUT. With C_RET
-    # holding RET, the offset that chopping leaves moves PREOUT by the chopped gain, as the
-    # step still applied does by the change of gain.
-    resting = float(preout[0] - vcm[0])
+    # At dc the preamp follows IN, so its resting offset stands between PREOUT and IN. IN itself
+    # sits above VCM by the input pair's gate current through R_BIAS, which no chopper removes
+    # and C_PGA blocks. With C_RET holding RET, the offset that chopping leaves moves PREOUT by
+    # the chopped gain, as the step still applied does by the change of gain.
+    level_in = wave("in")
+    note(f"IN rests {1e6 * (level_in[0] - vcm[0]):+.2f} uV from VCM, the input pair's gate "
+         f"current through R_BIAS")
+    figure("in_dc_uv", 1e6 * float(level_in[0] - vcm[0]), 2)
+    resting = float(preout[0] - level_in[0])
     shift = means["chop_before"] - means["rest_after"] - (chop_gain - rest_gain) * CHOP_STEP_V
     residual = resting + shift / chop_gain
     note(f"input offset resting {1e6 * resting:+.2f} uV, chopped {1e6 * residual:+.2f} uV")

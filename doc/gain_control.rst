@@ -102,19 +102,19 @@ ramped 8 mV either side of it, at 0.005 mV/us for the trip points and at 0.09 mV
 A third run puts a 1 kHz tone of 14.2 mV peak on INP with a 1 MHz triangle of 4 mV peak-to-peak on
 it, and the post fails unless OUT switches exactly once at each crossing of the tone. The table
 below gives its results from ``signoff sim signoff/coamic.toml zc_cmp`` at the four corners, on
-the schematic, with the filter and the steered hysteresis source, at commit ZCCOMMIT. The trip
+the schematic, with the filter and the steered hysteresis source, at commit cef50d1. The trip
 points and delays include the filter's lag. No row of the specification uses these figures, so
 ``signoff run`` leaves the bench out, and CI does not run it.
 
 ======================================  =========  =========  =========  =========
 Figure                                  tt         ss_cold    ss_hot     ff_hot
 ======================================  =========  =========  =========  =========
-trip, OUT rising (INP - INN)            0.929 mV   0.745 mV   0.939 mV   1.173 mV
-trip, OUT falling                       -0.012 mV  -0.056 mV  -0.038 mV  0.067 mV
-hysteresis                              0.941 mV   0.801 mV   0.976 mV   1.106 mV
-delay at 0.09 mV/us, OUT rising         5.41 us    5.89 us    6.29 us    4.98 us
-delay at 0.09 mV/us, OUT falling        4.70 us    5.22 us    5.48 us    4.25 us
-current, the 10 uA of IB_ZC included    18.29 uA   17.85 uA   18.28 uA   19.00 uA
+trip, OUT rising (INP - INN)            0.490 mV   0.381 mV   0.486 mV   0.627 mV
+trip, OUT falling                       -0.445 mV  -0.419 mV  -0.482 mV  -0.511 mV
+hysteresis                              0.936 mV   0.800 mV   0.968 mV   1.138 mV
+delay at 0.09 mV/us, OUT rising         5.42 us    5.90 us    6.30 us    5.00 us
+delay at 0.09 mV/us, OUT falling        4.72 us    5.25 us    5.50 us    4.22 us
+current, the 10 uA of IB_ZC included    18.15 uA   17.73 uA   18.14 uA   18.83 uA
 ripple at INP, peak-to-peak             4.002 mV   4.002 mV   4.002 mV   4.002 mV
 ripple at the pair's gate               0.076 mV   0.058 mV   0.057 mV   0.104 mV
 ======================================  =========  =========  =========  =========

@@ -330,7 +330,8 @@ def write_raw(path, plots):
     path.write_text("\n".join(lines) + "\n")
 
 
-def chop_case(path, rest_gain=10.0, chop_gain=10.0, offset=20e-6, residual=2e-6, chop=True):
+def chop_case(path, rest_gain=10.0, chop_gain=10.0, offset=20e-6, residual=2e-6, chop=True,
+              in_dc=600e-6):
     """The three runs of chop_preamp.sp for a preamp of known gains and offsets."""
     freq = np.logspace(math.log10(20.0), math.log10(20e3), 31)
     ac = lambda gain: {"frequency": freq.astype(complex), "v(src)": np.ones_like(freq, complex),
@@ -345,9 +346,10 @@ def chop_case(path, rest_gain=10.0, chop_gain=10.0, offset=20e-6, residual=2e-6,
     gain = np.where(running, chop_gain, rest_gain)
     # A triangle of 0.2 mVpp at the chopper rate, whose mean over whole periods is zero.
     ripple = np.where(running, 0.1e-3 * (2 * np.abs(2 * ((time / 1e-6) % 1) - 1) - 1), 0.0)
-    preout = vcm + offset + gain * step + np.where(running, chop_gain * (residual - offset), 0.0) + ripple
+    preout = vcm + in_dc + offset + gain * step + np.where(running, chop_gain * (residual - offset), 0.0) + ripple
     write_raw(path, [("AC Analysis", ac(rest_gain)), ("AC Analysis", ac(rest_gain * 1.001)),
-                     ("Transient Analysis", {"time": time, "v(src)": step, "v(preout)": preout,
+                     ("Transient Analysis", {"time": time, "v(src)": step,
+                                             "v(in)": vcm + in_dc + step, "v(preout)": preout,
                                              "v(vcm)": np.full_like(time, vcm), "v(ph1)": ph1,
                                              "v(ph2)": ph2, "v(chop)": np.where(time > 8e-6, vdd, 0.0),
                                              "i(vsrc)": np.where(running, 100e-9, 0.0)})])
@@ -370,6 +372,7 @@ def test_chop_preamp_known_gains_ripple_and_offset(tmp_path, monkeypatch, capsys
     assert float(printed["gain_error_db"]) == pytest.approx(20 * math.log10(1.02), abs=1e-3)
     assert float(printed["ripple_mvpp"]) == pytest.approx(0.2, abs=0.01)
     assert float(printed["offset_uv"]) == pytest.approx(2.0, abs=0.05)
+    assert float(printed["in_dc_uv"]) == pytest.approx(600.0, abs=0.05)
     assert float(printed["input_current_na"]) == pytest.approx(-100.0, abs=0.1)
     assert float(printed["phase_gain_difference_db"]) == pytest.approx(20 * math.log10(1.001), abs=1e-4)
 
