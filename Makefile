@@ -185,7 +185,6 @@ pytest: venv
 # coamic.toml, much the largest, gets every core but two, and the two smaller
 # configurations run one after the other on those two, so no more signoff jobs
 # run than the machine has cores. Below four cores all run in turn on every core.
-CORES := $(shell nproc)
 
 signoff: extraction
 	@run() { name=$$(basename $$1 .toml); rm -f build/signoff-$$name.status; \

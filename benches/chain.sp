@@ -35,9 +35,11 @@ Vg1     g1      0       {vdd}
 Vg2     g2      0       {vdd}
 Xboard  src pre20 g0 g1 g2 clk rst_n 0 0  board_clocked
 
-* The extracted preamp's supply branch fails to converge at the first steps
-* under the default 1 pA current tolerance, so currents converge to 1 nA. A
-* larger pivrel keeps the sparse solver off tiny pivots: without it the run at
+* Currents converge to 1 nA. At the default 1 pA, which the thd benches take so
+* that zc_cmp's edges are resolved, the operating point with the logic at
+* ss_cold is not found (doc/design_failures.rst, 9.6). At 1 nA each edge of
+* zc_cmp is crossed in one step of at most 1 us.
+* A larger pivrel keeps the sparse solver off tiny pivots: without it the run at
 * ss_cold stopped on a time step too small as zc_cmp neared its trip point.
 .options method=gear reltol=1e-4 pivrel=1e-2 abstol=1e-9
 

@@ -29,7 +29,7 @@ Bsrc    src     0       v = (time < {onset} ? 0 : time < {overload_end} ? {10 * 
 Vhigh   high    0       {vdd}
 Vclk    clk     0       pulse(0 {vdd} 10u 5n 5n 5u 10u)
 Vrst_n  rst_n   0       pwl(0 0 25u 0 25.01u {vdd})
-Xboard  src high high high high clk rst_n  board_clocked
+Xboard  src high high high high clk rst_n 0 0  board_clocked
 
 * Options as in the chain bench, for the reasons given there.
 .options method=gear reltol=1e-4 pivrel=1e-2 abstol=1e-9

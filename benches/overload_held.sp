@@ -20,10 +20,10 @@ coamic recovery from overload with the code held
 Vhigh   high    0       {vdd}
 Bsrc    src     0       v = (time < {onset} ? 0 : time < {overload_end} ? {10 * full} : {0.01 * full})
 +                           * sin(2 * pi * {tone} * (time - {onset}))
-Xboard  src high high high high  board
+Xboard  src high high high high 0 0  board
 
 * Options as in the thd bench, for the reasons given there.
-.options method=gear reltol=1e-4 pivrel=1e-2 abstol=1e-9
+.options method=gear reltol=1e-4 pivrel=1e-2
 
 * ---- 153.2 ms at steps of at most 5 us ------------------------------------------
 * The DC on C_PGA returns over tens of milliseconds, so the record runs 150 ms

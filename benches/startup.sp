@@ -18,7 +18,9 @@ Xboard  src high high high high 0 0  board
 * Gear stopped at ff_hot with a time step too small on the reference node near
 * 0.4 s, where the preamp leaves its rail. Trapezoidal integration runs through,
 * with steps of at most 1 ms: at 5 ms it stopped the same way at 0.52 s.
-.options method=trap reltol=1e-4 abstol=1e-9 rshunt=1e12
+* The default 1 pA current tolerance, as in the thd bench: at 1 nA the run at
+* ss_cold stopped at 4 us, reported at the reference node.
+.options method=trap reltol=1e-4 rshunt=1e12
 
 .control
 set filetype=ascii

@@ -28,8 +28,8 @@ Vchopclk chopclk 0      pwl(0 0 91.5u 0 91.505u {vdd} 92u {vdd} 92.005u 0
 +                           93.5u 0 93.505u {vdd} 94u {vdd} 94.005u 0)
 Xboard  src high high high high clk rst_n chop chopclk  board_clocked
 
-* The extracted preamp's supply branch fails to converge at the first steps
-* under the default 1 pA current tolerance, so currents converge to 1 nA.
+* Currents converge to 1 nA. Here zc_cmp does not switch (no signal), and at
+* the default 1 pA the run with CHOPCLK running outlasted its time-out at tt.
 .options method=gear reltol=1e-4 abstol=1e-9
 
 * A transient, because a failed operating point would pass unseen in op.

@@ -17,9 +17,11 @@ Xboard  src high high high high 0 0  board
 * A larger pivrel keeps the sparse solver off tiny pivots. One ss_hot mismatch
 * sample otherwise met a singular matrix in the operating point, and the pivot
 * order left by its gmin stepping made every transient step 100 times slower.
-* The extracted preamp's supply branch fails to converge at the first steps
-* under the default 1 pA current tolerance, so currents converge to 1 nA.
-.options method=gear reltol=1e-4 pivrel=1e-2 abstol=1e-9
+* The default 1 pA current tolerance stays wherever zc_cmp switches: at 1 nA it
+* also floored the time step's error test on zc_cmp's few-fF nodes, so each
+* of its edges was crossed in one 1 us step, and at some edges the run stopped
+* on a time step too small (doc/design_failures.rst, 9.6).
+.options method=gear reltol=1e-4 pivrel=1e-2
 
 * Five periods, of which the post keeps the last four.
 .control

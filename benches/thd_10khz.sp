@@ -18,7 +18,7 @@ Vg2     g2      0       0
 Xboard  src pre20 g0 g1 g2 0 0  board
 
 * Options as in the thd bench, for the reasons given there.
-.options method=gear reltol=1e-4 pivrel=1e-2 abstol=1e-9
+.options method=gear reltol=1e-4 pivrel=1e-2
 
 * ---- one transient a setting --------------------------------------------------
 * The source gives 0.4 V peak differential at the nominal gain, 47.02 dB with

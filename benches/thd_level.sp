@@ -19,7 +19,7 @@ Xboard  src high high high high 0 0  board
 * With zc_cmp in the chain the runs stopped on a time step too small at the
 * reference node near a crossing, at 1.2 Vpp with 1 us steps, and at 0.1 Vpp
 * also with the 1 TOhm shunt on every node. Steps of 0.5 us run through.
-.options method=gear reltol=1e-4 pivrel=1e-2 abstol=1e-9 rshunt=1e12
+.options method=gear reltol=1e-4 pivrel=1e-2 rshunt=1e12
 
 * One transient a level, 0.1 Vpp to 1.2 Vpp differential; the raw file holds
 * one plot a level in this order, and the post keeps the last four periods.

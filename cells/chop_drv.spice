@@ -4,7 +4,7 @@
 * PH1 is high while CHOPCLK is low or CHOP is low, PH2 while both are high. Each
 * phase is commanded by its own node (on1, on2), a gate that holds its state
 * between two conditions. A phase is commanded on only when the other phase's
-* node is low and its buffered output, seen through a Schmitt trigger, is low.
+* node is low and its buffered output, seen through an inverter pair, is low.
 * It is commanded off only once its own output has been seen high, so a pulse
 * that has started down a buffer chain always finishes and can never be hidden
 * from the other side. A request that reverses mid-transition (CHOP changing
@@ -90,24 +90,19 @@ XB2CN  PH2    on2d2    VSS   VSS  sg13_lv_nmos  w=4u    l=0.13u  ng=2
 XB2CP  PH2    on2d2    VDD   VDD  sg13_lv_pmos  w=8u    l=0.13u  ng=4
 
 * ---- output sense ---------------------------------------------------------------
-* One Schmitt trigger a phase gives a single bit with hysteresis, so an output
-* between the rails is never read as high by its own gate and as low by the
-* other's at once.
-XT1P1  t1x    PH1      VDD   VDD  sg13_lv_pmos  w=1u    l=0.13u  ng=1
-XT1P2  sense1b PH1     t1x   VDD  sg13_lv_pmos  w=1u    l=0.13u  ng=1
-XT1PF  t1x    sense1b  VSS   VDD  sg13_lv_pmos  w=1u    l=0.13u  ng=1   $ lowers the falling threshold
-XT1N2  sense1b PH1     t1y   VSS  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
-XT1N1  t1y    PH1      VSS   VSS  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
-XT1NF  t1y    sense1b  VDD   VSS  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1   $ raises the rising threshold
+* One inverter pair a phase gives a single bit, read by both command gates, so
+* an output between the rails is never read as high by its own gate and as low
+* by the other's at once. A first cut sensed each phase with a Schmitt trigger;
+* with it the chain's operating point at ss_cold was not found even from the
+* resting phase, and with plain inverters direct Newton finds it
+* (doc/design_failures.rst, 9.6). The phases' edges take 1 ns to 3 ns.
+XT1N   sense1b PH1     VSS   VSS  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
+XT1P   sense1b PH1     VDD   VDD  sg13_lv_pmos  w=1u    l=0.13u  ng=1
 XT1IN  sense1 sense1b  VSS   VSS  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
 XT1IP  sense1 sense1b  VDD   VDD  sg13_lv_pmos  w=1u    l=0.13u  ng=1
 
-XT2P1  t2x    PH2      VDD   VDD  sg13_lv_pmos  w=1u    l=0.13u  ng=1
-XT2P2  sense2b PH2     t2x   VDD  sg13_lv_pmos  w=1u    l=0.13u  ng=1
-XT2PF  t2x    sense2b  VSS   VDD  sg13_lv_pmos  w=1u    l=0.13u  ng=1
-XT2N2  sense2b PH2     t2y   VSS  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
-XT2N1  t2y    PH2      VSS   VSS  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
-XT2NF  t2y    sense2b  VDD   VSS  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
+XT2N   sense2b PH2     VSS   VSS  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
+XT2P   sense2b PH2     VDD   VDD  sg13_lv_pmos  w=1u    l=0.13u  ng=1
 XT2IN  sense2 sense2b  VSS   VSS  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
 XT2IP  sense2 sense2b  VDD   VDD  sg13_lv_pmos  w=1u    l=0.13u  ng=1
 

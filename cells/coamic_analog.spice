@@ -31,6 +31,12 @@ Xzc    VDD VSS IB_ZC OUTN VCMF ZC                      zc_cmp
 * With CHOP low PH1 rests high and PH2 low, the switches static, and the chain
 * is the plain one.
 Xchop  VDD VSS CHOP CHOPCLK PH1 PH2                    chop_drv
+* The operating point starts from the resting phase. From ngspice's start at
+* 0 V both phases are low, every input switch is off and pre_ota's pair gates
+* hang on off switches; direct Newton then failed at ss_cold, and gmin and
+* source stepping failed after it (doc/design_failures.rst, 9.6). The nodeset
+* is only a first guess: the solution is the one with CHOP low either way.
+.nodeset v(PH1)=1.2 v(PH2)=0
 
 * ---- estimated wire loads ---------------------------------------------------
 * VCM and the bias lines run across the whole chain.

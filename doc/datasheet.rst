@@ -33,6 +33,7 @@ reports.
                  RET --||-- C_RET       +--OUTN--> unity stage --> OUTP
                                         |                       |
                                         +--> zc_cmp --ZC--> gain_ctl <-- PRE20 G[2:0] CLK RST_N
+  CHOP, CHOPCLK -->[chop_drv]-- PH1, PH2 --> pre_ota's choppers
   IREF -->[bias]--> one current per op-amp, vcm_buf and zc_cmp
   VDD -->[3/8 divider]-- VCMF --||-- C_VCM      VCMF -->[vcm_buf]--> VCM
 
@@ -59,10 +60,13 @@ PRE20       logic      requested preamp gain, 0 for 10 dB, 1 for 20 dB
 G0 to G2    logic      requested PGA code, 3 dB times the code
 CLK         logic      100 kHz clock of the gain control
 RST_N       logic      asynchronous reset, active low, to 10 dB + 0 dB
+CHOP        logic      1 selects the low-noise mode (section 7), 0 the
+                       plain chain; may change at any time
+CHOPCLK     logic      chopper clock, 1 MHz, used while CHOP is 1
 ==========  =========  ===============================================  ==========================
 
-The top cell in cells/coamic.spice joins the analog level (cells/coamic_analog.spice, with zc_cmp)
-and the gain-control logic gain_ctl, and has every pin above. The chain and supply testbenches
+The top cell in cells/coamic.spice joins the analog level (cells/coamic_analog.spice, with zc_cmp
+and the chopper driver chop_drv) and the gain-control logic gain_ctl, and has every pin above. The chain and supply testbenches
 simulate the top cell with the clock running. The other testbenches simulate the analog level
 with the code held at its applied-code inputs, as the logic's registers hold it between changes.
 
@@ -193,7 +197,12 @@ gain) are missed, by 4.5 dB and 3.9 dB at ss_hot. The unweighted figure is the f
 table, and the A-weighted one the third. Noise is integrated from 20 Hz to 22 kHz with the 200 Ohm
 source's own noise excluded.
 
-7. Figures that are not rows
+7. Low-noise mode
+=================
+
+DS_MODE
+
+8. Figures that are not rows
 ============================
 
 The figures below are not rows of the specification. They come from ``make records`` at
@@ -254,7 +263,7 @@ numerical spread of a figure near -92 dB.
 
 .. image:: thd_level_tt.png
 
-8. Curves
+9. Curves
 =========
 
 The curves below show the input-referred noise density at the highest gain (noise bench, tt,

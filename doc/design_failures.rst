@@ -490,7 +490,7 @@ with a 45 mm perimeter, and 1095 um2). The row ends now carry poly dummies besid
 instead, so no extracted transistor holds a tap's area, but the failure stayed. An absolute
 current tolerance of 1 nA in place of 1 pA (abstol=1e-9, with reltol still 1e-4) lets the run
 finish, with -86.32 dB of THD at tt against -86.8 dB on the schematic. The transient benches
-(thd, supply and chain) carry that tolerance.
+(thd, supply and chain) carried that tolerance until the core's fingers were joined (9.6).
 
 5.5 Metal5 slit rule at the empty MIM place
 -------------------------------------------
@@ -815,6 +815,51 @@ The cause was not found beyond this. The cell now carries 2 fF of estimated wire
 and h, as a drawn cell would have, and the zc_cmp bench runs through at the four corners. At tt and
 ss_hot, the corners that ran both ways, its figures moved by at most 0.006 mV and 0.03 us
 (doc/gain_control.rst, section 3.1).
+
+9.6 Operating point and zc_cmp's edges in the chain with the driver
+------------------------------------------------------------------
+With the chopped pre_ota, chop_drv and zc_cmp's low-pass in the chain, the chain transients failed
+in two ways, each reported at the reference node IREF.
+
+The first was the operating point. The chain bench at ss_cold found no operating point: direct
+Newton failed, and gmin stepping, source stepping and the pseudo-transient after them failed too
+(in other runs the pseudo-transient found it, once in a thd run at ss_cold with VCM at 73 mV).
+Mismatch sample 4 of the thd bench at tt failed the same way. From ngspice's start at 0 V both
+PH1 and PH2 are low, so all four input switches are off and pre_ota's pair gates hang on off
+switches. With PH1 and PH2 from ideal sources in place of chop_drv, direct Newton found the point
+at once. coamic_analog now holds a nodeset of PH1 high and PH2 low, the resting phase, as a first
+guess. With it, an operating point alone of the chain at ss_cold still failed while chop_drv
+sensed its phases with Schmitt triggers, whose inner nodes float at rest, and converged by direct
+Newton, with no stepping, once they were plain inverter pairs, which chop_drv now has. Its bench
+then ran at the four corners with no overlap.
+
+The second was zc_cmp's switching. The thd bench at tt stopped on a time step too small at 4.004 ms
+and its mismatch sample 2 at 1.006 ms; the thd_1khz record at tt stopped at the same instant, and
+the start-up record at ss_cold at 3.97 us. The thd stops came 4 us to 6 us after a crossing of
+OUTN, as zc_cmp switched. In the stored points of a run that reached the stop, every edge of
+zc_cmp (b from 0.19 V to 1.19 V, c from 1.2 V to 0 V) lay between two points 1 us apart, the
+deck's step limit: Newton crossed the comparator's regenerative switching in one solve, and at some
+edges found no state beyond it at any step. The decks carried a current tolerance of 1 nA
+(abstol=1e-9) from the extracted preamp's start (5.4). It also floors the error test of each
+step on a capacitor's current, and zc_cmp's nodes of a few fF carry a few nA while they switch, so
+no step was ever cut at an edge. With the default 1 pA each edge took about 65 more points, the
+least step 0.12 ns, and the failing nominal run and sample 2 ran through (155 s of analysis against
+140 s to the stop). At 0.1 nA an edge took only three more points. Copies of the failing deck with
+chgtol 100 times tighter or with 50 Newton iterations a step stopped at the same instant. Copies
+with 10 fF on b, c and h, with the hysteresis source off, with 0.2 pF on zc_cmp's bias line, with
+8.3 pF on IREF or with chop_drv's plain inverters each ran through a failing case, but still
+crossed every edge in one step, and the last two, tried on more cases, failed on others (the
+nominal thd run at tt stopped at the same 4.004 ms, and with 8.3 pF a thd run at ss_cold found a
+wrong operating point), so none of them was taken as the fix. The joined fingers of the extracted
+core (10.2) no longer need the looser tolerance at the start, so the thd, thd_1khz, thd_10khz,
+thd_level, startup and overload_held decks take the default tolerance again; the thd bench at the
+four corners and its five samples at tt then ran through, at 102 s to 353 s of analysis against
+88 s to 133 s, run eight at a time.
+
+The chain, overload and supply decks keep 1 nA. At 1 pA the chain's operating point at ss_cold was
+not found even with the nodeset and the plain inverters (only with ideal sources for the phases),
+and the supply bench's run with CHOPCLK running outlasted its time-out at tt. In these decks each of
+zc_cmp's edges is still crossed in one step; the chain bench ran at the four corners at 1 nA.
 
 10. Sign-off run
 ================

@@ -361,3 +361,99 @@ runs through case by case. The table below holds each finding and what became of
      - Kickback was ruled out (0.6 uV on IREF at each edge). The gate charge of zc_cmp's INN
        device on VCM was the cause, so INN is on VCMF (doc/design_failures.rst, 8.6).
      - The thd bench at every corner (CI run of cdd7cfb).
+
+6. Findings of the low-noise mode
+=================================
+
+Section 12 of the plan, the low-noise mode, was reviewed twice before its work began: once against
+the specification (C1 to C5), and once against the chain as built (D1 to D5). Part 1 of the mode
+is built: the chopper driver with its pins, the chopped pre_ota drawn again, and zc_cmp's input
+low-pass. The findings of part 2 (pga_ota chopped, the halved string with a larger C_RET, VCMF on
+the PGA and unity stage, the chopped chain records) say "not built yet", and signoff/pending holds
+them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - C1
+     - high
+     - A chopped whole-chain transient costs about 2 s a clock edge, so a chopped gain check or
+       THD record on the chain is hours a corner, and the residual offset decays over C_RET and
+       C_IN, far beyond a short run.
+     - The mode is shown in CI on the preamp block alone: the extracted core, the driver as
+       transistors and the PGA's input as load, 20 us after the operating point. The residual
+       offset comes from the output averaged over whole chopper periods (D2).
+     - The chop_preamp bench at every corner, row chop_gain (CI run of CIRUN), with its analysis
+       time in the CI log. The chopped chain, THD and gain-change records: not built yet.
+   * - C2
+     - high
+     - pga_ota's flicker cannot reach its share by area, so the mode ends near -120.5 dBV at
+       ss_hot.
+     - Chop pga_ota's pair and mirror too.
+     - Not built yet (part 2). The noise bench's split of the mode's estimate at tt and ss_hot
+       shows pga_ota's part as it is now.
+   * - C3
+     - medium
+     - The chopper ripple at OUTN moves the crossing that zc_cmp reports.
+     - A second-order low-pass of two 200 kOhm rppd and 5 pF MIM sections ahead of zc_cmp's
+       pair, 4 mV peak-to-peak of 1 MHz triangle down to 0.057 mV to 0.104 mV at the gate
+       against 0.80 mV to 1.14 mV of hysteresis.
+     - The zc_cmp bench with the rippled tone at the four corners (commit cef50d1,
+       doc/gain_control.rst, section 3.1); the chain bench keeps its -20 dBFS change with 3 mV
+       of offset planted (CI run of CIRUN). The chopped -20 dBFS gain change as a record: not
+       built yet.
+   * - C4
+     - low
+     - Halving the preamp string puts the 20 dB setting's C_RET corner at 13.5 Hz.
+     - C_RET of 100 uF with the halved string.
+     - Not built yet (part 2): the string is whole and C_RET is 47 uF.
+   * - C5
+     - low
+     - Raising CLK to 1 MHz for the chopper cuts the time-out to 2 ms.
+     - CHOPCLK is its own pin and CLK stays at 100 kHz. CHOP and CHOPCLK go to chop_drv alone and
+       never enter gain_ctl, so the logic has no CHOP to reset.
+     - The chain and supply benches (CLK at 100 kHz, CHOP held low, CI run of CIRUN); the supply
+       bench's idd_chop_ma with CHOPCLK running; the chop_drv bench with CHOP changed near the
+       clock's edges.
+   * - D1
+     - high
+     - The demodulator's NMOS switches at the mirror's level get too little drive.
+     - The mirror is 1000/4 um with 480 Ohm of degeneration, its node at 0.343 V at ss_cold and
+       0.281 V at ss_hot. The demodulator switches keep 0.74 V of gate drive at ss_cold, with
+       66 Ohm to 68 Ohm and 221 mV to 224 mV above threshold; the input switches 18.5 Ohm.
+     - The pre_ota_op bench at ss_cold and ss_hot in each phase (schematic, commit of the CI run
+       CIRUN): pair drain margin 130 mV and 83 mV, cascodes 189 mV and 146 mV, mirror 158 mV and
+       52 mV.
+   * - D2
+     - medium
+     - A demodulator at the pair's drains loads the first stage and leaves a residual offset.
+     - PMOS cascodes (1920/1 um, replica biased) hold the pair's drains, and the demodulator
+       switches only their drains. The second stage's input device is cascoded at the replica
+       level, so it matches the mirror's VGS: the step between the two swapped nodes is 3.44 mV
+       at ss_cold and 2.37 mV at ss_hot.
+     - The chop_preamp bench at every corner (gains in each resting phase from .ac, chopped gain
+       and residual offset from the averaged transient, CI run of CIRUN).
+   * - D3
+     - medium
+     - The noise table left out the input chopper's switches and the sampled gate charge.
+     - The mode's estimate keeps every switch's thermal noise and takes out only the flicker of
+       the chopped devices. The sampled gate charge is not in it (no periodic noise analysis).
+     - The noise bench's irn_chop_dbv and irn_chop_dba at the four corners and its split at tt
+       and ss_hot (extracted core, CI run of CIRUN).
+   * - D4
+     - medium
+     - A quieter VCM cannot come from an on-chip filter.
+     - pga_ota's and out_ota's non-inverting inputs take VCMF.
+     - Not built yet (part 2).
+   * - D5
+     - medium
+     - A 100 us chopped bench with a tone costs 27 to 53 minutes for four corners.
+     - 20 us after the operating point with 1 mV input steps, and the gain over the band from .ac
+       with the choppers resting in each phase.
+     - The chop_preamp bench's analysis time at every corner in the CI log of CIRUN.

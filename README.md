@@ -14,157 +14,31 @@ every figure at every corner with the run that made it.
 
 The signal passes a non-inverting preamp (10 dB or 20 dB), an inverting PGA (0 dB to 21 dB in
 3 dB steps) and an inverting unity stage. OUTP and OUTN form the differential output, so the
-chain gain is the preamp gain plus the PGA gain plus 6.02 dB.
+chain gain is the preamp gain plus the PGA gain plus 6.02 dB. gain_ctl applies a requested gain at
+a zero crossing of OUTN that zc_cmp reports. With CHOP high, chop_drv chops pre_ota's input pair
+and mirror at the rate of CHOPCLK (the low-noise mode, section 6); with CHOP low the chain is the
+plain one.
 
 ```
             C_IN                 C_PGA
   mic o--||--+-- IN      PREOUT --||-- PGAIN
              |           |               |
           R_BIAS      +--------+      +--------+  taps    +---------+
-           to VCM  -->|preamp  |----->| PGA    |<---------| pga_dec |<-- G[2:0]
+           to VCM  -->| preamp |----->|  PGA   |<---------| pga_dec |<-- GA[2:0]
                       |pre_ota |      |pga_ota |          +---------+
-                      |pre_fb  |      |pga_fb  |--OUTN--> out_ota, out_fb --> OUTP
-                      +--------+      +--------+
-                        |  ^ PRE20      ^ VCM               ^ VCM
-                 RET --||-- C_RET
-  IREF -->[bias]--> one current per op-amp and vcm_buf
+                      |pre_fb  |      |pga_fb  |                ^
+                      +--------+      +--------+                |
+                        |  ^ ^ PH1 PH2   |                       |
+                 RET --||--  |  |        +--OUTN--> unity stage --> OUTP
+                    C_RET  +------+      |                       |
+           CHOP, CHOPCLK-->|chop_ |      +--> zc_cmp --ZC--> gain_ctl <-- PRE20 G[2:0] CLK RST_N
+                           | drv  |                              | PRE20A
+                           +------+                              +--> preamp
+  IREF -->[bias]--> one current per op-amp, vcm_buf and zc_cmp
   VDD -->[3/8 divider]-- VCMF --||-- C_VCM      VCMF -->[vcm_buf]--> VCM
 ```
 
-## 2. Pins
-
-The IP has the pins below. The board parts are off chip, and the testbenches model them with the
-values given.
-
-| Pin | Direction | Function | Board part |
-|---|---|---|---|
-| VDD, VSS | supply | 1.08 V to 1.32 V | |
-| IREF | input | 10 uA reference current into the bias tree | |
-| IN | input | microphone input, biased to VCM through R_BIAS = 100 kOhm | C_IN = 4.7 uF from the 200 Ohm source |
-| RET | analog | bottom of the preamp string | C_RET = 47 uF to VSS |
-| PREOUT | output | preamp output | C_PGA = 10 uF to PGAIN |
-| PGAIN | input | PGA input | |
-| OUTN, OUTP | output | differential output at VCM, 0.4 Vpp on each | ADC: 40 kOhm between them, 10 pF from each to VSS |
-| VCMF | analog | filtered 3/8 divider | C_VCM = 1 uF to VSS |
-| PRE20 | logic | 0 gives 10 dB, 1 gives 20 dB | |
-| G0, G1, G2 | logic | PGA code, gain 3 dB times the code | |
-| CLK | logic | 100 kHz clock of the gain control | |
-| RST_N | logic | asynchronous reset, active low, to 10 dB + 0 dB | |
-
-The top subcircuit coamic (cells/coamic.spice) has the ports VDD VSS IREF IN RET PREOUT PGAIN OUTN
-OUTP VCMF PRE20 G0 G1 G2 CLK RST_N, in this order. It joins the analog level coamic_analog, which
-holds zc_cmp on the bias output IB_ZC, to the gain-control logic gain_ctl. The chain and supply
-benches simulate the top cell with the clock running, and the other benches simulate
-coamic_analog with the code held at its PRE20A and GA inputs.
-
-The gain from the source to OUTP minus OUTN is set by PRE20 and the code G2 G1 G0 as the table
-below shows. The 20 dB tap and every PGA tap are exact unit ratios to within 0.041 dB, and the
-10 dB tap sits 0.012 dB low.
-
-| Code G2 G1 G0 | PGA gain | Chain gain, PRE20 = 0 | Chain gain, PRE20 = 1 |
-|---|---|---|---|
-| 000 | 0 dB | 16.02 dB | 26.02 dB |
-| 001 | 3 dB | 19.02 dB | 29.02 dB |
-| 010 | 6 dB | 22.02 dB | 32.02 dB |
-| 011 | 9 dB | 25.02 dB | 35.02 dB |
-| 100 | 12 dB | 28.02 dB | 38.02 dB |
-| 101 | 15 dB | 31.02 dB | 41.02 dB |
-| 110 | 18 dB | 34.02 dB | 44.02 dB |
-| 111 | 21 dB | 37.02 dB | 47.02 dB |
-
-## 3. Cells
-
-Every leaf is a hand-written SPICE subcircuit in cells/, with the reason for each size beside
-the device. The leaves that are not drawn carry their estimated wire loads in a marked block.
-pre_ota and pre_fb are drawn (section 4) and are simulated from their extracted netlists, so
-they carry none. The levels preamp, pga, outinv, coamic_analog and coamic only connect leaves.
-
-| Cell | Function | Current at tt |
-|---|---|---|
-| bias | self-cascode NMOS mirror tree, 10 uA to each block | 60 uA with IREF |
-| vcm_buf | 3/8 rppd divider and PMOS-input follower | 51 uA |
-| pre_ota | low-noise PMOS-input op-amp, two stages and an NMOS follower, drawn | 399 uA |
-| pre_fb | 60-unit rppd string, taps at 6 and 19 units, tap switches, R_BIAS, drawn | 0 |
-| pga_ota | PMOS-input two-stage Miller op-amp with a current-bled cascoded first stage | 330 uA |
-| pga_fb | 404-unit rppd string, taps at 202 167 135 106 81 61 45 33 units, switches at INN | 0 |
-| pga_dec | 3-to-8 decoder of kit standard cells, S and SB from gates of equal depth | static 20 nA |
-| out_ota | PMOS-input two-stage Miller op-amp | 247 uA |
-| out_fb | two 100 kOhm rppd resistors | 0 |
-| zc_cmp | zero-crossing comparator, OUTN against VCMF: PMOS pair, NMOS stage, about 1 mV of hysteresis | 18 uA, IB_ZC's 10 uA included |
-| gain_ctl | the routed gain-control logic, co-simulated in Icarus behind kit buffer cells as transistors | 0.4 uA, estimated by the flow |
-
-pga_fb.spice is written by cells/pga_fb.py, and a test holds the two equal. gain_ctl runs the
-routed netlist of the logic (`make flow` compiles it with the kit's cell models into an Icarus
-image) through ngspice's d_cosim, while every analog block stays transistors. Its pins pass the
-routed netlist's own input and output buffers, simulated as transistors, and the clock pin carries
-the gate capacitance of the clock tree's root buffer (doc/gain_control.rst, section 5). Three cells differ
-from the plan. pre_ota buffers its second stage with an NMOS source follower, because the 2 kOhm
-signal load would otherwise leave it 52 dB of open-loop gain. pga_ota bleeds 7.2 uA of each
-10 uA input current to VSS at the input devices' drains and passes the remaining 2.7 uA through
-weak-inversion PMOS cascodes, whose gates sit at VDD/5, into a small NMOS mirror. The lv NMOS has
-a large gds and the first-stage output sits too low for an NMOS cascode, so this low mirror
-current is what sets the first stage's 47 dB to 51 dB of gain, and feedback alone holds the
-output stage's second harmonic. out_fb has a VSS port for the rppd body.
-
-## 4. Layout
-
-layout/preamp_core.py draws pre_ota and pre_fb with gdstk (`make layout`, GDS in build/layout).
-Every device is a row of fingers. Each net of a row has one Metal2 track, and every track runs
-left into a channel of Metal3 columns, one for each net. The rows and channel are placed by the
-script itself, and no router is used. The ports are labelled on their Metal3 columns.
-
-Every row of pre_ota is centred on the axis of its input pair. The input pair is ten rows of
-50 fingers (30/2.5 um) a device, with ABAB rows alternating with BABA rows, so both devices share
-one centroid. Poly dummies close each row, and well taps on the common source run above and below
-every row within the latch-up rule's 20 um. The gate tracks of g1 and g2 change sides from row to
-row, so both gates see the same neighbours. The four input switches form one island of 96
-fingers, in which each switch shares its diffusions with the next in the order INP, g1, INN, g2
-and the second half mirrors the first. All four switches therefore share one centroid.
-
-The cascodes sit in one row, each in a well tied to its own source, with the replica cascode
-between them on the axis. The demodulator switches (XSD3 XSD1 and XSD2 XSD4) and the mirror are
-mirrored about the axis, the mirror as two rows with XM3 beside XM4 over XM4 beside XM3. The
-mirror's 16 degeneration units alternate between s3 and s4 in one row, mirrored about the axis too, beside the
-units of the second stage. PH1 and PH2 run above the switch rows behind the dummies' VSS track.
-The Metal3 columns of the channel are ordered so that each net the choppers swap has the same kind
-of neighbours as its twin, a bias net or the common source. The 146 pF Miller capacitor is 27
-MIM squares of 60 um in a 4 x 7 array with its top right place empty, because the kit allows at
-most 5625 um2 a device.
-
-pre_fb's 60 string units sit in one row with two dummies at each end. The six units from RET are
-at its centre and the next 13 on both sides of them, so the three parts of the string share a
-centroid within one unit.
-
-The table below gives the checks of the drawn core, from `signoff run signoff/preamp_core.toml`
-in the CI run of commit af5421e. A finger of a device counts as one extracted device.
-
-| Cell | Area | DRC | LVS | Extracted devices |
-|---|---|---|---|---|
-| pre_ota | 353 um x 1085 um (0.383 mm2) | clean | match | 1556 |
-| pre_fb | 335 um x 50 um (0.017 mm2) | clean | match | 107 |
-
-![pre_ota](doc/layout_pre_ota.png)
-
-![pre_fb](doc/layout_pre_fb.png)
-
-The two views are drawn by `make layout-plots` (layout/render.py, with the klayout module of
-$PYTHON_EXE).
-
-## 5. Noise budget
-
-At 20 dB + 21 dB the resistor noise of the strings and switches is taken off first, then the VCM
-path (1.3e-13 V2 at the input). The rest is shared among the three op-amps in closed form,
-P_i = P_T sqrt(K_i/G_i) / sum of sqrt(K_j/G_j), with G_i the power gain ahead of stage i. Thermal
-power is shared against drain current with K_T and flicker power against gate area with K_f,
-both fitted from the kit's own sg13_lv sweeps (the flicker exponent fits to 1.00). Each output
-stage carries 15 times its peak load current at full scale (pre_ota 9.0 uA, pga_ota 17.45 uA,
-out_ota 12 uA), and the bias branches and pre_ota's second stage are taken as the cells have
-them. Only the remaining 298 uA is shared between the input pairs in closed form. pga_ota's
-inverting input may carry at most 1 pF, so its flicker share is held at what that area allows and
-the rest goes to pre_ota. `make allocation` prints the table, and the cells cite it. Where a cell
-differs from the table by more than 10 %, the comment beside its input pair gives the reason.
-
-## 6. Results
+## 2. Results
 
 The figures below come from the CI run of commit cdd7cfb, `.ci/run` on a fresh clone with the
 shared folder beside it (27.9 minutes on 8 cores), which ran `signoff run` on each configuration
@@ -224,7 +98,168 @@ The two curves come from the typical run of `make` and are drawn by `make plots`
 
 Rows that are not met or parts not built yet stand in signoff/pending, each with its reason.
 
-## 7. Use
+## 3. Pins
+
+The IP has the pins below. The board parts are off chip, and the testbenches model them with the
+values given.
+
+| Pin | Direction | Function | Board part |
+|---|---|---|---|
+| VDD, VSS | supply | 1.08 V to 1.32 V | |
+| IREF | input | 10 uA reference current into the bias tree | |
+| IN | input | microphone input, biased to VCM through R_BIAS = 100 kOhm | C_IN = 4.7 uF from the 200 Ohm source |
+| RET | analog | bottom of the preamp string | C_RET = 47 uF to VSS |
+| PREOUT | output | preamp output | C_PGA = 10 uF to PGAIN |
+| PGAIN | input | PGA input | |
+| OUTN, OUTP | output | differential output at VCM, 0.4 Vpp on each | ADC: 40 kOhm between them, 10 pF from each to VSS |
+| VCMF | analog | filtered 3/8 divider | C_VCM = 1 uF to VSS |
+| PRE20 | logic | 0 gives 10 dB, 1 gives 20 dB | |
+| G0, G1, G2 | logic | PGA code, gain 3 dB times the code | |
+| CLK | logic | 100 kHz clock of the gain control | |
+| RST_N | logic | asynchronous reset, active low, to 10 dB + 0 dB | |
+| CHOP | logic | 1 selects the low-noise mode (section 6), 0 the plain chain; may change at any time | |
+| CHOPCLK | logic | chopper clock, 1 MHz, used while CHOP is 1 | |
+
+The top subcircuit coamic (cells/coamic.spice) has the ports VDD VSS IREF IN RET PREOUT PGAIN OUTN
+OUTP VCMF PRE20 G0 G1 G2 CLK RST_N CHOP CHOPCLK, in this order. It joins the analog level
+coamic_analog, which holds zc_cmp on the bias output IB_ZC and chop_drv on CHOP and CHOPCLK, to the
+gain-control logic gain_ctl. CHOP and CHOPCLK go to chop_drv alone, and CLK stays at 100 kHz. The chain and supply
+benches simulate the top cell with the clock running, and the other benches simulate
+coamic_analog with the code held at its PRE20A and GA inputs. Every chain bench holds CHOP and
+CHOPCLK low through the board's 1 kOhm, except the supply bench, which also runs CHOPCLK with CHOP
+high for a while; the chop_preamp bench runs the mode on the preamp block.
+
+The gain from the source to OUTP minus OUTN is set by PRE20 and the code G2 G1 G0 as the table
+below shows. The 20 dB tap and every PGA tap are exact unit ratios to within 0.041 dB, and the
+10 dB tap sits 0.012 dB low.
+
+| Code G2 G1 G0 | PGA gain | Chain gain, PRE20 = 0 | Chain gain, PRE20 = 1 |
+|---|---|---|---|
+| 000 | 0 dB | 16.02 dB | 26.02 dB |
+| 001 | 3 dB | 19.02 dB | 29.02 dB |
+| 010 | 6 dB | 22.02 dB | 32.02 dB |
+| 011 | 9 dB | 25.02 dB | 35.02 dB |
+| 100 | 12 dB | 28.02 dB | 38.02 dB |
+| 101 | 15 dB | 31.02 dB | 41.02 dB |
+| 110 | 18 dB | 34.02 dB | 44.02 dB |
+| 111 | 21 dB | 37.02 dB | 47.02 dB |
+
+## 4. Cells
+
+Every leaf is a hand-written SPICE subcircuit in cells/, with the reason for each size beside
+the device. The leaves that are not drawn carry their estimated wire loads in a marked block.
+pre_ota and pre_fb are drawn (section 5) and are simulated from their extracted netlists, so
+they carry none. The levels preamp, pga, outinv, coamic_analog and coamic only connect leaves.
+
+| Cell | Function | Current at tt |
+|---|---|---|
+| bias | self-cascode NMOS mirror tree, 10 uA to each block | 60 uA with IREF |
+| vcm_buf | 3/8 rppd divider and PMOS-input follower | 51 uA |
+| pre_ota | low-noise PMOS-input op-amp, chopped: input chopper, cascoded pair, demodulator and swapped mirror, two stages and an NMOS follower, drawn | PREOTA_IDD |
+| pre_fb | 60-unit rppd string, taps at 6 and 19 units, tap switches, R_BIAS, drawn | 0 |
+| pga_ota | PMOS-input two-stage Miller op-amp with a current-bled cascoded first stage | 330 uA |
+| pga_fb | 404-unit rppd string, taps at 202 167 135 106 81 61 45 33 units, switches at INN | 0 |
+| pga_dec | 3-to-8 decoder of kit standard cells, S and SB from gates of equal depth | static 20 nA |
+| out_ota | PMOS-input two-stage Miller op-amp | 247 uA |
+| out_fb | two 100 kOhm rppd resistors | 0 |
+| zc_cmp | zero-crossing comparator, OUTN against VCMF: second-order RC low-pass, PMOS pair, NMOS stage, about 0.9 mV of hysteresis | 18 uA, IB_ZC's 10 uA included |
+| chop_drv | two-phase non-overlapping chopper driver for pre_ota's switches, resting in phase 1 with CHOP low | CHOPDRV_IDD |
+| gain_ctl | the routed gain-control logic, co-simulated in Icarus behind kit buffer cells as transistors | 0.4 uA, estimated by the flow |
+
+pga_fb.spice is written by cells/pga_fb.py, and a test holds the two equal. gain_ctl runs the
+routed netlist of the logic (`make flow` compiles it with the kit's cell models into an Icarus
+image) through ngspice's d_cosim, while every analog block stays transistors. Its pins pass the
+routed netlist's own input and output buffers, simulated as transistors, and the clock pin carries
+the gate capacitance of the clock tree's root buffer (doc/gain_control.rst, section 5). Three cells differ
+from the plan. pre_ota buffers its second stage with an NMOS source follower, because the 2 kOhm
+signal load would otherwise leave it 52 dB of open-loop gain. pga_ota bleeds 7.2 uA of each
+10 uA input current to VSS at the input devices' drains and passes the remaining 2.7 uA through
+weak-inversion PMOS cascodes, whose gates sit at VDD/5, into a small NMOS mirror. The lv NMOS has
+a large gds and the first-stage output sits too low for an NMOS cascode, so this low mirror
+current is what sets the first stage's 47 dB to 51 dB of gain, and feedback alone holds the
+output stage's second harmonic. out_fb has a VSS port for the rppd body.
+
+## 5. Layout
+
+layout/preamp_core.py draws pre_ota and pre_fb with gdstk (`make layout`, GDS in build/layout).
+Every device is a row of fingers. Each net of a row has one Metal2 track, and every track runs
+left into a channel of Metal3 columns, one for each net. The rows and channel are placed by the
+script itself, and no router is used. The ports are labelled on their Metal3 columns.
+
+Every row of pre_ota is centred on the axis of its input pair. The input pair is ten rows of
+50 fingers (30/2.5 um) a device, with ABAB rows alternating with BABA rows, so both devices share
+one centroid. Poly dummies close each row, and well taps on the common source run above and below
+every row within the latch-up rule's 20 um. The gate tracks of g1 and g2 change sides from row to
+row, so both gates see the same neighbours. The four input switches form one island of 96
+fingers, in which each switch shares its diffusions with the next in the order INP, g1, INN, g2
+and the second half mirrors the first. All four switches therefore share one centroid.
+
+The cascodes sit in one row, each in a well tied to its own source, with the replica cascode
+between them on the axis. The demodulator switches (XSD3 XSD1 and XSD2 XSD4) and the mirror are
+mirrored about the axis, the mirror as two rows with XM3 beside XM4 over XM4 beside XM3. The
+mirror's 16 degeneration units alternate between s3 and s4 in one row, mirrored about the axis too, beside the
+units of the second stage. PH1 and PH2 run above the switch rows behind the dummies' VSS track.
+The Metal3 columns of the channel are ordered so that each net the choppers swap has the same kind
+of neighbours as its twin, a bias net or the common source. The 146 pF Miller capacitor is 27
+MIM squares of 60 um in a 4 x 7 array with its top right place empty, because the kit allows at
+most 5625 um2 a device.
+
+pre_fb's 60 string units sit in one row with two dummies at each end. The six units from RET are
+at its centre and the next 13 on both sides of them, so the three parts of the string share a
+centroid within one unit.
+
+The table below gives the checks of the drawn core, from `signoff run signoff/preamp_core.toml`
+in the CI run of commit af5421e. A finger of a device counts as one extracted device.
+
+| Cell | Area | DRC | LVS | Extracted devices |
+|---|---|---|---|---|
+| pre_ota | 353 um x 1085 um (0.383 mm2) | clean | match | 1556 |
+| pre_fb | 335 um x 50 um (0.017 mm2) | clean | match | 107 |
+
+![pre_ota](doc/layout_pre_ota.png)
+
+![pre_fb](doc/layout_pre_fb.png)
+
+The two views are drawn by `make layout-plots` (layout/render.py, with the klayout module of
+$PYTHON_EXE).
+
+## 6. Low-noise mode
+
+With CHOP high and a 1 MHz clock on CHOPCLK, pre_ota is chopped, so its flicker noise and offset
+move to the chopper's rate and its harmonics, above the audio band. With CHOP low the driver rests
+in phase 1 with every switch static, and the chain is the plain one on which every row above is
+met. CHOP may change at any time. This is the first part of the mode: pga_ota is not chopped yet,
+and signoff/pending lists the parts not built.
+
+chop_drv makes two non-overlapping phases from CHOPCLK. Each phase is commanded only once the other
+phase's output has been seen low through a Schmitt trigger, and an RC sets the gap, so a change of
+CHOP near a clock edge still ends in a whole phase (chop_drv bench). pre_ota's input chopper is four
+240/0.13 um NMOS switches at VCM (18.5 Ohm at ss_cold). The PMOS pair (157.5 uA a side) drives
+replica-biased PMOS cascodes, and four 40/0.13 um switches at the cascodes' drains both demodulate
+the current and swap the diode and output sides of the mirror, a 1000/4 um NMOS pair with 480 Ohm
+of rppd degeneration near weak inversion, so every switch there keeps 0.74 V of gate drive at
+ss_cold. The second stage's input device sits at the replica level, so it matches the mirror's VGS.
+The Miller capacitor is 146 pF and the nulling resistor 3.0 kOhm. zc_cmp's input has a
+second-order low-pass of two 200 kOhm and 5 pF sections, which takes a 4 mV peak-to-peak 1 MHz
+ripple on OUTN to at most 0.104 mV at its pair.
+
+MODE_TABLE
+
+## 7. Noise budget
+
+At 20 dB + 21 dB the resistor noise of the strings and switches is taken off first, then the VCM
+path (1.3e-13 V2 at the input). The rest is shared among the three op-amps in closed form,
+P_i = P_T sqrt(K_i/G_i) / sum of sqrt(K_j/G_j), with G_i the power gain ahead of stage i. Thermal
+power is shared against drain current with K_T and flicker power against gate area with K_f,
+both fitted from the kit's own sg13_lv sweeps (the flicker exponent fits to 1.00). Each output
+stage carries 15 times its peak load current at full scale (pre_ota 9.0 uA, pga_ota 17.45 uA,
+out_ota 12 uA), and the bias branches and pre_ota's second stage are taken as the cells have
+them. Only the remaining 298 uA is shared between the input pairs in closed form. pga_ota's
+inverting input may carry at most 1 pF, so its flicker share is held at what that area allows and
+the rest goes to pre_ota. `make allocation` prints the table, and the cells cite it. Where a cell
+differs from the table by more than 10 %, the comment beside its input pair gives the reason.
+
+## 8. Use
 
 Two commands cover the work. The first builds the device tables from kit sweeps, runs the
 allocation, draws the preamp core, takes the gain-control logic through the flow into its Icarus
@@ -251,7 +286,7 @@ doc/model_records.rst with the noise of every setting and the gain against frequ
 and highest gain), the chain bench with 1 kHz and 5 kHz tones and the recovery from overload
 (with the logic acting and with the code held) at the four corners, and THD against output level
 at tt, and rewrites doc/records.rst. `make plots` redraws the curves of
-section 6 from the typical run, and `make layout-plots` redraws the layout views of section 4.
+section 2 from the typical run, and `make layout-plots` redraws the layout views of section 5.
 `make flow` takes the gain-control logic through the OpenROAD flow and compiles the routed
 netlist into the Icarus image that the chain and supply benches co-simulate (CI runs it too), and
 `make logic` runs its Icarus testbenches.
