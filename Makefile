@@ -6,7 +6,7 @@ VENV    := build/venv
 PINNED  := numpy==2.4.6 pytest==8.3.4 gdstk==1.0.2 matplotlib==3.10.0
 CONFIG  := signoff/coamic.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := noise thd stability pga_gain supply gains chain
+BENCHES := noise thd stability pga_gain supply gains chain chop_preamp
 
 .PHONY: all venv tables allocation layout extraction layout-plots flow logic tt results plots crossings crossing-again records model-records test pytest signoff clean
 

@@ -191,7 +191,7 @@ Hold slack, slow and fast, 5 % derate    at least 0 ns    0.377, 0.127 ns      f
 Routing and antenna violations           at most 0        0                    flow
 =======================================  ===============  ===================  ======
 
-The preamp core passed DRC and LVS, with an area of 0.233 mm2 for pre_ota and 0.017 mm2 for pre_fb.
+The preamp core passed DRC and LVS, with an area of 0.383 mm2 for pre_ota and 0.017 mm2 for pre_fb.
 The stretch rows of the specification (-122 dBV unweighted and -124 dBA A-weighted at the highest
 gain) are missed, by 4.5 dB and 3.9 dB at ss_hot. The unweighted figure is the first row of the
 table, and the A-weighted one the third. Noise is integrated from 20 Hz to 22 kHz with the 200 Ohm
@@ -200,7 +200,33 @@ source's own noise excluded.
 7. Low-noise mode
 =================
 
-DS_MODE
+With CHOP high and a 1 MHz clock on CHOPCLK, pre_ota's input pair and mirror are chopped, so
+their flicker noise and offset move to the chopper's rate, above the audio band. With CHOP low,
+chop_drv rests in phase 1 (PH1 high, PH2 low), every switch is static and the chain is the plain
+one of section 6. CHOP may change at any time. This is the first part of the mode: pga_ota is not
+chopped yet, pga_ota and the unity stage still take VCM, and the preamp string and C_RET are as in
+the plain chain. signoff/pending lists these parts.
+
+chop_drv makes PH1 while CHOPCLK or CHOP is low and PH2 while both are high, with a gap between
+them. Its bench (benches/chop_drv.sp, schematic, commit 62756a9, not a row) drives the real switch
+gates of pre_ota and changes CHOP near CHOPCLK's edges 81 times; the post fails on any overlap
+above 10 % of the supply and on a phase left on with CHOP low.
+
+======================================  ========  ========  ========  ========
+chop_drv                                tt        ss_cold   ss_hot    ff_hot
+======================================  ========  ========  ========  ========
+gap between the phases at 50 %          8.90 ns   15.92 ns  15.18 ns  6.80 ns
+gap between the phases at 10 %          8.31 ns   15.08 ns  14.30 ns  6.30 ns
+rise, fall (10 % to 90 %)               0.80 ns,  1.04 ns,  1.10 ns,  0.66 ns,
+                                        0.63 ns   1.09 ns   1.02 ns   0.58 ns
+duty of PH1, PH2                        48.9 %    48.4 %    48.5 %    49.1 %
+current while chopping at 1 MHz         3.37 uA   2.68 uA   2.76 uA   4.81 uA
+current at rest                         0.03 uA   0.01 uA   0.02 uA   0.22 uA
+======================================  ========  ========  ========  ========
+
+DS_CHOP_PREAMP
+
+DS_NOISE_ESTIMATE
 
 8. Figures that are not rows
 ============================

@@ -861,6 +861,46 @@ not found even with the nodeset and the plain inverters (only with ideal sources
 and the supply bench's run with CHOPCLK running outlasted its time-out at tt. In these decks each of
 zc_cmp's edges is still crossed in one step; the chain bench ran at the four corners at 1 nA.
 
+The CI run of commit 62756a9, which holds all of the above, did not pass. At tt, ss_hot and ff_hot
+every row was met. At ss_cold the noise, thd, pga_gain, model and chop_preamp benches, which take
+the default tolerance in their operating point (or, in chop_preamp, hold chop_drv without
+coamic_analog's nodeset), found no operating point by Newton, gmin stepping or source stepping,
+and ngspice's pseudo-transient fallback settled in wrong states (the noise bench read -93.28 dBV,
+pga_gain a step error of 0.69 dB, chop_preamp a resting gain of -2.6 dB), and one pga_gain sample at
+tt found none at all. Operating points alone of the chain at ss_cold, at the default tolerance,
+showed where it goes wrong:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Chain at ss_cold, operating point only
+     - Result
+   * - PH1 and PH2 from ideal sources in place of chop_drv
+     - direct Newton converges
+   * - chop_drv present, the preamp's switches on ideal levels
+     - dynamic gmin stepping converges
+   * - chop_drv driving the input switches, the demodulator on ideal levels
+     - dynamic gmin stepping converges
+   * - chop_drv driving the demodulator, the input switches on ideal levels
+     - fails
+   * - chop_drv driving every switch, with a nodeset of PH1 and PH2, of every node of chop_drv, or
+       of g1, g2, c1, c2, mirror and stage1
+     - fails
+   * - the same with 1 GOhm from each inner stack node of chop_drv to its rail
+     - dynamic gmin stepping converges
+   * - the same with a long-channel MOS bleeder on each of those nodes, with 100 gmin and source
+       steps, or with 500 Newton iterations
+     - fails
+
+The demodulator's switches alone hold the mirror's gate line and stage1. While gmin stepping pulls
+chop_drv's weak inner nodes (a few hundred uA of drive against the first, largest gmin) away from
+their states, PH1 and PH2 leave the rails, both demodulator switches open, and the mirror's gate
+line and the first stage's output are left to leakage, from which the stepping does not come back.
+The fix is not found yet: it has to give the operating point a path that does not depend on
+chop_drv's logic under gmin, without loading stage1, whose output resistance sets the first stage's
+gain. Until then CI fails at ss_cold.
+
 10. Sign-off run
 ================
 

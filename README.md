@@ -40,54 +40,61 @@ plain one.
 
 ## 2. Results
 
-The figures below come from the CI run of commit cdd7cfb, `.ci/run` on a fresh clone with the
-shared folder beside it (27.9 minutes on 8 cores), which ran `signoff run` on each configuration
-in signoff/ and ended in SIGNOFF PASS for each. In every chain bench pre_ota and pre_fb are
-simulated from their extracted netlists, and every other cell from its schematic with estimated
-wire loads. Only the model row comes from the model, held against the transistors. Every chain
-bench holds zc_cmp on OUTN and VCMF. In the chain and supply benches the routed logic acts,
+The figures below come from the CI run of commit 62756a9, `.ci/run` on a fresh clone with the
+shared folder beside it (41 minutes on 8 cores), which ran `signoff run` on each configuration in
+signoff/. crossings and preamp_core ended in SIGNOFF PASS; coamic ended in SIGNOFF FAIL, because at
+ss_cold the noise, thd, pga_gain, model and chop_preamp benches found no valid operating point
+with chop_drv driving pre_ota's switches, and one pga_gain mismatch sample at tt found none at all
+(doc/design_failures.rst, 9.6). Those cells read "no valid point" below; the runs that found one
+met their rows. This build is therefore not signed off. The last signed-off build is commit
+cdd7cfb, before the low-noise mode, and its table is in the README of that commit.
+
+In every chain bench pre_ota and pre_fb are simulated from their netlists extracted from the
+layout (with each device's parallel fingers joined), and every other cell from its schematic with
+estimated wire loads. Only the model row comes from the model, held against the transistors. Every
+chain bench holds zc_cmp on OUTN and VCMF and chop_drv with CHOP low, so the chopper rests in
+phase 1 and the chain is the plain one. In the chain and supply benches the routed logic acts,
 co-simulated in Icarus behind kit cells as transistors, with the clock running.
 
-The chain bench applies the first request after reset at once, a change at full scale and a
-change 20 dB below full scale with 3 mV of comparator offset planted, at every corner. Its row is
-the gain error of each setting after its change. The time and phase of each change after the
-output's crossing are in the datasheet (section 5). zc_cmp's INN moved from VCM to VCMF, which
-removed a distortion term of about -103 dB that the gate charge of its input device put on VCM
-(doc/design_failures.rst, 8.6), so the THD at 0.8 Vpp moved from -91.82 dB to -92.24 dB at tt and
-from -89.33 dB to -89.67 dB at ff_hot against the CI run of 4485358. At reltol=1e-4 the thd bench
-resolves a THD near -92 dB to a few dB only, and the extracted input pair of pre_ota adds a
-simulation residual of about 7 uV (doc/design_failures.rst, 9.1), so the THD row is pessimistic.
-The supply current does not count the logic core, which the flow estimates at 0.4 uA.
+The chain bench applies the first request after reset at once, a change at full scale and a change
+20 dB below full scale with 3 mV of comparator offset planted, at every corner. Its row is the gain
+error of each setting after its change, and the time and phase of each change are in the datasheet
+(section 5). At reltol=1e-4 the thd bench resolves a THD near -92 dB to a few dB only. The supply
+current does not count the logic core, which the flow estimates at 0.4 uA. The row chop_gain is the
+project's own: the chopped preamp bench (section 6), with CHOP high and CHOPCLK at 1 MHz.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|
-| Input-referred noise, 20 dB + 21 dB | at most -116 dBV | -118.9 | -119.5 | -117.5 | -118.0 | noise |
-| Noise of the preamp core alone, 20 dB | at most -116 dBV | -120.9 | -121.7 | -119.5 | -119.9 | preamp_noise |
-| THD, 1 kHz, 0.8 Vpp, highest gain | at most -80 dB | -92.24 | -91.74 | -91.75 | -89.67 | thd |
-| THD over 5 mismatch samples | at most -80 dB | -96.39 | | | | thd |
-| Loop gain at 20 kHz, least of every stage and setting | at least 20 dB | 24.81 | 25.40 | 21.97 | 23.92 | stability |
-| Phase margin, least of every stage and setting | at least 60 deg | 65.36 | 66.04 | 67.02 | 65.33 | stability |
-| PGA step error | at most 0.2 dB | 0.051 | 0.046 | 0.054 | 0.060 | pga_gain |
-| PGA step error over 30 mismatch samples | at most 0.2 dB | 0.065 | | | | pga_gain |
-| Supply current, IREF included | at most 1.3 mA | 1.066 | | | | supply |
-| Chain gain at all 16 settings | at most 0.3 dB | 0.122 | | | | gains |
-| Gain change during a 1 kHz tone | at most 0.5 dB | 0.094 | 0.079 | 0.103 | 0.120 | chain |
-| Model against transistors, 16 settings | at most 1.5 dB | 0.008 | 0.043 | 0.026 | 0.073 | model |
+| Input-referred noise, 20 dB + 21 dB | at most -116 dBV | -119.33 | no valid point (-93.28) | -117.95 | -118.45 | noise |
+| THD, 1 kHz, 0.8 Vpp, highest gain | at most -80 dB | -92.09 | no valid point | -87.85 | -96.35 | thd |
+| THD over 5 mismatch samples | at most -80 dB | -91.89 | | | | thd |
+| Loop gain at 20 kHz, least of every stage and setting | at least 20 dB | 24.40 | 24.94 | 21.58 | 22.78 | stability |
+| Phase margin, least of every stage and setting | at least 60 deg | 66.39 | 67.25 | 67.87 | 66.19 | stability |
+| PGA step error | at most 0.2 dB | 0.051 | no valid point (0.689) | 0.054 | 0.060 | pga_gain |
+| PGA step error over 30 mismatch samples | at most 0.2 dB | 0.062 (29 of 30; sample 9 found no point) | | | | pga_gain |
+| Supply current, IREF included | at most 1.3 mA | 1.210 | | | | supply |
+| Chain gain at all 16 settings | at most 0.3 dB | 0.120 | | | | gains |
+| Gain change during a 1 kHz tone | at most 0.5 dB | 0.093 | 0.077 | 0.101 | 0.120 | chain |
+| Model against transistors, 16 settings | at most 1.5 dB | 0.009 | no valid point | 0.026 | 0.076 | model |
 | Logic testbench, failed checks (RTL and routed netlist) | at most 0 | 0 | | | | logic |
 | Unknown outputs after reset | at most 0 | 0 | | | | logic |
 | Setup slack, slow and fast, 5 % derate | at least 0 ns | 8.426, 9.335 | | | | flow |
 | Hold slack, slow and fast, 5 % derate | at least 0 ns | 0.377, 0.127 | | | | flow |
 | Routing and antenna violations | at most 0 | 0 | | | | flow |
-| Input-referred noise (stretch) | at most -122 dBV | -118.9 | -119.5 | -117.5 | -118.0 | noise |
-| A-weighted input-referred noise (stretch) | at most -124 dBA | -121.5 | -122.2 | -120.1 | -120.6 | noise |
+| Chopped gain against resting gain (project row chop_gain) | at most 0.1 dB | 0.010 | no valid point | 0.059 | 0.019 | chop_preamp |
+| Input-referred noise (stretch) | at most -122 dBV | -119.33 | no valid point | -117.95 | -118.45 | noise |
+| A-weighted input-referred noise (stretch) | at most -124 dBA | -121.98 | no valid point | -120.59 | -121.08 | noise |
 
 The logic's rows are judged once, on no transistor corner. The same run held the two crossings
-that are rows of signoff/crossings.toml, and caught the four planted faults: the nulling resistor
-left out of pre_ota (phase margin), the decoder's code inputs wired most significant bit first
-(model row), the pair's well taps tied to VDD in the layout (LVS) and the time-out compare off by
-one (logic testbench). The stretch rows are missed, as signoff prints and gates nothing on.
-doc/crossings.rst holds the crossings of the ranges from `make crossings`, and
-doc/design_failures.rst the design failures met.
+that are rows of signoff/crossings.toml, and caught three of the five planted faults: the nulling
+resistor left out of pre_ota (phase margin), the pair's well taps tied to VDD in the layout (LVS)
+and the time-out compare off by one (logic testbench). The decoder's code inputs wired most
+significant bit first (model row) and the demodulator's phases swapped in pre_ota's schematic and
+layout (chop_gain) could not be judged, because their rows gave no value at ss_cold without the
+fault too; a run of the chop_preamp bench at tt on the patched copy read 18.9 dB of gain error
+against 0.1 dB allowed (on a copy patched at commit 57406f1). The stretch rows are missed, as signoff prints and gates nothing on; the low-noise
+mode's estimate for them is in section 6. doc/crossings.rst holds the crossings of the ranges from
+`make crossings`, and doc/design_failures.rst the design failures met.
 
 ![Input-referred noise density at tt](doc/noise_tt.png)
 
@@ -155,7 +162,7 @@ they carry none. The levels preamp, pga, outinv, coamic_analog and coamic only c
 |---|---|---|
 | bias | self-cascode NMOS mirror tree, 10 uA to each block | 60 uA with IREF |
 | vcm_buf | 3/8 rppd divider and PMOS-input follower | 51 uA |
-| pre_ota | low-noise PMOS-input op-amp, chopped: input chopper, cascoded pair, demodulator and swapped mirror, two stages and an NMOS follower, drawn | PREOTA_IDD |
+| pre_ota | low-noise PMOS-input op-amp, chopped: input chopper, cascoded pair, demodulator and swapped mirror, two stages and an NMOS follower, drawn | 544 uA |
 | pre_fb | 60-unit rppd string, taps at 6 and 19 units, tap switches, R_BIAS, drawn | 0 |
 | pga_ota | PMOS-input two-stage Miller op-amp with a current-bled cascoded first stage | 330 uA |
 | pga_fb | 404-unit rppd string, taps at 202 167 135 106 81 61 45 33 units, switches at INN | 0 |
@@ -163,7 +170,7 @@ they carry none. The levels preamp, pga, outinv, coamic_analog and coamic only c
 | out_ota | PMOS-input two-stage Miller op-amp | 247 uA |
 | out_fb | two 100 kOhm rppd resistors | 0 |
 | zc_cmp | zero-crossing comparator, OUTN against VCMF: second-order RC low-pass, PMOS pair, NMOS stage, about 0.9 mV of hysteresis | 18 uA, IB_ZC's 10 uA included |
-| chop_drv | two-phase non-overlapping chopper driver for pre_ota's switches, resting in phase 1 with CHOP low | CHOPDRV_IDD |
+| chop_drv | two-phase non-overlapping chopper driver for pre_ota's switches, resting in phase 1 with CHOP low | 3.4 uA at 1 MHz, 0.03 uA at rest |
 | gain_ctl | the routed gain-control logic, co-simulated in Icarus behind kit buffer cells as transistors | 0.4 uA, estimated by the flow |
 
 pga_fb.spice is written by cells/pga_fb.py, and a test holds the two equal. gain_ctl runs the
@@ -209,7 +216,8 @@ at its centre and the next 13 on both sides of them, so the three parts of the s
 centroid within one unit.
 
 The table below gives the checks of the drawn core, from `signoff run signoff/preamp_core.toml`
-in the CI run of commit af5421e. A finger of a device counts as one extracted device.
+in the CI run of commit 62756a9. A finger of a device counts as one extracted device; `make
+extraction` then joins the parallel fingers of each device for the benches (28 devices in pre_ota).
 
 | Cell | Area | DRC | LVS | Extracted devices |
 |---|---|---|---|---|
@@ -243,7 +251,43 @@ The Miller capacitor is 146 pF and the nulling resistor 3.0 kOhm. zc_cmp's input
 second-order low-pass of two 200 kOhm and 5 pF sections, which takes a 4 mV peak-to-peak 1 MHz
 ripple on OUTN to at most 0.104 mV at its pair.
 
-MODE_TABLE
+The chop_preamp bench (benches/chop_preamp.sp) runs the preamp at 20 dB with the extracted core,
+chop_drv as transistors and the PGA's input at code 7 as load: .ac with the choppers resting in
+phase 1 and in phase 2, then 20 us of transient with 1 mV input steps while resting and while
+chopping, read from the output averaged over whole chopper periods. The residual offset is taken
+between PREOUT and IN; IN itself rests above VCM by the input pair's gate current through R_BIAS
+(in_dc), which no chopper removes and C_PGA blocks. The ripple is the peak-to-peak at PREOUT over
+whole periods, and most of it is the short spike at each clock edge. The figures come from the CI
+run of commit 62756a9 (extracted core); at ss_cold the bench found no valid operating point (section
+2).
+
+| chop_preamp | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| Resting gain, phase 1 against phase 2 (.ac, 20 Hz to 20 kHz) | 0.0000 dB | no valid point | 0.0000 dB | 0.0000 dB |
+| Resting gain | 19.972 dB | | 19.957 dB | 19.960 dB |
+| Chopped gain | 19.962 dB | | 19.898 dB | 19.942 dB |
+| Chopped against resting (row chop_gain, at most 0.1 dB) | 0.010 dB | | 0.059 dB | 0.019 dB |
+| Ripple at PREOUT, peak-to-peak | 47.3 mV | | 37.0 mV | 58.9 mV |
+| Residual offset, chopped, PREOUT against IN | -47 uV | | -6 uV | -121 uV |
+| IN against VCM at rest (pair's gate current through R_BIAS) | 493 uV | | 205 uV | 1503 uV |
+| Current drawn from the source while chopping | 24.0 nA | | 19.9 nA | 30.1 nA |
+
+The noise of the mode is an estimate, because ngspice has no periodic noise analysis: the noise
+bench's .noise run, with the choppers resting in phase 1, less the flicker noise of pre_ota's
+chopped devices (pair, cascodes, mirror and its degeneration resistors); the switches' thermal
+noise is kept, and the sampled charge of the switches is not in it. From the same CI run:
+
+| Noise at 20 dB + 21 dB | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| CHOP low (row irn) | -119.33 dBV | no valid point | -117.95 dBV | -118.45 dBV |
+| CHOP high, estimate (irn_chop_dbv) | -120.42 dBV | no valid point | -119.01 dBV | -119.52 dBV |
+| CHOP high, A-weighted, estimate (irn_chop_dba) | -123.01 dBA | no valid point | -121.59 dBA | -122.10 dBA |
+
+The estimate misses the stretch rows (-122 dBV, -124 dBA) by 1.6 dB to 3.0 dB: pga_ota's flicker
+and the VCM path, which part 2 of the mode takes on, remain. The supply bench reads 1.2125 mA with
+CHOP high and CHOPCLK running against 1.2102 mA with CHOP low (tt, same run); chop_drv itself draws
+2.7 uA to 4.8 uA while chopping and 0.01 uA to 0.22 uA at rest (chop_drv bench, schematic, commit
+62756a9, datasheet section 7).
 
 ## 7. Noise budget
 
