@@ -4,8 +4,8 @@
 * PH1 is high while CHOPCLK is low or CHOP is low, PH2 while both are high. Each
 * phase is commanded by its own node (on1, on2), a gate that holds its state
 * between two conditions. A phase is commanded on only when the other phase's
-* node is low and its buffered output, seen through an inverter pair, is low.
-* It is commanded off only once its own output has been seen high, so a pulse
+* node is low and that phase, read at its output buffer's input, is off.
+* It is commanded off only once its own phase has been read on, so a pulse
 * that has started down a buffer chain always finishes and can never be hidden
 * from the other side. A request that reverses mid-transition (CHOP changing
 * near a CHOPCLK edge) therefore ends in a whole, non-overlapping phase.
@@ -90,21 +90,15 @@ XB2CN  PH2    on2d2    VSS   VSS  sg13_lv_nmos  w=4u    l=0.13u  ng=2
 XB2CP  PH2    on2d2    VDD   VDD  sg13_lv_pmos  w=8u    l=0.13u  ng=4
 
 * ---- output sense ---------------------------------------------------------------
-* One inverter pair a phase gives a single bit, read by both command gates, so
-* an output between the rails is never read as high by its own gate and as low
-* by the other's at once. A first cut sensed each phase with a Schmitt trigger;
-* with it the chain's operating point at ss_cold was not found even from the
-* resting phase, and with plain inverters direct Newton finds it
-* (doc/design_failures.rst, 9.6). The phases' edges take 1 ns to 3 ns.
-XT1N   sense1b PH1     VSS   VSS  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
-XT1P   sense1b PH1     VDD   VDD  sg13_lv_pmos  w=1u    l=0.13u  ng=1
-XT1IN  sense1 sense1b  VSS   VSS  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
-XT1IP  sense1 sense1b  VDD   VDD  sg13_lv_pmos  w=1u    l=0.13u  ng=1
-
-XT2N   sense2b PH2     VSS   VSS  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
-XT2P   sense2b PH2     VDD   VDD  sg13_lv_pmos  w=1u    l=0.13u  ng=1
-XT2IN  sense2 sense2b  VSS   VSS  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
-XT2IP  sense2 sense2b  VDD   VDD  sg13_lv_pmos  w=1u    l=0.13u  ng=1
+* Each phase is sensed at the input of its output buffer (on1d2, on2d2), one
+* inverter a phase, a single bit read by both command gates. Sensed at PH1 and
+* PH2 themselves, the loop through the switches' gates left the chain's
+* operating point unfound at ss_cold (doc/design_failures.rst, 9.6). The output
+* buffer turns within about 1 ns of its input, well inside the RC gap.
+XT1N   sense1 on1d2    VSS   VSS  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1   $ sense1 high while PH1 is commanded high
+XT1P   sense1 on1d2    VDD   VDD  sg13_lv_pmos  w=1u    l=0.13u  ng=1
+XT2N   sense2 on2d2    VSS   VSS  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
+XT2P   sense2 on2d2    VDD   VDD  sg13_lv_pmos  w=1u    l=0.13u  ng=1
 
 * ---- estimated wire loads ---------------------------------------------------
 * CHOP and CHOPCLK run about 100 um from their pins. The sense wires run from

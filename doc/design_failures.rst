@@ -828,10 +828,11 @@ Mismatch sample 4 of the thd bench at tt failed the same way. From ngspice's sta
 PH1 and PH2 are low, so all four input switches are off and pre_ota's pair gates hang on off
 switches. With PH1 and PH2 from ideal sources in place of chop_drv, direct Newton found the point
 at once. coamic_analog now holds a nodeset of PH1 high and PH2 low, the resting phase, as a first
-guess. With it, an operating point alone of the chain at ss_cold still failed while chop_drv
-sensed its phases with Schmitt triggers, whose inner nodes float at rest, and converged by direct
-Newton, with no stepping, once they were plain inverter pairs, which chop_drv now has. Its bench
-then ran at the four corners with no overlap.
+guess. With it, an operating point alone of the chain bench at ss_cold (1 nA) still failed while
+chop_drv sensed its phases with Schmitt triggers, whose inner nodes float at rest, and converged by
+direct Newton once they were plain inverter pairs, which chop_drv now has; its bench then ran at
+the four corners with no overlap. That did not hold in general: the operating points alone of the
+thd and noise decks at ss_cold failed at 1 pA, 0.1 nA and 1 nA alike.
 
 The second was zc_cmp's switching. The thd bench at tt stopped on a time step too small at 4.004 ms
 and its mismatch sample 2 at 1.006 ms; the thd_1khz record at tt stopped at the same instant, and
@@ -891,6 +892,8 @@ showed where it goes wrong:
      - dynamic gmin stepping converges
    * - the same with a long-channel MOS bleeder on each of those nodes, with 100 gmin and source
        steps, or with 500 Newton iterations
+     - fails
+   * - the thd and noise decks (no logic) at 1 pA, 0.1 nA or 1 nA, with the nodeset
      - fails
 
 The demodulator's switches alone hold the mirror's gate line and stage1. While gmin stepping pulls
