@@ -828,11 +828,10 @@ Mismatch sample 4 of the thd bench at tt failed the same way. From ngspice's sta
 PH1 and PH2 are low, so all four input switches are off and pre_ota's pair gates hang on off
 switches. With PH1 and PH2 from ideal sources in place of chop_drv, direct Newton found the point
 at once. coamic_analog now holds a nodeset of PH1 high and PH2 low, the resting phase, as a first
-guess. With it, an operating point alone of the chain bench at ss_cold (1 nA) still failed while
-chop_drv sensed its phases with Schmitt triggers, whose inner nodes float at rest, and converged by
-direct Newton once they were plain inverter pairs, which chop_drv now has; its bench then ran at
-the four corners with no overlap. That did not hold in general: the operating points alone of the
-thd and noise decks at ss_cold failed at 1 pA, 0.1 nA and 1 nA alike.
+guess. The Schmitt triggers with which chop_drv first sensed its phases, whose inner nodes float at
+rest, became plain inverters; one operating point of the chain bench at ss_cold (1 nA) then
+converged, but those of the thd and noise decks still failed, which the CI run below showed in
+full, until the sense moved to the output buffers' inputs.
 
 The second was zc_cmp's switching. The thd bench at tt stopped on a time step too small at 4.004 ms
 and its mismatch sample 2 at 1.006 ms; the thd_1khz record at tt stopped at the same instant, and
@@ -863,21 +862,20 @@ and the supply bench's run with CHOPCLK running outlasted its time-out at tt. In
 zc_cmp's edges is still crossed in one step; the chain bench ran at the four corners at 1 nA.
 
 The CI run of commit 62756a9, which holds all of the above, did not pass. At tt, ss_hot and ff_hot
-every row was met. At ss_cold the noise, thd, pga_gain, model and chop_preamp benches, which take
-the default tolerance in their operating point (or, in chop_preamp, hold chop_drv without
-coamic_analog's nodeset), found no operating point by Newton, gmin stepping or source stepping,
-and ngspice's pseudo-transient fallback settled in wrong states (the noise bench read -93.28 dBV,
-pga_gain a step error of 0.69 dB, chop_preamp a resting gain of -2.6 dB), and one pga_gain sample at
-tt found none at all. Operating points alone of the chain at ss_cold, at the default tolerance,
-showed where it goes wrong:
+every row was met. At ss_cold the noise, thd, pga_gain, model and chop_preamp benches found no
+operating point by Newton, gmin stepping or source stepping, and ngspice's pseudo-transient
+fallback settled in wrong states, with VCM near 73 mV because C_VCM had not charged (the noise
+bench read -93.28 dBV, pga_gain a step error of 0.69 dB, chop_preamp a resting gain of -2.6 dB);
+one pga_gain sample at tt found none at all. Operating points alone at ss_cold, at the default
+tolerance, first of the chain and then of the smaller chop_preamp deck, showed where it went wrong:
 
 .. list-table::
    :header-rows: 1
    :widths: 60 40
 
-   * - Chain at ss_cold, operating point only
+   * - Operating point alone at ss_cold
      - Result
-   * - PH1 and PH2 from ideal sources in place of chop_drv
+   * - PH1 and PH2 from ideal sources, or from inverters with fixed inputs, in place of chop_drv
      - direct Newton converges
    * - chop_drv present, the preamp's switches on ideal levels
      - dynamic gmin stepping converges
@@ -886,23 +884,29 @@ showed where it goes wrong:
    * - chop_drv driving the demodulator, the input switches on ideal levels
      - fails
    * - chop_drv driving every switch, with a nodeset of PH1 and PH2, of every node of chop_drv, or
-       of g1, g2, c1, c2, mirror and stage1
+       of g1, g2, c1, c2, mirror and stage1; with 1 GOhm or a long-channel MOS bleeder on each
+       inner stack node of chop_drv; with 100 gmin and source steps or 500 Newton iterations; at
+       1 pA, 0.1 nA or 1 nA
      - fails
-   * - the same with 1 GOhm from each inner stack node of chop_drv to its rail
-     - dynamic gmin stepping converges
-   * - the same with a long-channel MOS bleeder on each of those nodes, with 100 gmin and source
-       steps, or with 500 Newton iterations
-     - fails
-   * - the thd and noise decks (no logic) at 1 pA, 0.1 nA or 1 nA, with the nodeset
-     - fails
+   * - chop_drv's command logic taken out, on1 and on2 on fixed levels
+     - direct Newton converges
+   * - chop_drv's sense inputs on fixed levels (both, or PH2's alone)
+     - direct Newton converges
+   * - chop_drv sensing each phase at the input of its output buffer
+     - direct Newton converges
 
-The demodulator's switches alone hold the mirror's gate line and stage1. While gmin stepping pulls
-chop_drv's weak inner nodes (a few hundred uA of drive against the first, largest gmin) away from
-their states, PH1 and PH2 leave the rails, both demodulator switches open, and the mirror's gate
-line and the first stage's output are left to leakage, from which the stepping does not come back.
-The fix is not found yet: it has to give the operating point a path that does not depend on
-chop_drv's logic under gmin, without loading stage1, whose output resistance sets the first stage's
-gain. Until then CI fails at ss_cold.
+The loop from each phase's output back to the command gates ran through PH1 and PH2 themselves,
+which also drive the gates of pre_ota's switches. With that loop closed at the outputs, Newton
+and the stepping after it did not converge, and the demodulator's switches, which alone hold the
+mirror's gate line and stage1, passed the driver's stray states on to the preamp. chop_drv now reads
+each phase at the input of its output buffer (on1d2, on2d2) through one inverter. The buffer turns
+within about 1 ns of its input, inside the RC gap, and the chop_drv bench still runs its 81
+reversals at the four corners with no overlap: 5.54 ns to 14.31 ns of gap at 10 % of the supply,
+against 6.30 ns to 15.08 ns before. At ss_cold the noise, thd, pga_gain and model benches then found
+their operating points with no stepping and met their rows (-119.95 dBV, -89.78 dB, 0.046 dB and
+0.044 dB). The chop_preamp bench at ss_cold, which also runs the driver in phase 2 at its operating
+point, still needed the stepping there and its transient stopped at 18.5 us on a time step too
+small at the reference node.
 
 10. Sign-off run
 ================
