@@ -142,11 +142,10 @@ crossing at 1 kHz.
 =============================
 
 The figures below come from the CI run of commit cdd7cfb (`.ci/run` on a fresh clone, which ran
-`signoff run` on each configuration in signoff/), the last signed-off build, before the low-noise
-mode's first part. The build with the chopped pre_ota and chop_drv (CI run of commit 62756a9) met
-every binding row at tt, ss_hot and ff_hot, but at ss_cold its noise, thd, pga_gain and model
-benches found no valid operating point, so it is not signed off; its table is in the README's
-section 2 (doc/design_failures.rst, 9.6). In every chain bench pre_ota and pre_fb are
+`signoff run` on each configuration in signoff/), the last build signed off before the low-noise
+mode's first part. The build with the chopped pre_ota and chop_drv (CI run of commit 2d90d7e, SIGNOFF
+OPEN) met every binding row at every corner; its table is in the README's section 2, and what is
+open stands in signoff/pending (doc/design_failures.rst, 9.6). In every chain bench pre_ota and pre_fb are
 simulated from their netlists extracted from the layout, and every other cell from its schematic
 with estimated wire loads. The model row compares the model with the transistors. Every chain
 bench holds zc_cmp on OUTN and VCMF. In the chain and supply benches the routed logic acts,
@@ -212,19 +211,19 @@ chopped yet, pga_ota and the unity stage still take VCM, and the preamp string a
 the plain chain. signoff/pending lists these parts.
 
 chop_drv makes PH1 while CHOPCLK or CHOP is low and PH2 while both are high, with a gap between
-them. Its bench (benches/chop_drv.sp, schematic, the cell of commit 62756a9, not a row) drives the real switch
+them. Its bench (benches/chop_drv.sp, schematic, commit 851dea6, not a row) drives the real switch
 gates of pre_ota and changes CHOP near CHOPCLK's edges 81 times; the post fails on any overlap
 above 10 % of the supply and on a phase left on with CHOP low.
 
 ======================================  ========  ========  ========  ========
 chop_drv                                tt        ss_cold   ss_hot    ff_hot
 ======================================  ========  ========  ========  ========
-gap between the phases at 50 %          8.90 ns   15.92 ns  15.18 ns  6.80 ns
-gap between the phases at 10 %          8.31 ns   15.08 ns  14.30 ns  6.30 ns
-rise, fall (10 % to 90 %)               0.80 ns,  1.04 ns,  1.10 ns,  0.66 ns,
-                                        0.63 ns   1.09 ns   1.02 ns   0.58 ns
-duty of PH1, PH2                        48.9 %    48.4 %    48.5 %    49.1 %
-current while chopping at 1 MHz         3.37 uA   2.68 uA   2.76 uA   4.81 uA
+gap between the phases at 50 %          8.00 ns   15.15 ns  14.42 ns  6.03 ns
+gap between the phases at 10 %          7.41 ns   14.31 ns  13.54 ns  5.54 ns
+rise, fall (10 % to 90 %)               0.80 ns,  1.05 ns,  1.11 ns,  0.66 ns,
+                                        0.63 ns   1.15 ns   1.06 ns   0.58 ns
+duty of PH1, PH2                        48.9 %    48.5 %    48.6 %    49.1 %
+current while chopping at 1 MHz         3.36 uA   2.67 uA   2.74 uA   4.78 uA
 current at rest                         0.03 uA   0.01 uA   0.02 uA   0.22 uA
 ======================================  ========  ========  ========  ========
 
@@ -236,39 +235,40 @@ the resting and chopped gains from the output averaged over whole chopper period
 PREOUT (peak-to-peak over whole periods, mostly the short spike at each clock edge) and the
 residual offset between PREOUT and IN. IN rests above VCM by the input pair's gate current through
 R_BIAS, which no chopper removes and C_PGA blocks. The figures come from the CI run of commit
-62756a9; at ss_cold the bench found no valid operating point.
+2d90d7e; at ss_cold the transient stops at 18.5 us and the phase-2 operating point is found only
+by ngspice's fallback, so the row is pending there.
 
 ======================================================  ==========  ========  ==========  ==========
 chop_preamp                                             tt          ss_cold   ss_hot      ff_hot
 ======================================================  ==========  ========  ==========  ==========
-resting gain, phase 1 against phase 2, 20 Hz to 20 kHz  0.0000 dB   no point  0.0000 dB   0.0000 dB
+resting gain, phase 1 against phase 2, 20 Hz to 20 kHz  0.0000 dB   no value  0.0000 dB   0.0000 dB
 resting gain                                            19.972 dB             19.957 dB   19.960 dB
-chopped gain                                            19.962 dB             19.898 dB   19.942 dB
-chopped against resting (row chop_gain, at most 0.1)    0.010 dB              0.059 dB    0.019 dB
-ripple at PREOUT, peak-to-peak                          47.3 mV               37.0 mV     58.9 mV
-residual offset, chopped, PREOUT against IN             -47 uV                -6 uV       -121 uV
+chopped gain                                            19.971 dB             19.898 dB   19.948 dB
+chopped against resting (row chop_gain, at most 0.1)    0.001 dB              0.059 dB    0.013 dB
+ripple at PREOUT, peak-to-peak                          47.7 mV               37.1 mV     58.9 mV
+residual offset, chopped, PREOUT against IN             -49 uV                -7 uV       -123 uV
 IN against VCM at rest                                  493 uV                205 uV      1503 uV
-current drawn from the source while chopping            24.0 nA               19.9 nA     30.1 nA
+current drawn from the source while chopping            24.4 nA               20.1 nA     30.2 nA
 ======================================================  ==========  ========  ==========  ==========
 
-With CHOP high and CHOPCLK running, the supply bench reads 1.2125 mA at tt against 1.2102 mA with
+With CHOP high and CHOPCLK running, the supply bench reads 1.2125 mA at tt against 1.2103 mA with
 CHOP low (same CI run).
 
 The mode's noise below is an estimate, because ngspice has no periodic noise analysis. It is the
 noise bench's .noise run (extracted core, choppers resting in phase 1) less the flicker noise of
 pre_ota's chopped devices (pair, cascodes, mirror and its degeneration resistors). Every thermal
 part is kept, the switches' among them; the charge that the switches sample is not in it. The
-figures come from the CI run of commit 62756a9, 20 Hz to 22 kHz, 200 Ohm source noise excluded.
+figures come from the CI run of commit 2d90d7e, 20 Hz to 22 kHz, 200 Ohm source noise excluded.
 
 =============================================  ===========  ========  ===========  ===========
 Noise at 20 dB + 21 dB                         tt           ss_cold   ss_hot       ff_hot
 =============================================  ===========  ========  ===========  ===========
-CHOP low (row irn)                             -119.33 dBV  no point  -117.95 dBV  -118.45 dBV
-CHOP high, estimate                            -120.42 dBV  no point  -119.01 dBV  -119.52 dBV
-CHOP high, A-weighted, estimate                -123.01 dBA  no point  -121.59 dBA  -122.10 dBA
+CHOP low (row irn)                             -119.33 dBV  -119.95   -117.95 dBV  -118.45 dBV
+CHOP high, estimate                            -120.42 dBV  -121.01   -119.01 dBV  -119.52 dBV
+CHOP high, A-weighted, estimate                -123.01 dBA  -123.60   -121.59 dBA  -122.10 dBA
 =============================================  ===========  ========  ===========  ===========
 
-The estimate misses the stretch rows (-122 dBV and -124 dBA) by 1.6 dB to 3.0 dB. pga_ota's
+The estimate misses the stretch rows (-122 dBV and -124 dBA) by 0.4 dB to 3.0 dB. pga_ota's
 flicker noise and the VCM path remain, and the mode's second part (pga_ota chopped, VCMF on the
 PGA and the unity stage) is not built yet.
 

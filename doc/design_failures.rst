@@ -904,9 +904,14 @@ within about 1 ns of its input, inside the RC gap, and the chop_drv bench still 
 reversals at the four corners with no overlap: 5.54 ns to 14.31 ns of gap at 10 % of the supply,
 against 6.30 ns to 15.08 ns before. At ss_cold the noise, thd, pga_gain and model benches then found
 their operating points with no stepping and met their rows (-119.95 dBV, -89.78 dB, 0.046 dB and
-0.044 dB). The chop_preamp bench at ss_cold, which also runs the driver in phase 2 at its operating
-point, still needed the stepping there and its transient stopped at 18.5 us on a time step too
-small at the reference node.
+0.044 dB). The chop_preamp bench at ss_cold, which also holds the driver in phase 2 (CHOP and CHOPCLK high) for
+one operating point, still needed the stepping there, and its transient stopped at 18.5 us on a
+time step too small at the reference node. A copy at 0.1 nA ran its transient through (gain error
+0.013 dB, residual offset -6.4 uV) and one at 1 pA stopped at 9.5 us; in the copy that ran, the
+resting gain in phase 2 read 5.97 dB against 19.96 dB in phase 1, so its phase-2 operating point,
+from the pseudo-transient fallback, was wrong. Both are open. The CI run of commit 2d90d7e, with the
+sense at the buffers' inputs, met every binding row at every corner and ended in SIGNOFF OPEN, with
+chop_gain at ss_cold and the demodulator fault that needs it on the pending list.
 
 10. Sign-off run
 ================

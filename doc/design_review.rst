@@ -389,7 +389,7 @@ them.
      - The mode is shown in CI on the preamp block alone: the extracted core, the driver as
        transistors and the PGA's input as load, 20 us after the operating point. The residual
        offset comes from the output averaged over whole chopper periods (D2).
-     - The chop_preamp bench at every corner, row chop_gain (CI run of 62756a9, which found no valid operating point at ss_cold), with its analysis
+     - The chop_preamp bench at every corner, row chop_gain (CI run of 2d90d7e; pending at ss_cold), with its analysis
        time in the CI log. The chopped chain, THD and gain-change records: not built yet.
    * - C2
      - high
@@ -406,7 +406,7 @@ them.
        against 0.80 mV to 1.14 mV of hysteresis.
      - The zc_cmp bench with the rippled tone at the four corners (commit cef50d1,
        doc/gain_control.rst, section 3.1); the chain bench keeps its -20 dBFS change with 3 mV
-       of offset planted (CI run of 62756a9, all four corners). The chopped -20 dBFS gain change as a record: not
+       of offset planted (CI run of 2d90d7e, all four corners). The chopped -20 dBFS gain change as a record: not
        built yet.
    * - C4
      - low
@@ -418,7 +418,7 @@ them.
      - Raising CLK to 1 MHz for the chopper cuts the time-out to 2 ms.
      - CHOPCLK is its own pin and CLK stays at 100 kHz. CHOP and CHOPCLK go to chop_drv alone and
        never enter gain_ctl, so the logic has no CHOP to reset.
-     - The chain and supply benches (CLK at 100 kHz, CHOP held low, CI run of 62756a9); the supply
+     - The chain and supply benches (CLK at 100 kHz, CHOP held low, CI run of 2d90d7e); the supply
        bench's idd_chop_ma with CHOPCLK running; the chop_drv bench with CHOP changed near the
        clock's edges.
    * - D1
@@ -427,7 +427,7 @@ them.
      - The mirror is 1000/4 um with 480 Ohm of degeneration, its node at 0.343 V at ss_cold and
        0.281 V at ss_hot. The demodulator switches keep 0.74 V of gate drive at ss_cold, with
        66 Ohm to 68 Ohm and 221 mV to 224 mV above threshold; the input switches 18.5 Ohm.
-     - The pre_ota_op bench at ss_cold and ss_hot in each phase (schematic, the pre_ota of commit 62756a9): pair drain margin 130 mV and 83 mV, cascodes 189 mV and 146 mV, mirror 158 mV and
+     - The pre_ota_op bench at ss_cold and ss_hot in each phase (schematic, the pre_ota of commit 2d90d7e): pair drain margin 130 mV and 83 mV, cascodes 189 mV and 146 mV, mirror 158 mV and
        52 mV.
    * - D2
      - medium
@@ -437,14 +437,14 @@ them.
        level, so it matches the mirror's VGS: the step between the two swapped nodes is 3.44 mV
        at ss_cold and 2.37 mV at ss_hot.
      - The chop_preamp bench at every corner (gains in each resting phase from .ac, chopped gain
-       and residual offset from the averaged transient, CI run of 62756a9).
+       and residual offset from the averaged transient, CI run of 2d90d7e).
    * - D3
      - medium
      - The noise table left out the input chopper's switches and the sampled gate charge.
      - The mode's estimate keeps every switch's thermal noise and takes out only the flicker of
        the chopped devices. The sampled gate charge is not in it (no periodic noise analysis).
      - The noise bench's irn_chop_dbv and irn_chop_dba at the four corners and its split at tt
-       and ss_hot (extracted core, CI run of 62756a9).
+       and ss_hot (extracted core, CI run of 2d90d7e).
    * - D4
      - medium
      - A quieter VCM cannot come from an on-chip filter.
@@ -455,4 +455,4 @@ them.
      - A 100 us chopped bench with a tone costs 27 to 53 minutes for four corners.
      - 20 us after the operating point with 1 mV input steps, and the gain over the band from .ac
        with the choppers resting in each phase.
-     - The chop_preamp bench's analysis time at every corner in the CI log of 62756a9.
+     - The chop_preamp bench's analysis time at every corner in the CI log of 2d90d7e.

@@ -673,12 +673,17 @@ def chop_drv_plot(gap=8e-9, edge=2e-9, toggle_at=None, vdd=1.2):
     return Plot("Transient Analysis", ["time", *vectors], [time, *vectors.values()])
 
 
-def run_chop_drv(monkeypatch, tmp_path, plot, capsys):
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+def run_on_plot(bench, vdd, monkeypatch, tmp_path, plot, capsys):
+    """Run one bench's post on a made plot and return the figures that it prints."""
+    monkeypatch.setenv("SIGNOFF_VDD", str(vdd))
     monkeypatch.setattr(post, "_plot", lambda path, kind: plot)
-    post.chop_drv(tmp_path)
+    bench(tmp_path)
     return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines()
                 if " = " in line)
+
+
+def run_chop_drv(monkeypatch, tmp_path, plot, capsys):
+    return run_on_plot(post.chop_drv, 1.2, monkeypatch, tmp_path, plot, capsys)
 
 
 def test_chop_drv_gap_edges_duty_and_current(tmp_path, monkeypatch, capsys):
@@ -738,11 +743,7 @@ def supply_plot(chop_span=(91e-6, 94.25e-6), applied_at=90e-6):
 
 
 def run_supply(monkeypatch, tmp_path, plot, capsys):
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    monkeypatch.setattr(post, "_plot", lambda path, kind: plot)
-    post.supply(tmp_path)
-    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines()
-                if " = " in line)
+    return run_on_plot(post.supply, VDD, monkeypatch, tmp_path, plot, capsys)
 
 
 def test_supply_windows_with_chop_high_and_low(tmp_path, monkeypatch, capsys):

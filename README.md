@@ -40,14 +40,14 @@ plain one.
 
 ## 2. Results
 
-The figures below come from the CI run of commit 62756a9, `.ci/run` on a fresh clone with the
-shared folder beside it (41 minutes on 8 cores), which ran `signoff run` on each configuration in
-signoff/. crossings and preamp_core ended in SIGNOFF PASS; coamic ended in SIGNOFF FAIL, because at
-ss_cold the noise, thd, pga_gain, model and chop_preamp benches found no valid operating point
-with chop_drv driving pre_ota's switches, and one pga_gain mismatch sample at tt found none at all
-(doc/design_failures.rst, 9.6). Those cells read "no valid point" below; the runs that found one
-met their rows. This build is therefore not signed off. The last signed-off build is commit
-cdd7cfb, before the low-noise mode, and its table is in the README of that commit.
+The figures below come from the CI run of commit 2d90d7e, `.ci/run` on a fresh clone with the
+shared folder beside it (34.3 minutes on 8 cores, over the 30 minutes aimed at; signoff/pending),
+which ran `signoff run` on each configuration in signoff/ and passed. crossings and preamp_core
+ended in SIGNOFF PASS. coamic ended in SIGNOFF OPEN: every binding row was met at every corner,
+and what failed is on the pending list, the project's row chop_gain at ss_cold and the planted
+fault that needs it (section 6). The build before it, commit 62756a9, found no valid operating
+point at ss_cold in five benches; chop_drv's sense loop was the cause (doc/design_failures.rst,
+9.6).
 
 In every chain bench pre_ota and pre_fb are simulated from their netlists extracted from the
 layout (with each device's parallel fingers joined), and every other cell from its schematic with
@@ -65,34 +65,34 @@ project's own: the chopped preamp bench (section 6), with CHOP high and CHOPCLK 
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|
-| Input-referred noise, 20 dB + 21 dB | at most -116 dBV | -119.33 | no valid point (-93.28) | -117.95 | -118.45 | noise |
-| THD, 1 kHz, 0.8 Vpp, highest gain | at most -80 dB | -92.09 | no valid point | -87.85 | -96.35 | thd |
-| THD over 5 mismatch samples | at most -80 dB | -91.89 | | | | thd |
+| Input-referred noise, 20 dB + 21 dB | at most -116 dBV | -119.33 | -119.95 | -117.95 | -118.45 | noise |
+| THD, 1 kHz, 0.8 Vpp, highest gain | at most -80 dB | -92.09 | -89.78 | -87.85 | -96.35 | thd |
+| THD over 5 mismatch samples | at most -80 dB | -91.88 | | | | thd |
 | Loop gain at 20 kHz, least of every stage and setting | at least 20 dB | 24.40 | 24.94 | 21.58 | 22.78 | stability |
 | Phase margin, least of every stage and setting | at least 60 deg | 66.39 | 67.25 | 67.87 | 66.19 | stability |
-| PGA step error | at most 0.2 dB | 0.051 | no valid point (0.689) | 0.054 | 0.060 | pga_gain |
-| PGA step error over 30 mismatch samples | at most 0.2 dB | 0.062 (29 of 30; sample 9 found no point) | | | | pga_gain |
+| PGA step error | at most 0.2 dB | 0.051 | 0.046 | 0.054 | 0.060 | pga_gain |
+| PGA step error over 30 mismatch samples | at most 0.2 dB | 0.062 | | | | pga_gain |
 | Supply current, IREF included | at most 1.3 mA | 1.210 | | | | supply |
 | Chain gain at all 16 settings | at most 0.3 dB | 0.120 | | | | gains |
 | Gain change during a 1 kHz tone | at most 0.5 dB | 0.093 | 0.077 | 0.101 | 0.120 | chain |
-| Model against transistors, 16 settings | at most 1.5 dB | 0.009 | no valid point | 0.026 | 0.076 | model |
+| Model against transistors, 16 settings | at most 1.5 dB | 0.009 | 0.044 | 0.026 | 0.076 | model |
 | Logic testbench, failed checks (RTL and routed netlist) | at most 0 | 0 | | | | logic |
 | Unknown outputs after reset | at most 0 | 0 | | | | logic |
 | Setup slack, slow and fast, 5 % derate | at least 0 ns | 8.426, 9.335 | | | | flow |
 | Hold slack, slow and fast, 5 % derate | at least 0 ns | 0.377, 0.127 | | | | flow |
 | Routing and antenna violations | at most 0 | 0 | | | | flow |
-| Chopped gain against resting gain (project row chop_gain) | at most 0.1 dB | 0.010 | no valid point | 0.059 | 0.019 | chop_preamp |
-| Input-referred noise (stretch) | at most -122 dBV | -119.33 | no valid point | -117.95 | -118.45 | noise |
-| A-weighted input-referred noise (stretch) | at most -124 dBA | -121.98 | no valid point | -120.59 | -121.08 | noise |
+| Chopped gain against resting gain (project row chop_gain, pending at ss_cold) | at most 0.1 dB | 0.001 | no value | 0.059 | 0.013 | chop_preamp |
+| Input-referred noise (stretch) | at most -122 dBV | -119.33 | -119.95 | -117.95 | -118.45 | noise |
+| A-weighted input-referred noise (stretch) | at most -124 dBA | -121.98 | -122.60 | -120.59 | -121.08 | noise |
 
 The logic's rows are judged once, on no transistor corner. The same run held the two crossings
-that are rows of signoff/crossings.toml, and caught three of the five planted faults: the nulling
-resistor left out of pre_ota (phase margin), the pair's well taps tied to VDD in the layout (LVS)
-and the time-out compare off by one (logic testbench). The decoder's code inputs wired most
-significant bit first (model row) and the demodulator's phases swapped in pre_ota's schematic and
-layout (chop_gain) could not be judged, because their rows gave no value at ss_cold without the
-fault too; a run of the chop_preamp bench at tt on the patched copy read 18.9 dB of gain error
-against 0.1 dB allowed (on a copy patched at commit 57406f1). The stretch rows are missed, as signoff prints and gates nothing on; the low-noise
+that are rows of signoff/crossings.toml, and caught four of the five planted faults: the nulling
+resistor left out of pre_ota (phase margin), the decoder's code inputs wired most significant bit
+first (model row), the pair's well taps tied to VDD in the layout (LVS) and the time-out compare off
+by one (logic testbench). The demodulator's phases swapped in pre_ota's schematic and layout
+(chop_gain) could not be judged while chop_gain gives no value at ss_cold; a run of the chop_preamp
+bench at tt on a copy patched at commit 57406f1 read 18.9 dB of gain error against 0.1 dB allowed.
+The stretch rows are missed, as signoff prints and gates nothing on; the low-noise
 mode's estimate for them is in section 6. doc/crossings.rst holds the crossings of the ranges from
 `make crossings`, and doc/design_failures.rst the design failures met.
 
@@ -216,7 +216,7 @@ at its centre and the next 13 on both sides of them, so the three parts of the s
 centroid within one unit.
 
 The table below gives the checks of the drawn core, from `signoff run signoff/preamp_core.toml`
-in the CI run of commit 62756a9. A finger of a device counts as one extracted device; `make
+in the CI run of commit 2d90d7e. A finger of a device counts as one extracted device; `make
 extraction` then joins the parallel fingers of each device for the benches (28 devices in pre_ota).
 
 | Cell | Area | DRC | LVS | Extracted devices |
@@ -258,19 +258,20 @@ chopping, read from the output averaged over whole chopper periods. The residual
 between PREOUT and IN; IN itself rests above VCM by the input pair's gate current through R_BIAS
 (in_dc), which no chopper removes and C_PGA blocks. The ripple is the peak-to-peak at PREOUT over
 whole periods, and most of it is the short spike at each clock edge. The figures come from the CI
-run of commit 62756a9 (extracted core); at ss_cold the bench found no valid operating point (section
-2).
+run of commit 2d90d7e (extracted core). At ss_cold the transient stops on a time step too small at
+18.5 us, and the phase-2 operating point is found only by ngspice's fallback (doc/design_failures.rst,
+9.6); the row is pending there.
 
 | chop_preamp | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| Resting gain, phase 1 against phase 2 (.ac, 20 Hz to 20 kHz) | 0.0000 dB | no valid point | 0.0000 dB | 0.0000 dB |
+| Resting gain, phase 1 against phase 2 (.ac, 20 Hz to 20 kHz) | 0.0000 dB | no value | 0.0000 dB | 0.0000 dB |
 | Resting gain | 19.972 dB | | 19.957 dB | 19.960 dB |
-| Chopped gain | 19.962 dB | | 19.898 dB | 19.942 dB |
-| Chopped against resting (row chop_gain, at most 0.1 dB) | 0.010 dB | | 0.059 dB | 0.019 dB |
-| Ripple at PREOUT, peak-to-peak | 47.3 mV | | 37.0 mV | 58.9 mV |
-| Residual offset, chopped, PREOUT against IN | -47 uV | | -6 uV | -121 uV |
+| Chopped gain | 19.971 dB | | 19.898 dB | 19.948 dB |
+| Chopped against resting (row chop_gain, at most 0.1 dB) | 0.001 dB | | 0.059 dB | 0.013 dB |
+| Ripple at PREOUT, peak-to-peak | 47.7 mV | | 37.1 mV | 58.9 mV |
+| Residual offset, chopped, PREOUT against IN | -49 uV | | -7 uV | -123 uV |
 | IN against VCM at rest (pair's gate current through R_BIAS) | 493 uV | | 205 uV | 1503 uV |
-| Current drawn from the source while chopping | 24.0 nA | | 19.9 nA | 30.1 nA |
+| Current drawn from the source while chopping | 24.4 nA | | 20.1 nA | 30.2 nA |
 
 The noise of the mode is an estimate, because ngspice has no periodic noise analysis: the noise
 bench's .noise run, with the choppers resting in phase 1, less the flicker noise of pre_ota's
@@ -279,15 +280,15 @@ noise is kept, and the sampled charge of the switches is not in it. From the sam
 
 | Noise at 20 dB + 21 dB | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| CHOP low (row irn) | -119.33 dBV | no valid point | -117.95 dBV | -118.45 dBV |
-| CHOP high, estimate (irn_chop_dbv) | -120.42 dBV | no valid point | -119.01 dBV | -119.52 dBV |
-| CHOP high, A-weighted, estimate (irn_chop_dba) | -123.01 dBA | no valid point | -121.59 dBA | -122.10 dBA |
+| CHOP low (row irn) | -119.33 dBV | -119.95 dBV | -117.95 dBV | -118.45 dBV |
+| CHOP high, estimate (irn_chop_dbv) | -120.42 dBV | -121.01 dBV | -119.01 dBV | -119.52 dBV |
+| CHOP high, A-weighted, estimate (irn_chop_dba) | -123.01 dBA | -123.60 dBA | -121.59 dBA | -122.10 dBA |
 
-The estimate misses the stretch rows (-122 dBV, -124 dBA) by 1.6 dB to 3.0 dB: pga_ota's flicker
+The estimate misses the stretch rows (-122 dBV, -124 dBA) by 0.4 dB to 3.0 dB: pga_ota's flicker
 and the VCM path, which part 2 of the mode takes on, remain. The supply bench reads 1.2125 mA with
-CHOP high and CHOPCLK running against 1.2102 mA with CHOP low (tt, same run); chop_drv itself draws
+CHOP high and CHOPCLK running against 1.2103 mA with CHOP low (tt, same run); chop_drv itself draws
 2.7 uA to 4.8 uA while chopping and 0.01 uA to 0.22 uA at rest (chop_drv bench, schematic, commit
-62756a9, datasheet section 7).
+851dea6, datasheet section 7).
 
 ## 7. Noise budget
 
@@ -320,7 +321,8 @@ make test     # pytest, then signoff run on each configuration
 ```
 
 Both commands set up the pinned Python packages in build/venv themselves (`make venv`), so a
-fresh machine needs only the tools below.
+fresh machine needs only the tools below. `make` took 439 s on a fresh clone of commit 4aceea1 with
+an empty HOME on 8 cores, over the 5 minutes aimed at (signoff/pending).
 
 More targets are run by hand and their results committed, because they take too long for CI.
 `make crossings` runs the benches at the crossings of the specification's ranges and rewrites
