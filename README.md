@@ -240,7 +240,7 @@ met. CHOP may change at any time. This is the first part of the mode: pga_ota is
 and signoff/pending lists the parts not built.
 
 chop_drv makes two non-overlapping phases from CHOPCLK. Each phase is commanded only once the other
-phase's output has been seen low through a Schmitt trigger, and an RC sets the gap, so a change of
+phase has been read off at its output buffer's input, and an RC sets the gap, so a change of
 CHOP near a clock edge still ends in a whole phase (chop_drv bench). pre_ota's input chopper is four
 240/0.13 um NMOS switches at VCM (18.5 Ohm at ss_cold). The PMOS pair (157.5 uA a side) drives
 replica-biased PMOS cascodes, and four 40/0.13 um switches at the cascodes' drains both demodulate
