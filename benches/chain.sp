@@ -37,8 +37,9 @@ Xboard  src pre20 g0 g1 g2 clk rst_n 0 0  board_clocked
 
 * Currents converge to 1 nA. At the default 1 pA, which the thd benches take so
 * that zc_cmp's edges are resolved, the operating point with the logic at
-* ss_cold is not found (doc/design_failures.rst, 9.6). At 1 nA each edge of
-* zc_cmp is crossed in one step of at most 1 us.
+* ss_cold was not found while chop_drv sensed its phases at PH1 and PH2
+* (doc/design_failures.rst, 9.6); 1 pA was not tried again since. At 1 nA each
+* edge of zc_cmp is crossed in one step of at most 1 us.
 * A larger pivrel keeps the sparse solver off tiny pivots: without it the run at
 * ss_cold stopped on a time step too small as zc_cmp neared its trip point.
 .options method=gear reltol=1e-4 pivrel=1e-2 abstol=1e-9

@@ -102,7 +102,7 @@ XT2P   sense2 on2d2    VDD   VDD  sg13_lv_pmos  w=1u    l=0.13u  ng=1
 
 * ---- estimated wire loads ---------------------------------------------------
 * CHOP and CHOPCLK run about 100 um from their pins. The sense wires run from
-* the far end of each phase's output back across the cell, about 50 um each.
+* each output buffer's input back across the cell to both command gates.
 CWCHOP   CHOP     VSS  15f
 CWCLK    CHOPCLK  VSS  15f
 CWON1    on1      VSS  3f

@@ -33,8 +33,7 @@ Xzc    VDD VSS IB_ZC OUTN VCMF ZC                      zc_cmp
 Xchop  VDD VSS CHOP CHOPCLK PH1 PH2                    chop_drv
 * The operating point starts from the resting phase. From ngspice's start at
 * 0 V both phases are low and every switch of pre_ota is off. The nodeset is
-* only a first guess: the solution is the one with CHOP low either way. With
-* it the chain's operating point at ss_cold is still not found in every deck
+* only a first guess: the solution is the one with CHOP low either way
 * (doc/design_failures.rst, 9.6).
 .nodeset v(PH1)=1.2 v(PH2)=0
 
