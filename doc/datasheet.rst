@@ -101,12 +101,13 @@ every corner, come from the chain's noise model and are in the noise model recor
 
 A change of PRE20 or G is a request. It is taken when the pins have held for two clocks, and it is
 applied whole, PRE20 and G on one clock edge, at the next crossing of OUTN through VCM that zc_cmp
-reports, two to three clocks after the crossing (20 us to 30 us at 100 kHz). If no crossing comes
-within 20 ms, the request is applied then. The first request after reset is applied at once. The
-comparator finds the crossings of a tone 20 dB below full scale at the highest gain with 3 mV of
-offset. A tone smaller than the offset at the gain in use (for example 2.5 mV at OUTN at
-10 dB + 0 dB) is not seen, and its change is applied at the time-out, at any phase. doc/gain_control.rst
-holds the design of the logic and the comparator.
+reports. zc_cmp switches one comparator delay after the crossing, and the change lands two to three
+clocks (20 us to 30 us at 100 kHz) after zc_cmp switches. If no crossing comes within 20 ms, the
+request is applied then. The first request after reset is applied at once. The comparator finds the
+crossings of a tone 20 dB below full scale at the highest gain with 3 mV of offset. A tone smaller
+than the offset at the gain in use (for example 2.5 mV at OUTN at 10 dB + 0 dB) is not seen, and its
+change is applied at the time-out, at any phase. doc/gain_control.rst holds the design of the logic
+and the comparator.
 
 The logic is run in Icarus as RTL and as its routed netlist (logic bench), and timed after the
 OpenROAD flow (flow bench). In the chain bench the routed netlist acts through co-simulation
@@ -141,46 +142,43 @@ crossing at 1 kHz.
 6. Electrical characteristics
 =============================
 
-The figures below come from the CI run of commit cdd7cfb (`.ci/run` on a fresh clone, which ran
-`signoff run` on each configuration in signoff/), the last build signed off before the low-noise
-mode's first part. The build with the chopped pre_ota and chop_drv (CI run of commit 2d90d7e, SIGNOFF
-OPEN) met every binding row at every corner; its table is in the README's section 2, and what is
-open stands in signoff/pending (doc/design_failures.rst, 9.6). In every chain bench pre_ota and pre_fb are
-simulated from their netlists extracted from the layout, and every other cell from its schematic
-with estimated wire loads. The model row compares the model with the transistors. Every chain
-bench holds zc_cmp on OUTN and VCMF. In the chain and supply benches the routed logic acts,
-co-simulated behind kit cells as transistors, with the clock running. Each figure is the worst of
-its bench at that corner.
-
-The THD row is pessimistic. At the thd bench's reltol=1e-4 a THD near -92 dB is resolved to a few
-dB only, and the extracted pre_ota, whose input pair is written as 1000 one-finger devices, adds a
-simulation residual of about 7 uV at the output. With that pair merged into two devices, and
-zc_cmp's INN still on VCM, the THD at tt read -95.23 dB against -91.81 dB as extracted
-(doc/design_failures.rst, 8.6 and 9.1).
+The figures below come from the CI run of commit 2d90d7e (`.ci/run` on a fresh clone, which ran
+`signoff run` on each configuration in signoff/). Every binding row was met at every corner.
+signoff/preamp_core.toml and signoff/crossings.toml ended in SIGNOFF PASS, and signoff/coamic.toml
+in SIGNOFF OPEN, for the project's own row of the low-noise mode at ss_cold and the planted fault
+that needs it (section 7, signoff/pending). In every chain bench pre_ota and pre_fb are simulated
+from their netlists extracted from the layout, with each device's parallel fingers joined, and every
+other cell from its schematic with estimated wire loads. The model row compares the model with the
+transistors. Every chain bench holds zc_cmp on OUTN and VCMF and chop_drv with CHOP low, so the
+chopper rests in phase 1. In the chain and supply benches the routed logic acts, co-simulated behind
+kit cells as transistors, with the clock running. Each figure is the worst of its bench at that
+corner. At the thd bench's reltol=1e-4 a THD near -92 dB is resolved to a few dB only
+(doc/design_failures.rst, 8.6).
 
 The supply current counts the logic's input and output cells, which are transistors in the supply
 bench, but not its core, which runs in Icarus. The flow's power report of the routed logic at
 100 kHz, with its default switching activity, gives 0.42 uW at the slow corner (1.08 V, 125 C) and
-0.50 uW at the fast corner (1.32 V, -40 C), about 0.4 uA, an estimate from ``make flow`` in the
-same CI run.
+0.50 uW at the fast corner (1.32 V, -40 C), about 0.4 uA. This estimate comes from ``make flow`` in
+the CI run of commit cdd7cfb, and rtl/ and flow/ are the same at commit 2d90d7e.
 
-============================================  ================  ======  =======  ======  ======  =======================
-Figure                                        Limit             tt      ss_cold  ss_hot  ff_hot  Bench
-============================================  ================  ======  =======  ======  ======  =======================
-Input-referred noise, 20 dB + 21 dB           at most -116 dBV  -118.9  -119.5   -117.5  -118.0  noise, extracted preamp
-Noise of the preamp core alone, 20 dB         at most -116 dBV  -120.9  -121.7   -119.5  -119.9  preamp_noise, extracted
-A-weighted input-referred noise (stretch)     at most -124 dBA  -121.5  -122.2   -120.1  -120.6  noise, extracted preamp
-THD, 1 kHz, 0.8 Vpp, highest gain             at most -80 dB    -92.24  -91.74   -91.75  -89.67  thd, transistors
-THD over 5 mismatch samples                   at most -80 dB    -96.39                           thd, transistors
-Loop gain at 20 kHz, least stage and setting  at least 20 dB    24.81   25.40    21.97   23.92   stability, transistors
-Phase margin, least stage and setting         at least 60 deg   65.36   66.04    67.02   65.33   stability, transistors
-PGA step error                                at most 0.2 dB    0.051   0.046    0.054   0.060   pga_gain, transistors
-PGA step error over 30 mismatch samples       at most 0.2 dB    0.065                            pga_gain, transistors
-Supply current, IREF included                 at most 1.3 mA    1.066                            supply, transistors
-Chain gain error, 16 settings                 at most 0.3 dB    0.122                            gains, transistors
-Gain error after a change, logic acting       at most 0.5 dB    0.094   0.079    0.103   0.120   chain, transistors
-Model against transistors, 16 settings        at most 1.5 dB    0.008   0.043    0.026   0.073   model
-============================================  ================  ======  =======  ======  ======  =======================
+The table below gives the chain's rows at each corner.
+
+============================================  ================  =======  =======  =======  =======  =================
+Figure                                        Limit             tt       ss_cold  ss_hot   ff_hot   Bench
+============================================  ================  =======  =======  =======  =======  =================
+Input-referred noise, 20 dB + 21 dB           at most -116 dBV  -119.33  -119.95  -117.95  -118.45  noise
+A-weighted input-referred noise (stretch)     at most -124 dBA  -121.98  -122.60  -120.59  -121.08  noise
+THD, 1 kHz, 0.8 Vpp, highest gain             at most -80 dB    -92.09   -89.78   -87.85   -96.35   thd
+THD over 5 mismatch samples                   at most -80 dB    -91.88                              thd
+Loop gain at 20 kHz, least stage and setting  at least 20 dB    24.40    24.94    21.58    22.78    stability
+Phase margin, least stage and setting         at least 60 deg   66.39    67.25    67.87    66.19    stability
+PGA step error                                at most 0.2 dB    0.051    0.046    0.054    0.060    pga_gain
+PGA step error over 30 mismatch samples       at most 0.2 dB    0.062                               pga_gain
+Supply current, IREF included                 at most 1.3 mA    1.210                               supply
+Chain gain error, 16 settings                 at most 0.3 dB    0.120                               gains
+Gain error after a change, logic acting       at most 0.5 dB    0.093    0.077    0.101    0.120    chain
+Model against transistors, 16 settings        at most 1.5 dB    0.009    0.044    0.026    0.076    model
+============================================  ================  =======  =======  =======  =======  =================
 
 The logic's rows are judged once, on no transistor corner, as the table below shows.
 
@@ -194,11 +192,12 @@ Hold slack, slow and fast, 5 % derate    at least 0 ns    0.377, 0.127 ns      f
 Routing and antenna violations           at most 0        0                    flow
 =======================================  ===============  ===================  ======
 
-The preamp core passed DRC and LVS, with an area of 0.383 mm2 for pre_ota and 0.017 mm2 for pre_fb.
-The stretch rows of the specification (-122 dBV unweighted and -124 dBA A-weighted at the highest
-gain) are missed, by 4.5 dB and 3.9 dB at ss_hot. The unweighted figure is the first row of the
-table, and the A-weighted one the third. Noise is integrated from 20 Hz to 22 kHz with the 200 Ohm
-source's own noise excluded.
+In the same run the drawn preamp core passed DRC and LVS, with an area of 0.383 mm2 for pre_ota
+and 0.017 mm2 for pre_fb, and the extracted core alone met its noise row at 20 dB (at most
+-116 dBV, preamp_noise bench) at every corner. The stretch rows of the specification (-122 dBV
+unweighted and -124 dBA A-weighted at the highest gain) are missed, by 4.1 dB and 3.4 dB at ss_hot.
+The unweighted figure is the first row of the table, and the A-weighted one the second. Noise is
+integrated from 20 Hz to 22 kHz with the 200 Ohm source's own noise excluded.
 
 7. Low-noise mode
 =================
@@ -275,11 +274,12 @@ PGA and the unity stage) is not built yet.
 8. Figures that are not rows
 ============================
 
-The figures below are not rows of the specification. They come from ``make records`` at
-commit a4f1444 (records/records.toml, coamic/records.py), on the chain with pre_ota and pre_fb
-extracted, zc_cmp on OUTN and VCMF, and every other cell from its schematic, and doc/records.rst
-holds the whole table. That build had the pre_ota before chopping; the records were not run again
-on the chopped one, and the overload record is not run yet (signoff/pending). The gain changes of section 5 come from the same run.
+The figures below are not rows of the specification. They come from ``make records`` at commit
+a4f1444 (records/records.toml, coamic/records.py), on the chain with pre_ota and pre_fb extracted,
+zc_cmp on OUTN and VCMF, and every other cell from its schematic, and doc/records.rst holds their
+whole table. That build had the pre_ota before chopping. The records have not been run on the
+chopped build, and the overload record has not been run yet (signoff/pending). The gain changes of
+section 5 come from the same run.
 
 Supply rejection is the chain's signal gain less its gain from VDD to OUTP minus OUTN, at the same
 setting (psrr bench, .ac). VCM follows the supply through the VCMF divider, and OUTP minus OUTN
@@ -300,39 +300,10 @@ The start-up time runs from a 10 us ramp of the supply and the reference current
 5 mV of 3/8 of the supply and RET, PREOUT, OUTN and OUTP are within 5 mV of VCM (startup bench, 4 s
 transient). It is set by C_IN through R_BIAS (0.47 s) and C_RET through the preamp string.
 
-THD at 0.8 Vpp differential output at the lowest and the highest gain is given below (thd_1khz and
-thd_10khz benches, transient, last four of five periods, 1 us and 0.1 us steps). No row of the
-specification covers the lowest gain or 10 kHz. At 10 dB + 0 dB the preamp's output swings
-0.2 V peak, and its second harmonic sets the figure. That figure at 10 kHz and tt is the circuit's
-own distortion: with the extracted input pair merged, and with half the time step, it moved by
-less than 0.1 dB (runs made with zc_cmp's INN still on VCM).
-
-=================================  ========  ========  ========  ========
-THD at 0.8 Vpp                     tt        ss_cold   ss_hot    ff_hot
-=================================  ========  ========  ========  ========
-20 dB + 21 dB, 1 kHz               -92.24    -91.61    -91.75    -89.68
-10 dB + 0 dB, 1 kHz                -92.02    -83.89    -86.44    -92.25
-20 dB + 21 dB, 10 kHz              -86.43    -84.24    -79.31    -86.11
-10 dB + 0 dB, 10 kHz               -77.32    -76.90    -72.85    -74.46
-=================================  ========  ========  ========  ========
-
-THD at 1 kHz against the differential output level at the highest gain and tt is shown below
-(thd_level bench, transient, 0.5 us steps, last four of five periods).
-
-========  ======  ======  ======  ======  ======  ======
-Vpp       0.1     0.2     0.4     0.8     1.0     1.2
-========  ======  ======  ======  ======  ======  ======
-THD (dB)  -70.8   -79.8   -89.5   -94.8   -92.7   -89.3
-========  ======  ======  ======  ======  ======  ======
-
-Below 0.8 Vpp these figures show a simulation residual, not the chain. The extracted pre_ota, whose
-input pair is written as 1000 one-finger devices, puts about 7 uV of harmonics on the output at
-every level, and with the pair merged into two devices it falls to 0.08 uV (doc/design_failures.rst,
-9.1). THD below 0.8 Vpp is therefore not specified from these runs. At 0.8 Vpp this bench, with
-0.5 us steps, reads -94.8 dB where the thd bench, with 1 us steps, reads -92.24 dB, which shows the
-numerical spread of a figure near -92 dB.
-
-.. image:: thd_level_tt.png
+For the chopped build THD is given only at the highest gain, 1 kHz and 0.8 Vpp differential output,
+as the thd row of section 6, and not at the lowest gain (10 dB + 0 dB), at 10 kHz or against the
+output level. At 10 dB + 0 dB and the low supply the distortion of the chopped build is higher than
+that of the build before chopping.
 
 9. Curves
 =========
